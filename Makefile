@@ -1,7 +1,9 @@
 # LUMNET D-band LNA course: set up, sign off, test.
-#   make signoff   venv + kpex venv, then sign off `stage` (table, MC, DRC, LVS, extraction, faults, datasheet)
+#   make signoff   venv + kpex venv, then sign off `stage` (table, MC, DRC, LVS, extraction, faults) and the LNA
+#                  (table on schematic and annotated views, MC, faults; build/datasheet.md)
 #   make test      venv + kpex venv, then the whole test suite (what CI runs: .ci/run)
 #   make release   refuses while spec/unmet.toml holds a row
+#   make benchmark the LNA's sign-off on 2 cores (taskset -c 0,1, LUMNET_JOBS=2): its printed times are the benchmark
 #
 # Interpreters, found without $HOME and without pyenv's shims: CI may run with HOME an empty folder, where the shims
 # refuse (pyenv's global version here is 3.11 only) and $(HOME)/.pyenv is not there.
@@ -21,7 +23,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv kpex signoff test release cpw clean
+.PHONY: all venv kpex signoff test release benchmark cpw clean
 all: signoff
 
 venv: $(VENV)/.done
@@ -44,9 +46,14 @@ $(KPEXV)/.done:
 
 signoff: venv kpex
 	$(VENV)/bin/python -m lumnet signoff stage
+	$(VENV)/bin/python -m lumnet signoff lna
 
 test: venv kpex
 	$(VENV)/bin/python -m pytest -ra
+
+# issue 7's benchmark: the whole LNA table (both views, 7 corners, MC) and its faults on 2 cores; never a timed test
+benchmark: venv
+	LUMNET_JOBS=2 taskset -c 0,1 $(VENV)/bin/python -m lumnet signoff lna
 
 release: venv
 	$(VENV)/bin/python -m lumnet release-check

@@ -15,35 +15,74 @@ from .passive import LabError
 def _signoff(block: str, mp: int) -> int:
     from . import datasheet, layout, signoff
     rep = signoff.run(block, mp=mp)
-    png = BUILD / "datasheet" / "layout.png"
-    try:
-        png.parent.mkdir(parents=True, exist_ok=True)
-        layout.render_png(rep.layout["gds"], png, block)
-    except Exception as e:  # a picture is not a sign-off step: say so and go on
-        print(f"layout picture not made: {e}")
+    png = None
+    if rep.level == "layout":
+        png = BUILD / f"datasheet-{block}" / "layout.png"
+        try:
+            png.parent.mkdir(parents=True, exist_ok=True)
+            layout.render_png(rep.layout["gds"], png, block)
+        except Exception as e:  # a picture is not a sign-off step: say so and go on
+            print(f"layout picture not made: {e}")
+            png = None
     ds = datasheet.write(rep, png)
+    table = spec.load(block)
     print(spec.format_table(rep.figures))
-    for view, m in rep.mc.items():
-        print(f"MC {view}: {m['runs']} runs seed {m['seed']}: mirror current mean {m['ic_mean_ma']:.3f} mA "
-              f"sigma {m['ic_sigma_ma']:.3f} mA; PDC max {m['mc_pdc_max']:.2f} mW; S21 min {m['mc_s21_140_min']:.2f} dB")
-    print("the bias under drive (gating nothing; the model's vce_max is 1.6 V at DC):")
-    print(signoff.format_drive(rep.drives()))
-    print(f"DRC errors: {rep.drc.get('errors')}   LVS match: {rep.lvs.get('match')}")
+    for line in format_mc(rep.mc):
+        print(line)
+    if table.moonshot:
+        print(signoff.format_moonshot(rep.figures, table))
+    if rep.drives():
+        print("the bias under drive (gating nothing; the model's vce_max is 1.6 V at DC):")
+        print(signoff.format_drive(rep.drives()))
+    if rep.level == "layout":
+        print(f"DRC errors: {rep.drc.get('errors')}   LVS match: {rep.lvs.get('match')}")
+    for e in rep.estimate.get("errors", []):
+        print(f"layout estimate: {e}")
     for f in rep.faults:
-        print(f"fault {f['fault']:<10} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: {f['detail'][:120]}")
+        print(f"fault {f['fault']:<17} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: {f['detail'][:120]}")
     print(spec.format_unmet(spec.unmet()))
-    errs = spec.unmet_errors(rep.figures, spec.tables(), spec.unmet())
+    errs = spec.unmet_errors(rep.figures, [table], spec.unmet())
     for e in errs:
         print("UNMET LIST ERROR:", e)
     print(f"datasheet: {ds}\nsummary: {BUILD / 'signoff' / (block + '.json')}\ntimes (s): {rep.seconds}")
     bad = signoff.verdict(rep, errs)
+    for b in bad:
+        print("SIGN-OFF FAILS:", b)
     return 1 if bad else 0
 
 
+def format_mc(mc: dict) -> list[str]:
+    """One line per view of the Monte Carlo: each stage's mirror current (mean, sigma) and the worst figures."""
+    out = []
+    for view, m in mc.items():
+        head = f"MC {view}: {m['runs']} runs seed {m['seed']}:"
+        if isinstance(m.get("ic_mean_ma"), dict):
+            cur = "; ".join(f"stage {k} mirror {m['ic_mean_ma'][k]:.3f} mA sigma {m['mc_ic' + k + '_sigma']:.2f} %"
+                            for k in sorted(m["ic_mean_ma"]))
+            out.append(f"{head} {cur}; PDC max {m['mc_pdc_max']:.2f} mW, mean + 3 sigma {m['mc_pdc_3sigma']:.2f} mW;"
+                       f" S21(140) min {m['mc_s21_140_min']:.2f} dB; NF(140) max {m['mc_nf_140_max']:.2f} dB")
+        else:
+            out.append(f"{head} mirror current mean {m['ic_mean_ma']:.3f} mA sigma {m['ic_sigma_ma']:.3f} mA; "
+                       f"PDC max {m['mc_pdc_max']:.2f} mW; S21 min {m['mc_s21_140_min']:.2f} dB")
+    return out
+
+
 def _estimate(block: str, mp: int) -> int:
-    """Draw, check and extract the layout; write its layout estimate beside the schematic."""
+    """Draw, check and extract the layout; write its layout estimate beside the schematic. A block with no layout
+    generator and a structure map (circuits/<block>/estimate_from_stage.toml): its estimate predicted instead."""
     import shutil
-    from . import estimate, signoff
+    from . import estimate, layout, signoff, xschem
+    if estimate.map_path(block).exists() and not (layout.GENERATORS / f"{block}.py").exists():
+        # no layout of this block yet: its estimate is predicted from the stage's extraction (estimate.predict)
+        try:
+            out = estimate.write_prediction(block, estimate.predict(block))
+        except (estimate.EstimateError, xschem.NetlistError) as e:
+            print(f"error: {e}")
+            return 2
+        print(f"wrote {out}: predicted from the stage's extraction, not extracted")
+        for net, c in sorted(estimate.per_net(estimate.read(block)).items(), key=lambda x: -x[1]):
+            print(f"  {net:<12} {c * 1e15:7.2f} fF")
+        return 0
     folder = BUILD / block / "estimate"
     lay = signoff.layout_signoff(block, folder, signoff.schematic_view(block, folder / "schematic_view"), mp)
     if lay["drc"].total or not lay["lvs"].match or "estimate_fresh" not in lay:

@@ -58,6 +58,42 @@ def hbts(dut_netlist: str) -> list[Hbt]:
     return out
 
 
+def hbts_hier(dut_netlist: str, top: str) -> list[Hbt]:
+    """Every npn13G2 under the .subckt `top`, walked through its subcircuits: name is the instance path below the
+    top (xcas1.xq1), nets are named as ngspice names them seen from the top (a pin of the top keeps its name, an
+    inner net is xcas1.m)."""
+    subs: dict[str, tuple[list[str], list[list[str]]]] = {}
+    cur = None
+    for ln in dut_netlist.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = subs.setdefault(t[1].lower(), ([x for x in t[2:] if "=" not in x], []))
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and t[0][0] in "xX":
+            cur[1].append(t)
+    if top.lower() not in subs:
+        raise ValueError(f"no .subckt {top} in the netlist")
+    out: list[Hbt] = []
+
+    def walk(name: str, nets: dict[str, str], path: str) -> None:
+        pins, insts = subs[name]
+        for t in insts:
+            pos = [x for x in t[1:] if "=" not in x]
+            model, nodes = pos[-1].lower(), pos[:-1]
+            mapped = [nets.get(n, f"{path}{n}") for n in nodes]
+            if model == "npn13g2":
+                m = re.search(r"\bnx=(\d+)", " ".join(t), re.I)
+                out.append(Hbt(f"{path}{t[0]}".lower(), int(m.group(1)) if m else 1, *mapped[:3]))
+            elif model in subs:
+                walk(model, dict(zip(subs[model][0], mapped)), f"{path}{t[0].lower()}.")
+
+    walk(top.lower(), {p: p for p in subs[top.lower()][0]}, "")
+    return out
+
+
 def node_voltage(dut_netlist: str, bench: str, net: str, top: str = "x1") -> str:
     """ngspice expression for the voltage of a DUT net seen from the bench ('' for ground)."""
     pins = next(ln.split()[2:] for ln in dut_netlist.splitlines() if ln.lower().startswith(".subckt"))
@@ -74,12 +110,18 @@ def vce_expr(view: "View", h: Hbt) -> str:
     return f"{c or '0'}{'-' + e if e else ''}"
 
 
-def bench_body(tb_netlist: str, dut: str) -> str:
-    """xschem's bench netlist without its .end and without the DUT's own .subckt (the view supplies it)."""
+def bench_body(tb_netlist: str, dut: str, dut_text: str = "") -> str:
+    """xschem's bench netlist without its .end and without the DUT's own .subckt, nor any other .subckt or
+    .include that the DUT's netlist (dut_text) defines: the view supplies them."""
+    own = {dut.lower()} | {ln.split()[1].lower() for ln in dut_text.splitlines()
+                           if ln.strip().lower().startswith(".subckt") and len(ln.split()) > 1}
+    incs = {ln.strip() for ln in dut_text.splitlines() if ln.strip().lower().startswith(".include")}
     out, skip = [], False
     for ln in tb_netlist.splitlines():
         low = ln.strip().lower()
-        if low.startswith(".subckt") and low.split()[1] == dut.lower():
+        if ln.strip() in incs:
+            continue
+        if low.startswith(".subckt") and low.split()[1] in own:
             skip = True
         if not skip and low not in (".end",) and not low.startswith("**.ends"):
             out.append(ln)
@@ -113,6 +155,16 @@ PIN_DBM = (-30, -20, -16, -13, -10, -8, -6, -4, -2, 0)  # port available power s
 BAND = (125e9, 155e9)
 
 
+def settings(block: str) -> dict:
+    """benches/<block>/settings.toml (the sweeps of the block's benches), empty when the block keeps the defaults."""
+    import tomllib
+    p = BENCHES / block / "settings.toml"
+    try:
+        return tomllib.loads(p.read_text()) if p.exists() else {}
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"{p}: {e}") from None
+
+
 def render(block: str, bench: str, view: View, corner: str, mismatch: bool = False, **kw) -> str:
     tpl = _ENV.get_template(f"{block}/{bench}.sp.j2")
     return tpl.render(title=f"{block} {bench}", view=view.name, corner=corner, libs=libs(corner, mismatch),
@@ -124,28 +176,52 @@ def _amp(pin_dbm: float) -> float:
 
 
 def run_sp(block: str, view: View, corner: str, folder: Path) -> dict:
-    r = ngspice.run(render(block, "sp", view, corner, **SP), folder)
+    r = ngspice.run(render(block, "sp", view, corner, **settings(block).get("sp", SP)), folder)
     d = r.dat("sp.dat")
     f = d[:, 0]
     s = {k: d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i] for i, k in enumerate(("s11", "s21", "s12", "s22"))}
     nf = measure.nf_ieee_db(d[:, 13])          # ngspice refers NF to 300.15 K: the IEEE figure refers to 290 K
     s21 = measure.db(s["s21"])
-    return {"f_hz": f, **s, "nf_db": nf, "nf_sim_db": d[:, 13],
-            "s21_140": measure.at(f, s21, F0),
-            "s21_flat": measure.flatness_db(f, s21, *BAND),
-            "s11_band": measure.worst_in_band(f, measure.db(s["s11"]), *BAND),
-            "nf_band": measure.worst_in_band(f, nf, *BAND)}
+    out = {"f_hz": f, **s, "nf_db": nf, "nf_sim_db": d[:, 13],
+           "s21_140": measure.at(f, s21, F0),
+           "s21_flat": measure.flatness_db(f, s21, *BAND),
+           "s11_band": measure.worst_in_band(f, measure.db(s["s11"]), *BAND),
+           "nf_band": measure.worst_in_band(f, nf, *BAND),
+           "ripple": float(np.ptp(measure.band(f, s21, *BAND)))}
+    out.update(band_edges(f, s21))
+    return out
+
+
+def band_edges(f_hz, s21_db) -> dict:
+    """The -3 dB band around the S21 peak (GHz): its edges, width and width over centre (%). An edge the sweep
+    does not reach is NaN (a figure that cannot pass), never the sweep's end."""
+    f_hz, g = np.asarray(f_hz), np.asarray(s21_db)
+    lo, hi = measure.bandwidth_3db(f_hz, g)
+    k = int(np.argmax(g))
+    if lo <= f_hz[0] and g[0] >= g[k] - 3.0:
+        lo = math.nan
+    if hi >= f_hz[-1] and g[-1] >= g[k] - 3.0:
+        hi = math.nan
+    bw = hi - lo
+    return {"f3db_lo": lo / 1e9, "f3db_hi": hi / 1e9, "bw3db": bw / 1e9, "frac_bw": 100 * bw / ((hi + lo) / 2)}
 
 
 def run_noise(block: str, view: View, corner: str, folder: Path) -> dict:
-    r = ngspice.run(render(block, "noise", view, corner, f0=F0), folder)
+    """.noise with the 50 ohm port as the source (IEEE NF, T0 = 290 K): at 140 GHz, or over the band when the
+    block's settings give one (its worst point is the row nf_band)."""
+    sw = settings(block).get("noise")
+    if not sw:
+        r = ngspice.run(render(block, "noise", view, corner, f0=F0), folder)
+        return {"nf_140_noise": float(measure.nf_from_input_noise(r.dat("noise.dat")[0, 1]))}
+    r = ngspice.run(render(block, "noise", view, corner, **sw), folder)
     d = r.dat("noise.dat")
-    return {"nf_140_noise": float(measure.nf_from_input_noise(d[0, 1]))}      # IEEE, T0 = 290 K
+    f, nf = d[:, 0], measure.nf_from_input_noise(d[:, 1])
+    return {"f_noise_hz": f, "nf_noise_db": nf, "nf_band": float(nf.max()), "nf_140_noise": measure.at(f, nf, F0)}
 
 
 def run_stab(block: str, view: View, corner: str, folder: Path) -> dict:
     """Edwards-Sinsky mu over 1-300 GHz: the lowest value and where it sits."""
-    r = ngspice.run(render(block, "stab", view, corner, **STAB), folder)
+    r = ngspice.run(render(block, "stab", view, corner, **settings(block).get("stab", STAB)), folder)
     d = r.dat("stab.dat")
     f = d[:, 0]
     s = [d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i] for i in range(4)]
@@ -163,6 +239,10 @@ def cascode_base(view: View) -> Hbt:
     return cb[0]
 
 
+def _vce_probes(view: View) -> dict:
+    return {"vce": [(h.name, vce_expr(view, h)) for h in view.hbts]}
+
+
 def _drive_probes(view: View) -> dict:
     dut, bench = view.dut.read_text(), view.bench.read_text()
     return {"vce": [(h.name, vce_expr(view, h)) for h in view.hbts],
@@ -170,7 +250,22 @@ def _drive_probes(view: View) -> dict:
 
 
 def run_op(block: str, view: View, corner: str, folder: Path) -> dict:
+    """DC power, every HBT's Vce, and the mirror-driven HBT's collector current: one (the stage) or one per stage
+    (a table with [design] stages: each against its design value, |Ic/Ic_design - 1| in %)."""
+    from . import spec
+    design = spec.load(block).design
     vecs = [vce_expr(view, h) for h in view.hbts]
+    if design.get("stages"):
+        stages = sorted(design["stages"])
+        ics = [f"@q.x1.{design['stages'][k].lower()}.qnpn13g2[ic]" for k in stages]
+        r = ngspice.run(render(block, "op", view, corner, vecs=vecs, ics=ics), folder)
+        d = r.dat("op.dat").ravel()[1::2]
+        icc, ic = -d[0], {k: float(d[1 + i]) * 1e3 for i, k in enumerate(stages)}
+        vce = {h.name: float(d[1 + len(stages) + i]) for i, h in enumerate(view.hbts)}
+        out = {"pdc": 2.0 * icc * 1e3, "icc_ma": icc * 1e3, "ic_ma": ic, "vce": vce, "vce_max": max(vce.values())}
+        for k in stages:
+            out[f"ic{k}_dev"] = abs(ic[k] / float(design["ic_ma"][k]) - 1) * 100
+        return out
     text = render(block, "op", view, corner, vecs=vecs, ce=next(h for h in view.hbts if h.name == view.ce))
     r = ngspice.run(text, folder)
     d = r.dat("op.dat").ravel()[1::2]
@@ -183,13 +278,17 @@ def run_op(block: str, view: View, corner: str, folder: Path) -> dict:
 _FOURIER = re.compile(r"^\s*1\s+1\.4e\+11\s+([0-9.eE+-]+)", re.M)
 
 
-def run_tran(block: str, view: View, corner: str, folder: Path, pin_dbm=PIN_DBM, tstep: float = TRAN["tstep"],
-             tstop: float = TRAN["tstop"], decks: int = 1) -> dict:
+def run_tran(block: str, view: View, corner: str, folder: Path, pin_dbm=None, tstep: float | None = None,
+             tstop: float | None = None, decks: int = 1) -> dict:
     """Output P1dB from a .tran per port amplitude (Fourier of the last period), and at each amplitude the peak
     instantaneous Vce of every HBT over the last period; the peaks at the P1dB drive are interpolated in Pin.
     `decks` > 1 splits the amplitudes over that many decks run side by side (each its own folder)."""
+    sw = settings(block).get("tran", {})
+    pin_dbm = pin_dbm if pin_dbm is not None else tuple(sw.get("pin_dbm", PIN_DBM))
+    tstep = tstep if tstep is not None else (T0 / sw["steps_per_period"] if sw else TRAN["tstep"])
+    tstop = tstop if tstop is not None else (sw["periods"] * T0 if sw else TRAN["tstop"])
     amps = [_amp(p) for p in pin_dbm]
-    pr = _drive_probes(view)
+    pr = _vce_probes(view)
     parts = [list(range(len(amps)))[i::decks] for i in range(decks)]
     runs = ngspice.run_many([(render(block, "tran", view, corner, amplitudes=[f"{amps[k]:.6g}" for k in idx], f0=F0,
                                      tstep=tstep, tstop=tstop, t_from=tstop - T0, vce=pr["vce"]),
@@ -242,6 +341,10 @@ def run_drive(block: str, view: View, corner: str, folder: Path, pin_dbm: float)
 def run_mc(block: str, view: View, folder: Path, runs: int, seed: int, corner: str = "typ",
            mismatch: bool = True) -> dict:
     """The fixed-seed Monte Carlo (mismatch=False: the same bench on the nominal sections, every run alike)."""
+    from . import spec
+    design = spec.load(block).design
+    if design.get("stages"):
+        return _run_mc_stages(block, view, folder, runs, seed, corner, mismatch, design)
     ce = next(h for h in view.hbts if h.name == view.ce)
     text = render(block, "mc", view, corner, mismatch=mismatch, runs=runs, seed=seed, ic=ce.vec("ic"), points=9,
                   f1=100e9, f2=180e9)
@@ -264,3 +367,41 @@ def mc_result(runs: int, seed: int, icc, ic, s21_140_db) -> dict:
     return {"runs": runs, "seed": seed, "pdc_mw": 2.0 * icc * 1e3, "ic_ma": ic * 1e3, "s21_140_db": s21,
             "mc_pdc_max": float(2.0 * icc.max() * 1e3), "mc_s21_140_min": float(s21.min()),
             "ic_mean_ma": float(ic.mean() * 1e3), "ic_sigma_ma": float(ic.std(ddof=1) * 1e3)}
+
+
+def _run_mc_stages(block: str, view: View, folder: Path, runs: int, seed: int, corner: str, mismatch: bool,
+                   design: dict) -> dict:
+    """The Monte Carlo of a multi-stage block: each stage's mirror current, the supply current, S21 and NF at
+    140 GHz per run."""
+    stages = sorted(design["stages"])
+    ics = [f"@q.x1.{design['stages'][k].lower()}.qnpn13g2[ic]" for k in stages]
+    sw = settings(block).get("mc", dict(points=9, f1=100e9, f2=180e9))
+    r = ngspice.run(render(block, "mc", view, corner, mismatch=mismatch, runs=runs, seed=seed, ics=ics, **sw), folder)
+    ops = re.findall(r"^mcrun (\d+) icc (.*)$", r.stdout, re.M)
+    sps = re.findall(r"^\"?mcsp (\d+) ([^\"\n]*)\"?\s*$", r.stdout, re.M)
+    nfs = re.findall(r"^\"?mcnf (\d+) ([^\"\n]*)\"?\s*$", r.stdout, re.M)
+    if not len(ops) == len(sps) == len(nfs) == runs:
+        raise ngspice.SimError(f"{r.deck}: {len(ops)}/{len(sps)}/{len(nfs)} of {runs} Monte Carlo runs reported")
+    vals = np.array([[float(x) for x in o[1].split()] for o in ops])
+    f = np.linspace(sw["f1"], sw["f2"], int(sw["points"]))
+    s21 = np.array([measure.at(f, [float(x) for x in s[1].split()], F0) for s in sps])
+    nf = np.array([measure.at(f, measure.nf_ieee_db([float(x) for x in n[1].split()]), F0) for n in nfs])
+    return mc_stage_result(runs, seed, vals[:, 0], {k: vals[:, 1 + i] for i, k in enumerate(stages)}, s21, nf)
+
+
+def mc_stage_result(runs: int, seed: int, icc, ic: dict, s21_140_db, nf_140_db) -> dict:
+    """The Monte Carlo's figures of a multi-stage block from its runs (supply current A, each stage's mirror
+    current A, S21 and NF at 140 GHz dB): the rows hold each stage's spread (one sigma, % of its mean), the highest
+    DC power, mean + 3 sigma of the power, the lowest S21 and the highest NF."""
+    icc, s21, nf = (np.asarray(x, float) for x in (icc, s21_140_db, nf_140_db))
+    pdc = 2.0 * icc * 1e3
+    out = {"runs": runs, "seed": seed, "pdc_mw": pdc, "s21_140_db": s21, "nf_140_db": nf,
+           "ic_ma": {k: np.asarray(v, float) * 1e3 for k, v in ic.items()},
+           "mc_pdc_max": float(pdc.max()), "mc_pdc_3sigma": float(pdc.mean() + 3 * pdc.std(ddof=1)),
+           "mc_s21_140_min": float(s21.min()), "mc_nf_140_max": float(nf.max()),
+           "ic_mean_ma": {k: float(np.mean(v) * 1e3) for k, v in ic.items()},
+           "ic_sigma_ma": {k: float(np.std(v, ddof=1) * 1e3) for k, v in ic.items()}}
+    for k, v in ic.items():
+        v = np.asarray(v, float)
+        out[f"mc_ic{k}_sigma"] = float(100 * v.std(ddof=1) / v.mean())
+    return out

@@ -1,13 +1,18 @@
 """Centre a block on its table: Nelder-Mead over the sizes its `circuits/<block>/centre.toml` frees, maximising a
-soft minimum of the margins of the table's .sp rows over the listed corners (-tau ln sum exp(-m / tau), tau in dB:
-the worst margin leads, the next ones still count, so a row that no size can help does not drag the others to their
-limits), on the view the sign-off gates first (the schematic in its bench with the committed layout estimate). Deterministic: a fixed start (the schematic as drawn), a fixed
-initial simplex and a budget counted in evaluations, never in seconds.
+soft minimum of the margins of the table's binding .sp rows over the listed corners and views
+(-tau ln sum exp(-m / tau): the worst margin leads, the next ones still count, so a row that no size can help does not
+drag the others to their limits). Each margin is divided by its aim (centre.toml [aim]: 2 dB of S21, 10 GHz of band
+edge, ... ; 1 when none is set), so rows in dB and in GHz weigh alike. Views: the ones centre.toml names (the LNA:
+the schematic as drawn and annotated with its layout estimate), else the view the sign-off gates first.
+Deterministic: a fixed start (the schematic as drawn), an initial simplex drawn from a fixed seed (scipy, numpy's
+default_rng(seed)) and a budget counted in evaluations, never in seconds.
 
     python -m lumnet centre stage [--evals 150] [--write]
+    python -m lumnet centre lna --evals 600 --write
 
-`--write` puts the result into the block's .sch (each size on its instance line); the layout and its estimate then
-follow with `python -m lumnet estimate <block>`.
+A size is named `inst` (the block's own schematic) or `cell/inst` (an instance inside the subcircuit `cell`, drawn in
+circuits/<block>/<cell>.sch). `--write` puts the result into the schematics (each size on its instance line); for a
+block with a layout, the layout and its estimate then follow with `python -m lumnet estimate <block>`.
 """
 from __future__ import annotations
 
@@ -35,14 +40,23 @@ class Param:
     lo: float
     hi: float
     grid: float        # the layout's grid for this size (um)
+    cell: str = ""     # the subcircuit that holds the instance ("" : the block itself)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}/{self.inst}" if self.cell else self.inst
+
+
+def _param(p: dict) -> Param:
+    cell, _, inst = p["inst"].rpartition("/")
+    return Param(inst, p["kind"], float(p["lo"]), float(p["hi"]), float(p.get("grid", 0.5)), cell)
 
 
 def load(block: str) -> tuple[list[Param], dict]:
     path = CIRCUITS / block / "centre.toml"
     try:
         d = tomllib.loads(path.read_text())
-        params = [Param(p["inst"], p["kind"], float(p["lo"]), float(p["hi"]), float(p.get("grid", 0.5)))
-                  for p in d["param"]]
+        params = [_param(p) for p in d["param"]]
     except FileNotFoundError:
         raise CentreError(f"{path}: no centring set-up for {block}") from None
     except (KeyError, tomllib.TOMLDecodeError) as e:
@@ -50,15 +64,26 @@ def load(block: str) -> tuple[list[Param], dict]:
     return params, d
 
 
-def _inst_line(text: str, inst: str) -> re.Match:
-    m = re.search(rf"^X{re.escape(inst)}\s.*$", text, re.M | re.I)
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Where the subcircuit `cell` sits in a netlist ("" : the whole text)."""
+    if not cell:
+        return 0, len(text)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not m:
-        raise CentreError(f"no instance X{inst} in the netlist")
+        raise CentreError(f"no .subckt {cell} in the netlist")
+    return m.start(), m.end()
+
+
+def _inst_line(text: str, inst: str, cell: str = "") -> re.Match:
+    a, b = _cell_span(text, cell)
+    m = re.compile(rf"^X{re.escape(inst)}\s.*$", re.M | re.I).search(text, a, b)
+    if not m:
+        raise CentreError(f"no instance X{inst} in the netlist" + (f" (.subckt {cell})" if cell else ""))
     return m
 
 
 def read_value(text: str, p: Param) -> float:
-    ln = _inst_line(text, p.inst).group(0)
+    ln = _inst_line(text, p.inst, p.cell).group(0)
     if p.kind == "line":
         return float(re.search(r"\bl=([0-9.]+)u\b", ln).group(1))
     return float(re.search(r"\bw=([0-9.eE+-]+)", ln).group(1)) * 1e6
@@ -72,7 +97,7 @@ def resized(ln: str, p: Param, v: float) -> str:
 
 
 def set_value(text: str, p: Param, v: float) -> str:
-    m = _inst_line(text, p.inst)
+    m = _inst_line(text, p.inst, p.cell)
     return text[:m.start()] + resized(m.group(0), p, v) + text[m.end():]
 
 
@@ -80,111 +105,169 @@ def snap(p: Param, v: float) -> float:
     return float(min(p.hi, max(p.lo, round(v / p.grid) * p.grid)))
 
 
-def margins(block: str, view: benches.View, corners: list[str], folder: Path) -> dict:
-    """(row, corner) -> margin (row units, positive when met) of every .sp row of the table."""
+def margins(block: str, view: benches.View, corners: list[str], folder: Path, aims: dict | None = None) -> dict:
+    """(row, corner) -> margin of every binding .sp row of the table, positive when met, divided by the row's aim
+    when `aims` names one (so that dB and GHz weigh alike)."""
     table = spec.load(block)
-    rows = [r for r in table.rows if r.bench == "sp"]
+    rows = [r for r in table.rows if r.bench == "sp" and r.binding]
+    aims = aims or {}
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
         res = dict(zip(corners, pool.map(lambda c: benches.run_sp(block, view, c, folder / c), corners)))
-    return {(r.id, c): r.margin(res[c][r.id]) for r in rows for c in corners}
+    return {(r.id, c): r.margin(res[c][r.id]) / float(aims.get(r.id, 1.0)) for r in rows for c in corners}
+
+
+def _views(block: str, cfg: dict, folder: Path) -> list[benches.View]:
+    from . import signoff
+    names = cfg.get("views")
+    if not names:
+        return [signoff.schematic_view(block, folder / "view")]
+    return [signoff.schematic_view(block, folder / f"view_{v}", annotate=(v == "annotated"), name=v) for v in names]
+
+
+def all_margins(block: str, views: list[benches.View], corners: list[str], folder: Path, aims: dict) -> dict:
+    """(row, corner, view) -> margin over every view (each its own bench), all runs in one pool."""
+    table = spec.load(block)
+    rows = [r for r in table.rows if r.bench == "sp" and r.binding]
+    tasks = [(v, c) for v in views for c in corners]
+    with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
+        res = list(pool.map(lambda t: benches.run_sp(block, t[0], t[1], folder / t[0].name / t[1]), tasks))
+    return {(r.id, c, v.name): r.margin(d[r.id]) / float(aims.get(r.id, 1.0))
+            for (v, c), d in zip(tasks, res) for r in rows}
+
+
+def _nan_low(m: np.ndarray) -> np.ndarray:
+    return np.where(np.isnan(m), -10.0, m)       # a figure that cannot be measured (an edge off the sweep) is bad
 
 
 def centre(block: str, evals: int = 150, write: bool = False) -> dict:
     from scipy.optimize import minimize
-    from . import signoff
     params, cfg = load(block)
     corners = list(cfg.get("corners", ["typ", "hbt_bcs", "hbt_wcs"]))
+    aims = dict(cfg.get("aim", {}))
     folder = BUILD / block / "centre"
-    view0 = signoff.schematic_view(block, folder / "view")
-    text0 = view0.dut.read_text()
+    views0 = _views(block, cfg, folder)
+    text0 = views0[0].dut.read_text()
     x0 = np.array([read_value(text0, p) for p in params])
     span = np.array([p.hi - p.lo for p in params])
     count = {"n": 0}
     seen: dict[tuple, float] = {}
     tau = float(cfg.get("tau_db", 0.25))
 
-    def view_of(x, tag: str) -> benches.View:
+    def views_of(x, tag: str) -> list[benches.View]:
         text = text0
         for p, v in zip(params, x):
             text = set_value(text, p, snap(p, v))
         d = folder / tag
         d.mkdir(parents=True, exist_ok=True)
         (d / "dut.spice").write_text(text)
-        return benches.View(view0.name, (d / "dut.spice").resolve(), view0.bench, view0.ce, view0.hbts)
+        return [benches.View(v.name, (d / "dut.spice").resolve(), v.bench, v.ce, v.hbts) for v in views0]
 
-    from .faults import FAULTS, edit as fault_edit
-    must_miss = [(f, float(cfg.get("fault_miss_db", 0.3))) for f in FAULTS
+    from .faults import FAULTS_OF, apply as fault_apply
+    must_miss = [(f, float(cfg.get("fault_miss_db", 0.3))) for f in FAULTS_OF.get(block, ())
                  if f.check == "spec" and f.name in cfg.get("faults", [])]
 
-    def fault_penalty(view: benches.View, tag: str) -> float:
-        """A planted schematic fault must still miss a row by fault_miss_db: how far short of that it falls."""
-        out = 0.0
-        for f, by in must_miss:
-            fv = benches.View(view.name, view.dut.parent / f"fault_{f.name}.spice", view.bench, view.ce, view.hbts)
-            fv.dut.write_text(fault_edit(view.dut.read_text(), f.device, f.scale))
-            m = margins(block, fv, corners, folder / tag / f.name)
-            out += max(0.0, min(m.values()) + by)
-        return out
+    def fault_views(views: list[benches.View]) -> list[benches.View]:
+        return [benches.View(f"fault_{f.name}", _fault_dut(views[0], f, fault_apply, block), views[0].bench,
+                             views[0].ce, views[0].hbts) for f, _ in must_miss]
 
     def worst(x) -> float:
+        """The soft minimum of the margins over rows, corners and views, less 10 x how far each planted fault falls
+        short of missing a row by fault_miss_db (a fault that the table stops catching is a design that fails)."""
         key = tuple(snap(p, v) for p, v in zip(params, x))
         if key not in seen:
             count["n"] += 1
-            v = view_of(key, "eval")
-            m = np.array(list(margins(block, v, corners, folder / "eval").values()))
+            vs = views_of(key, "eval")
+            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims)
+            m = _nan_low(np.array([v for k, v in allm.items() if not k[2].startswith("fault_")]))
             soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
-            seen[key] = soft - 10.0 * fault_penalty(v, "eval_faults")
+            pen = sum(max(0.0, float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
+                          + by) for f, by in must_miss)
+            seen[key] = soft - 10.0 * pen
+            if count["n"] % 25 == 0:
+                print(f"centre {block}: {count['n']} evaluations, best so far {max(seen.values()):.3f}", flush=True)
         return -seen[key]
 
     worst(x0)
-    simplex = [x0] + [x0 + np.eye(len(x0))[i] * 0.08 * span[i] for i in range(len(x0))]
+    rng = np.random.default_rng(int(cfg.get("seed", 20261217)))
+    step = float(cfg.get("simplex_step", 0.08))
+    simplex = [x0] + [x0 + np.eye(len(x0))[i] * step * span[i] * rng.choice((-1.0, 1.0)) for i in range(len(x0))]
     res = minimize(worst, x0, method="Nelder-Mead",
                    options={"maxfev": evals, "initial_simplex": np.array(simplex), "xatol": 0.25, "fatol": 0.005})
     best = np.array([snap(p, v) for p, v in zip(params, res.x)])
-    m0 = margins(block, view_of(x0, "start"), corners, folder / "start")
-    m1 = margins(block, view_of(best, "best"), corners, folder / "best")
-    bv = view_of(best, "best")
-    fault_short = {f.name: min(margins(block, benches.View(bv.name, _fault_dut(bv, f, fault_edit), bv.bench, bv.ce,
-                                                           bv.hbts), corners, folder / "best_faults" / f.name).values())
+    m0 = all_margins(block, views_of(x0, "start"), corners, folder / "start", aims)
+    m1 = all_margins(block, views_of(best, "best"), corners, folder / "best", aims)
+    fm = all_margins(block, fault_views(views_of(best, "best_faults")), corners, folder / "best_faults", aims)
+    fault_short = {f.name: float(_nan_low(np.array([v for k, v in fm.items() if k[2] == f"fault_{f.name}"])).min())
                    for f, _ in must_miss}
-    out = {"params": [(p.inst, p.kind, float(a), float(b)) for p, a, b in zip(params, x0, best)],
-           "faults": fault_short,
-           "worst_start": min(m0.values()), "worst_best": min(m1.values()), "evals": count["n"], "margins": (m0, m1),
-           "corners": corners}
+    out = {"params": [(p.name, p.kind, float(a), float(b)) for p, a, b in zip(params, x0, best)],
+           "faults": fault_short, "aims": aims, "block": block,
+           "worst_start": float(np.nanmin(list(m0.values()))), "worst_best": float(np.nanmin(list(m1.values()))),
+           "evals": count["n"], "margins": (m0, m1), "corners": corners, "views": [v.name for v in views0]}
     if write:
         write_sch(block, params, best)
     return out
 
 
-def _fault_dut(view: benches.View, f, fault_edit) -> Path:
+def _fault_dut(view: benches.View, f, fault_apply, block: str) -> Path:
     p = view.dut.parent / f"fault_{f.name}.spice"
-    p.write_text(fault_edit(view.dut.read_text(), f.device, f.scale))
+    p.write_text(fault_apply(view.dut.read_text(), block, f))
     return p
 
 
-def write_sch(block: str, params: list[Param], values, sch: Path | None = None) -> Path:
-    """Each size onto its instance line of circuits/<block>/<block>.sch (xschem attributes l=..u, w=/l=..e-6)."""
-    sch = Path(sch or CIRCUITS / block / f"{block}.sch")
-    text = sch.read_text()
+def write_sch(block: str, params: list[Param], values, sch: Path | None = None) -> list[Path]:
+    """Each size onto its instance line (xschem attributes l=..u, w=/l=..e-6): a size of the block's own schematic
+    into circuits/<block>/<block>.sch (or `sch`), a size `cell/inst` into circuits/<block>/<cell>.sch."""
+    files: dict[Path, str] = {}
     for p, v in zip(params, values):
+        f = Path(sch) if (sch and not p.cell) else CIRCUITS / block / f"{p.cell or block}.sch"
+        if not f.exists():
+            raise CentreError(f"{f}: no schematic for the size {p.name}")
+        text = files.get(f) or f.read_text()
         pat = re.compile(rf"^(C \{{[^}}]*\}}[^{{]*\{{name={re.escape(p.inst)}\s[^\n]*)$", re.M)
         m = pat.search(text)
         if not m:
-            raise CentreError(f"{sch}: no instance named {p.inst}")
-        text = text[:m.start(1)] + resized(m.group(1), p, v) + text[m.end(1):]
-    sch.write_text(text)
-    return sch
+            raise CentreError(f"{f}: no instance named {p.inst}")
+        files[f] = text[:m.start(1)] + resized(m.group(1), p, v) + text[m.end(1):]
+    for f, text in files.items():
+        f.write_text(text)
+    return list(files)
 
 
 def format_result(r: dict) -> str:
-    lines = [f"{'size':<8}{'kind':<6}{'start um':>10}{'centred um':>12}"]
-    lines += [f"{i:<8}{k:<6}{a:>10g}{b:>12g}" for i, k, a, b in r["params"]]
+    lines = [f"{'size':<18}{'kind':<6}{'start um':>10}{'centred um':>12}"]
+    lines += [f"{i:<18}{k:<6}{a:>10g}{b:>12g}" for i, k, a, b in r["params"]]
     m0, m1 = r["margins"]
-    lines.append(f"\n{'row':<12}{'corner':<10}{'margin start':>14}{'margin centred':>16}")
+    aims = r.get("aims", {})
+    lines.append(f"\n{'row':<12}{'corner':<10}{'view':<11}{'margin start':>14}{'margin centred':>16}   "
+                 f"(in units of the row's aim: {', '.join(f'{k} {v:g}' for k, v in aims.items()) or 'none'})")
     for key in sorted(m0):
-        lines.append(f"{key[0]:<12}{key[1]:<10}{m0[key]:>14.2f}{m1[key]:>16.2f}")
+        c = key[1] if len(key) > 1 else ""
+        v = key[2] if len(key) > 2 else ""
+        lines.append(f"{key[0]:<12}{c:<10}{v:<11}{m0[key]:>14.2f}{m1[key]:>16.2f}")
+    hand = hand_table(r.get("block", ""))
+    if hand:
+        lines += ["", hand]
     lines.append(f"\nworst margin {r['worst_start']:.2f} -> {r['worst_best']:.2f} after {r['evals']} evaluations "
                  f"(corners {', '.join(r['corners'])})")
     for name, m in r.get("faults", {}).items():
         lines.append(f"planted fault {name} at the centred sizes: worst margin {m:.2f} (must be below 0)")
     return "\n".join(lines)
+
+
+def hand_table(block: str) -> str:
+    """The hand analysis beside the simulation: circuits/<block>/hand.toml's [figures] (row -> corner -> value)."""
+    p = CIRCUITS / block / "hand.toml" if block else None
+    if not p or not p.exists():
+        return ""
+    try:
+        d = tomllib.loads(p.read_text())
+    except tomllib.TOMLDecodeError as e:
+        return f"{p}: {e}"
+    figs = d.get("figures", {})
+    if not figs:
+        return ""
+    out = [f"hand analysis ({p.relative_to(ROOT)}), to hold beside the simulated figures of the sign-off:"]
+    for row, per in figs.items():
+        if isinstance(per, dict):
+            out.append(f"  {row:<14}" + "  ".join(f"{c} {v:g}" for c, v in per.items() if isinstance(v, (int, float))))
+    return "\n".join(out)

@@ -33,6 +33,48 @@ FAULTS = (
     Fault("short", "two nets shorted in the layout", "lvs"),
 )
 
+# The LNA's schematic faults (issue 7), each to be caught by its table: a device path goes through the hierarchy
+# (CAS2/Q1: the instance Q1 in the subcircuit that CAS2 uses; that subcircuit is copied for CAS2 alone).
+LNA_FAULTS = (
+    Fault("nx_half_stage2", "stage 2's common-emitter HBT (CAS2.Q1) at half its emitter multiplicity (gain)", "spec",
+          device="XCAS2/XQ1", scale={"Nx": 0.5}),
+    Fault("cs_half_mn3", "MN3's coupling cap CS at half its area (band)", "spec", device="XMN3/XCs",
+          scale={"w": 1 / math.sqrt(2), "l": 1 / math.sqrt(2)}),
+    Fault("rref_half_stage2", "stage 2's mirror reference resistor Rref at half its value, w doubled (power)", "spec",
+          device="XBIAS2/XRref", scale={"w": 2.0}),
+)
+FAULTS_OF = {"stage": FAULTS, "lna": LNA_FAULTS}
+
+
+def _subckt(text: str, name: str) -> re.Match:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    return m
+
+
+def edit_path(dut_text: str, top: str, path: list[str], scale: dict) -> str:
+    """Scale parameters of the device at `path` below .subckt `top` (e.g. ["XCAS2", "XQ1"]): the subcircuit the
+    first instance uses is copied under a name of its own, edited there, and that instance alone points to it."""
+    if len(path) == 1:
+        m = _subckt(dut_text, top)
+        return dut_text[:m.start()] + edit(m.group(0), path[0], scale).rstrip("\n") + dut_text[m.end():]
+    m = _subckt(dut_text, top)
+    body = m.group(0)
+    line = next((ln for ln in body.splitlines() if ln.split() and ln.split()[0] == path[0]), None)
+    if line is None:
+        raise ValueError(f"no instance {path[0]} in .subckt {top}")
+    pos = [x for x in line.split() if "=" not in x]
+    cell, new = pos[-1], f"{pos[-1]}_{path[0].lower()}"
+    copy = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{new}", _subckt(dut_text, cell).group(0),
+                  flags=re.I)
+    copy = edit_path(copy, new, path[1:], scale)
+    pos_i = line.split().index(cell)
+    t = line.split()
+    t[pos_i] = new
+    body = body.replace(line, " ".join(t))
+    return dut_text[:m.start()] + body + dut_text[m.end():] + "\n" + copy + "\n"
+
 
 def edit(dut_text: str, device: str, scale: dict) -> str:
     """Scale parameters of one instance line of a netlist (Nx stays an integer)."""
@@ -54,11 +96,20 @@ def edit(dut_text: str, device: str, scale: dict) -> str:
     return "\n".join(out) + "\n"
 
 
+def apply(dut_text: str, block: str, f: Fault) -> str:
+    """The fault's variant of a DUT netlist (a flat device name, or a path through the hierarchy)."""
+    if "/" in f.device:
+        return edit_path(dut_text, block, f.device.split("/"), f.scale)
+    return edit(dut_text, f.device, f.scale)
+
+
 def spec_caught(block: str, sch: benches.View, f: Fault, folder: Path) -> tuple[bool, str]:
     """The fault variant of the schematic through the table's S-parameter and DC rows at every corner of the
-    table, as the sign-off holds the design: caught when a binding row misses at some corner."""
-    text = edit(sch.dut.read_text(), f.device, f.scale)
-    view = signoff.schematic_view(block, folder, dut_text=text, name=f"fault_{f.name}")
+    table, on the view it is planted in (the schematic, or the annotated view where that is the first gated one):
+    caught when a binding row misses at some corner."""
+    text = apply(sch.dut.read_text(), block, f)
+    view = signoff.schematic_view(block, folder, dut_text=text, name=f"fault_{f.name}",
+                                  annotate=sch.name != "schematic")
     figs, _ = signoff.measure_view(block, view, spec.load(block).corners, folder / "sim", bench_names=("sp", "op"))
     bad = [x for x in figs if x.row.binding and not x.ok]
     return bool(bad), ", ".join(f"{x.row.id}={x.value:.2f} {x.row.unit} at {x.corner} (limit {x.row.op} "
@@ -78,7 +129,7 @@ def layout_caught(block: str, sch: benches.View, f: Fault, folder: Path, mp: int
 
 def run_all(block: str, sch: benches.View, folder: Path, mp: int = 1) -> list[dict]:
     out = []
-    for f in FAULTS:
+    for f in FAULTS_OF.get(block, FAULTS):
         sub = Path(folder) / f"{f.name}_{f.check}"
         if f.check == "spec":
             caught, detail = spec_caught(block, sch, f, sub)

@@ -18,13 +18,22 @@ import numpy as np
 from . import BUILD, ROOT, benches, cpw, drc, estimate, faults, layout, lvs, ngspice, pex, spec, viastack, xschem
 
 CIRCUITS = ROOT / "circuits"
+def run_floorplan(block: str, view: benches.View, corner: str, folder: Path) -> dict:
+    """The core area from the floor-plan estimate (lumnet/floorplan.py) until the block has a layout."""
+    from . import floorplan
+    area, parts = floorplan.core_area_mm2(view.dut.read_text())
+    return {"core_area": area, "core_area_parts": parts}
+
+
 BENCH_OF = {"sp": benches.run_sp, "noise": benches.run_noise, "op": benches.run_op, "tran": benches.run_tran,
-            "stab": benches.run_stab}
+            "stab": benches.run_stab, "floorplan": run_floorplan}
+ONCE = {"floorplan"}          # benches whose figure does not depend on the corner: measured at typ only
 
 
 @dataclass
 class Report:
     block: str
+    level: str = "layout"            # "layout": signed off through DRC, LVS, extraction; "schematic": no layout yet
     figures: list[spec.Figure] = field(default_factory=list)
     curves: dict = field(default_factory=dict)          # (view, corner) -> raw bench data for plots
     mc: dict = field(default_factory=dict)              # view -> MC summary
@@ -42,7 +51,7 @@ class Report:
         return {f"{v}/{c}": d["drive"] for (v, c), d in sorted(self.curves.items()) if "drive" in d}
 
     def as_dict(self) -> dict:
-        return {"block": self.block, "drc": self.drc, "lvs": self.lvs, "extraction": self.extraction,
+        return {"block": self.block, "level": self.level, "drc": self.drc, "lvs": self.lvs, "extraction": self.extraction,
                 "layout": self.layout, "estimate": self.estimate, "viastacks": self.viastacks,
                 "table": [f.as_dict() for f in self.figures],
                 "drive": self.drives(),
@@ -50,16 +59,20 @@ class Report:
 
 
 # --------------------------------------------------------------------------------------------- views
-def schematic_view(block: str, folder: Path, dut_text: str | None = None, name: str | None = None) -> benches.View:
-    """The block netlisted from its xschem schematic (or a given DUT text: a fault variant), in its bench with the
-    committed layout estimate (lumnet/estimate.py) when the block has one. Named for what it is: `annotated`
-    (the schematic plus its layout estimate) when an estimate is attached, `schematic` when none is."""
+def schematic_view(block: str, folder: Path, dut_text: str | None = None, name: str | None = None,
+                   annotate: bool | None = None) -> benches.View:
+    """The block netlisted from its xschem schematic (or a given DUT text: a fault variant), in its bench, with the
+    committed layout estimate (lumnet/estimate.py) when `annotate` (default: when the block has one). Named for
+    what it is: `annotated` (the schematic plus its layout estimate) when an estimate is attached, `schematic`
+    when none is."""
     folder = Path(folder)
     sch = CIRCUITS / block / f"{block}.sch"
     dut = xschem.netlist(sch, folder / "sch")
     if dut_text is not None:
         dut.write_text(dut_text)
-    est = estimate.read(block) if estimate.path(block).exists() else None
+    if annotate is None:
+        annotate = estimate.path(block).exists()
+    est = estimate.read(block) if annotate else None
     return _view(block, name or ("annotated" if est else "schematic"), dut, folder, est)
 
 
@@ -91,13 +104,16 @@ def _view(block: str, name: str, dut: Path, folder: Path, est: dict | None = Non
     check_pins(block, dut)
     tb = xschem.netlist(CIRCUITS / block / f"tb_{block}.sch", folder / "tb", block=False)
     body = folder / "tb" / "bench.spice"
-    text = benches.bench_body(tb.read_text(), block)
+    dut_text = dut.read_text()
+    text = benches.bench_body(tb.read_text(), block, dut_text)
     if est:
-        text += estimate.spice(est, estimate.dut_pins(dut.read_text(), block), estimate.instance_pins(text))
+        text += estimate.spice(est, estimate.dut_pins(dut_text, block), estimate.instance_pins(text))
     body.write_text(text)
-    text = dut.read_text()
-    hb = benches.hbts(text)
-    return benches.View(name, dut.resolve(), body.resolve(), mirror_device(text, hb, spec.load(block).mc), hb)
+    table = spec.load(block)
+    if table.design.get("stages"):          # a multi-stage block: every HBT by its path, each stage's mirror named
+        return benches.View(name, dut.resolve(), body.resolve(), "", benches.hbts_hier(dut_text, block))
+    hb = benches.hbts(dut_text)
+    return benches.View(name, dut.resolve(), body.resolve(), mirror_device(dut_text, hb, table.mc), hb)
 
 
 def mirror_device(dut_text: str, hbts: list[benches.Hbt], mc: dict) -> str:
@@ -121,19 +137,22 @@ def mirror_device(dut_text: str, hbts: list[benches.Hbt], mc: dict) -> str:
 
 # --------------------------------------------------------------------------------------------- figures
 def measure_view(block: str, view: benches.View, corners: list[str], folder: Path,
-                 bench_names: tuple[str, ...] = ("sp", "noise", "op", "tran", "stab"),
-                 drive: bool = True) -> tuple[list[spec.Figure], dict]:
-    """Every row's bench at every corner; then, where the stage compresses, the bias under drive at its P1dB input
-    (benches.run_drive: printed beside the DC Vce row, gating nothing)."""
+                 bench_names: tuple[str, ...] | None = None, drive: bool = True) -> tuple[list[spec.Figure], dict]:
+    """Every row's bench at every corner (a corner-free bench such as the floor plan at typ only), each row's
+    figure from its own bench; then, where the stage compresses and `drive` is on, the bias under drive at its
+    P1dB input (benches.run_drive: printed beside the DC Vce row, gating nothing)."""
     table = spec.load(block)
-    tasks = [(c, b) for c in corners for b in bench_names]
+    if bench_names is None:
+        bench_names = tuple(dict.fromkeys(r.bench for r in table.rows if r.bench))
+    tasks = [(c, b) for c in corners for b in bench_names if b not in ONCE or c == corners[0]]
 
     def one(task):
         c, b = task
         return task, BENCH_OF[b](block, view, c, Path(folder) / view.name / c / b)
 
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
-        results = dict(pool.map(one, tasks))
+        # the long .tran decks first, so that the short runs fill the cores beside them
+        results = dict(pool.map(one, sorted(tasks, key=lambda t: t[1] != "tran")))
         pins = {c: results[(c, "tran")].get("pin_1db_dbm") for c in corners if (c, "tran") in results}
         todo = [c for c, p in pins.items() if drive and p is not None and not math.isnan(p)]
         drives = dict(zip(todo, pool.map(
@@ -142,13 +161,13 @@ def measure_view(block: str, view: benches.View, corners: list[str], folder: Pat
     for c in corners:
         data = {}
         for b in bench_names:
-            data.update(results[(c, b)])
+            data.update(results.get((c, b), {}))
         if c in drives:
             data["drive"] = drives[c]
         curves[(view.name, c)] = data
         for r in table.rows:
-            if r.bench in bench_names:
-                figures.append(spec.Figure(r, c, view.name, data.get(r.id)))
+            if r.bench in bench_names and (c, r.bench) in results:
+                figures.append(spec.Figure(r, c, view.name, results[(c, r.bench)].get(r.id)))
     return figures, curves
 
 
@@ -225,7 +244,44 @@ def _pins(dut_text: str, block: str) -> list[str]:
 
 
 # --------------------------------------------------------------------------------------------- the whole job
+def has_layout(block: str) -> bool:
+    return (ROOT / "layout" / f"{block}.py").exists()
+
+
+def run_schematic(block: str, out: Path | None = None) -> Report:
+    """A block without a layout yet (the LNA): the table on each measured view (schematic as drawn; annotated with
+    the layout estimate predicted from the stage's extraction) at every corner, the fixed-seed Monte Carlo on each,
+    the committed estimate against a fresh prediction, and the planted schematic faults."""
+    folder = BUILD / block
+    table = spec.load(block)
+    rep = Report(block, level="schematic")
+    t0 = time.time()
+    views = {v: schematic_view(block, folder / f"{v}_view", annotate=(v == "annotated"), name=v)
+             for v in table.measured_views}
+    for name, view in views.items():
+        t1 = time.time()
+        figs, curves = measure_view(block, view, table.corners, folder / "sim", drive=False)
+        mfigs, mres = monte_carlo(block, view, folder / "sim")
+        rep.figures += figs + mfigs
+        rep.curves.update(curves)
+        rep.mc[name] = _mc_summary(mres)
+        rep.seconds[name] = round(time.time() - t1, 1)
+    if "annotated" in views:
+        fresh = estimate.predict(block)
+        path = estimate.write_prediction(block, fresh, folder / "layout_estimate.toml")
+        rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(path),
+                        "errors": estimate.compare(estimate.read(block), fresh)}
+    t2 = time.time()
+    rep.faults = faults.run_all(block, views.get("schematic") or next(iter(views.values())), folder / "faults")
+    rep.seconds["faults"] = round(time.time() - t2, 1)
+    rep.seconds["total"] = round(time.time() - t0, 1)
+    write(rep, out)
+    return rep
+
+
 def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
+    if not has_layout(block):
+        return run_schematic(block, out)
     folder = BUILD / block
     table = spec.load(block)
     rep = Report(block)
@@ -279,12 +335,15 @@ def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
     committed layout estimate off a fresh extraction (estimate.compare) or not held against one, the schematic's
     via stacks off the layout's (viastack.compare, viastack.lvs_shorts)."""
     out = list(unmet_errors)
-    out += drc.gate(rep.drc.get("errors"), rep.drc.get("rules_checked", 0))
-    if not rep.lvs.get("match"):
-        out.append("LVS: layout and schematic do not match")
+    if rep.level == "layout":
+        out += drc.gate(rep.drc.get("errors"), rep.drc.get("rules_checked", 0))
+        if not rep.lvs.get("match"):
+            out.append("LVS: layout and schematic do not match")
+    if not rep.faults:
+        out.append("planted faults: none ran")
     out += [f"planted fault {f['fault']} not caught by {f['check']}" for f in rep.faults if not f["caught"]]
     if not rep.estimate:
-        out.append("layout estimate: no fresh extraction to hold the committed estimate against")
+        out.append("layout estimate: no fresh extraction (or prediction) to hold the committed estimate against")
     out += [f"layout estimate: {e}" for e in rep.estimate.get("errors", [])]
     out += [f"via stacks: {e}" for e in rep.viastacks.get("errors", [])]
     return out
@@ -301,8 +360,33 @@ def format_drive(drives: dict) -> str:
     return "\n".join(lines)
 
 
+def moonshot(figures: list[spec.Figure], table: spec.Table) -> list[tuple[str, str, str, float, tuple, bool]]:
+    """The paper's silicon (the table's [moonshot]) against the worst corner of each view: (row, view, corner,
+    value, (op, limit), reached). Printed, gating nothing."""
+    out = []
+    for rid, (op, lim) in table.moonshot.items():
+        r = spec.Row(table.name, rid, rid, table.row(rid).unit, op, lim, "moonshot", binding=False)
+        for view in dict.fromkeys(f.view for f in figures if f.corner != "mc"):
+            vals = [f for f in figures if f.row.id == rid and f.view == view]
+            if not vals:
+                continue
+            worst = min(vals, key=lambda f: r.margin(f.value) if not math.isnan(r.margin(f.value)) else -1e9)
+            out.append((rid, view, worst.corner, worst.value, (op, lim), r.passes(worst.value)))
+    return out
+
+
+def format_moonshot(figures: list[spec.Figure], table: spec.Table) -> str:
+    lines = ["the moonshot (what the paper reached in silicon; worst corner of each view; gating nothing):"]
+    for rid, view, corner, v, (op, lim), ok in moonshot(figures, table):
+        val = "n/a" if v is None or math.isnan(v) else f"{v:.2f}"
+        lines.append(f"  {rid:<10} {view:<10} worst at {corner:<8} {val:>8}  {op} {lim:g} {table.row(rid).unit:<4}"
+                     f" {'reached' if ok else 'not reached'}")
+    return "\n".join(lines)
+
+
 def _mc_summary(res: dict) -> dict:
-    return {k: (v.round(4).tolist() if isinstance(v, np.ndarray) else v) for k, v in res.items()}
+    return {k: (v.round(4).tolist() if isinstance(v, np.ndarray) else _mc_summary(v) if isinstance(v, dict) else v)
+            for k, v in res.items()}
 
 
 def write(rep: Report, out: Path | None = None) -> Path:
@@ -310,7 +394,7 @@ def write(rep: Report, out: Path | None = None) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     d = rep.as_dict()
     d["unmet"] = spec.unmet()
-    d["unmet_errors"] = spec.unmet_errors(rep.figures, spec.tables(), spec.unmet())
+    d["unmet_errors"] = spec.unmet_errors(rep.figures, [spec.load(rep.block)], spec.unmet())
     out.write_text(json.dumps(d, indent=1, default=_json_default))
     return out
 

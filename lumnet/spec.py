@@ -52,6 +52,14 @@ class Table:
     rows: list[Row]
     mc_rows: list[Row] = field(default_factory=list)
     mc: dict = field(default_factory=dict)
+    measured_views: list[str] = field(default_factory=list)   # the views a sign-off measures today (default: all)
+    moonshot: dict = field(default_factory=dict)              # row id -> (op, limit): printed, gating nothing
+    design: dict = field(default_factory=dict)                # design values behind windows (stage currents)
+    milestone: dict = field(default_factory=dict)             # the first milestone: date, rows confirmed / revised
+
+    def __post_init__(self):
+        if not self.measured_views:
+            self.measured_views = list(self.views)
 
     def row(self, rid: str) -> Row:
         for r in self.rows + self.mc_rows:
@@ -84,8 +92,18 @@ def load(name: str) -> Table:
         raise SpecError(f"{path}: {e}") from None
     rows = [_row(name, r, f"{path} row {i + 1}") for i, r in enumerate(d.get("row", []))]
     mc_rows = [_row(name, r, f"{path} mc_row {i + 1}") for i, r in enumerate(d.get("mc_row", []))]
-    return Table(name, list(d.get("corners", ["typ"])), list(d.get("views", ["schematic"])), rows, mc_rows,
-                 dict(d.get("mc", {})))
+    moon = {}
+    for rid, v in d.get("moonshot", {}).items():
+        if not (isinstance(v, list) and len(v) == 2 and v[0] in _OPS):
+            raise SpecError(f"{path}: moonshot {rid} must be [op, limit], op one of {sorted(_OPS)}")
+        moon[rid] = (v[0], float(v[1]))
+    t = Table(name, list(d.get("corners", ["typ"])), list(d.get("views", ["schematic"])), rows, mc_rows,
+              dict(d.get("mc", {})), list(d.get("measured_views", [])), moon, dict(d.get("design", {})),
+              dict(d.get("milestone", {})))
+    bad = [v for v in t.measured_views if v not in t.views]
+    if bad:
+        raise SpecError(f"{path}: measured_views {bad} are not among views {t.views}")
+    return t
 
 
 def tables() -> list[Table]:
@@ -93,9 +111,10 @@ def tables() -> list[Table]:
 
 
 def unmet() -> dict[str, str]:
-    """The one list of binding rows not yet met: key -> why."""
+    """The one list of binding rows not yet met: key -> why. A key is `table:row@view` (one view of the row) or
+    `table:row` (every view of it)."""
     d = tomllib.loads(UNMET.read_text()) if UNMET.exists() else {}
-    return {u["row"]: u["why"] for u in d.get("unmet", [])}
+    return {u["row"] + (f"@{u['view']}" if u.get("view") else ""): u["why"] for u in d.get("unmet", [])}
 
 
 @dataclass
@@ -118,26 +137,47 @@ class Figure:
 
 
 def missed(figures: list[Figure], all_tables: list[Table]) -> set[str]:
-    """Binding rows that are not met: a failing figure, or a row never measured at all."""
+    """Binding rows not met, one key `table:row@view` for each view of the table: a failing figure (any corner), or
+    a row never measured on that view at all."""
     seen: dict[str, bool] = {}
     for f in figures:
-        seen[f.row.key] = seen.get(f.row.key, True) and f.ok
+        k = f"{f.row.key}@{f.view}"
+        seen[k] = seen.get(k, True) and f.ok
     out = set()
     for t in all_tables:
         for r in t.rows + t.mc_rows:
-            if r.binding and not seen.get(r.key, False):
-                out.add(r.key)
+            for v in t.views:
+                if r.binding and not seen.get(f"{r.key}@{v}", False):
+                    out.add(f"{r.key}@{v}")
     return out
 
 
+def _covers(listed_key: str, key: str) -> bool:
+    """A listed `table:row` covers every view of the row; `table:row@view` that view alone."""
+    return listed_key == key or ("@" not in listed_key and key.split("@")[0] == listed_key)
+
+
+def is_listed(row: Row, view: str, listed: dict[str, str]) -> bool:
+    """Whether the unmet list holds this row on this view."""
+    return any(_covers(k, f"{row.key}@{view}") for k in listed)
+
+
 def unmet_errors(figures: list[Figure], all_tables: list[Table], listed: dict[str, str]) -> list[str]:
-    """What makes CI fail: a miss that is not on the unmet list, a listed row that now passes, an unknown key."""
+    """What makes CI fail, for the given tables (the blocks a sign-off measured): a miss that is not on the unmet
+    list, a listed row that is now met on every view it names, an unknown key (row or view) of one of these
+    tables. Listed keys of other tables are left to their own sign-off."""
     miss = missed(figures, all_tables)
-    known = {r.key for t in all_tables for r in t.rows + t.mc_rows}
-    errs = [f"{k}: binding row missed and not on {UNMET.name}" for k in sorted(miss - set(listed))]
-    errs += [f"{k}: on {UNMET.name} but now met: take it off the list" for k in sorted(set(listed) - miss)
-             if k in known]
-    errs += [f"{k}: on {UNMET.name} but no such row in spec/" for k in sorted(set(listed) - known)]
+    names = {t.name for t in all_tables}
+    known = {f"{r.key}@{v}" for t in all_tables for r in t.rows + t.mc_rows for v in t.views}
+    rows = {r.key for t in all_tables for r in t.rows + t.mc_rows}
+    mine = {k: w for k, w in listed.items() if k.split(":")[0] in names}
+    errs = [f"{k}: binding row missed and not on {UNMET.name}" for k in sorted(miss)
+            if not any(_covers(lk, k) for lk in mine)]
+    for lk in sorted(mine):
+        if lk.split("@")[0] not in rows or ("@" in lk and lk not in known):
+            errs.append(f"{lk}: on {UNMET.name} but no such row in spec/")
+        elif not any(_covers(lk, k) for k in miss):
+            errs.append(f"{lk}: on {UNMET.name} but now met: take it off the list")
     return errs
 
 
@@ -158,7 +198,7 @@ def format_unmet(listed: dict[str, str]) -> str:
     rows = {r.key: r for t in tables() for r in t.rows + t.mc_rows}
     out = [f"unmet list ({len(listed)} binding rows not yet met):"]
     for k, why in listed.items():
-        r = rows.get(k)
+        r = rows.get(k.split("@")[0])
         lim = f"{r.op} {r.limit:g} {r.unit}" if r else "?"
-        out.append(f"  {k:<18} {lim:<14} {why}")
+        out.append(f"  {k:<26} {lim:<14} {why}")
     return "\n".join(out)

@@ -51,30 +51,41 @@ def pytest_sessionfinish(session, exitstatus):
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
 
-def pytest_terminal_summary(terminalreporter, exitstatus, config):
-    """CI prints the stage table (when the sign-off ran) and THE unmet list, whatever happened."""
-    tr = terminalreporter
-    summary = BUILD / "signoff" / "stage.json"
-    if summary.exists() and getattr(config, "_lumnet_signoff_ran", False):
-        d = json.loads(summary.read_text())
-        tr.section("stage: specification table (row, corner, view, value, limit, margin, pass)")
-        tables = {t.name: t for t in spec.tables()}
-        figs = [spec.Figure(tables["stage"].row(x["row"]), x["corner"], x["view"], x["value"])
-                for x in d["table"]]
-        tr.write_line(spec.format_table(figs))
-        for view, m in d.get("mc", {}).items():
-            tr.write_line(f"MC {view}: {m['runs']} runs, seed {m['seed']}: mirror current mean {m['ic_mean_ma']:.3f} mA,"
-                          f" sigma {m['ic_sigma_ma']:.3f} mA; PDC max {m['mc_pdc_max']:.2f} mW; "
-                          f"S21(140) min {m['mc_s21_140_min']:.2f} dB")
-        if d.get("drive"):
-            from lumnet import signoff
-            tr.write_line("the bias under drive (gating nothing; the model's vce_max is 1.6 V at DC):")
-            tr.write_line(signoff.format_drive(d["drive"]))
+def _print_signoff(tr, block: str) -> None:
+    """A block's sign-off summary (build/signoff/<block>.json): its table, MC, faults, and what else it holds."""
+    summary = BUILD / "signoff" / f"{block}.json"
+    if not summary.exists():
+        return
+    d = json.loads(summary.read_text())
+    table = spec.load(block)
+    tr.section(f"{block}: specification table (row, corner, view, value, limit, margin, pass)")
+    figs = [spec.Figure(table.row(x["row"]), x["corner"], x["view"], x["value"]) for x in d["table"]]
+    tr.write_line(spec.format_table(figs))
+    from lumnet import signoff
+    from lumnet.__main__ import format_mc
+    for ln in format_mc(d.get("mc", {})):
+        tr.write_line(ln)
+    if table.moonshot:
+        tr.write_line(signoff.format_moonshot(figs, table))
+    if d.get("drive"):
+        tr.write_line("the bias under drive (gating nothing; the model's vce_max is 1.6 V at DC):")
+        tr.write_line(signoff.format_drive(d["drive"]))
+    if d.get("level") != "schematic":
         tr.write_line(f"DRC errors: {d['drc'].get('errors')}   LVS match: {d['lvs'].get('match')}")
-        for f in d.get("faults", []):
-            tr.write_line(f"fault {f['fault']:<10} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: "
-                          f"{f['detail'][:110]}")
-        tr.write_line(f"times (s): {d.get('seconds')}")
+    for e in d.get("estimate", {}).get("errors", []):
+        tr.write_line(f"layout estimate: {e}")
+    for f in d.get("faults", []):
+        tr.write_line(f"fault {f['fault']:<17} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: "
+                      f"{f['detail'][:110]}")
+    tr.write_line(f"times (s): {d.get('seconds')}")
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    """CI prints each signed-off block's table (when its sign-off ran) and THE unmet list, whatever happened."""
+    tr = terminalreporter
+    for block in ("stage", "lna"):
+        if getattr(config, f"_lumnet_{block}_ran", False):
+            _print_signoff(tr, block)
     if getattr(config, "_lumnet_cpw_ran", False):
         from lumnet import cpw
         tr.section(f"our line at {cpw.F_REF_HZ / 1e9:g} GHz: THE model (Heinrich) and two other closed forms")

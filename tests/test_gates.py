@@ -311,9 +311,9 @@ def test_unmet_missed_and_listed_passes():
 def test_unmet_missed_not_listed_fails():
     t, f = _figs([6.0, 5.99], [20.0, 19.99])
     errs = spec.unmet_errors(f, [t], {})
-    assert len(errs) == 1 and errs[0].startswith("x:a:") and "not on" in errs[0]
+    assert len(errs) == 1 and errs[0].startswith("x:a@schematic:") and "not on" in errs[0]
     t, f = _figs([6.0, 6.0], [20.01, 19.99])
-    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["b"]
+    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["b@schematic"]
 
 
 def test_unmet_listed_but_met_fails():
@@ -330,9 +330,34 @@ def test_unmet_unknown_key_fails():
 
 def test_unmet_not_measured_is_missed():
     t, f = _figs([6.0, 6.01], [])
-    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["b"]
+    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["b@schematic"]
     t, f = _figs([6.0, NAN], [20.0, 19.99])                 # a NaN figure is a miss too
-    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["a"]
+    assert [e.split(":")[1] for e in spec.unmet_errors(f, [t], {})] == ["a@schematic"]
+
+
+def _two_views():
+    t, a, b, s = _ut()
+    t = spec.Table("x", ["typ"], ["schematic", "extracted"], [a, b, s], measured_views=["schematic"])
+    return t, a, b
+
+
+def test_unmet_per_view_listed_view_passes_and_other_view_fails():
+    """A row listed for one view: a miss on that view is fine, a miss on another view is not, and a listed view
+    that is met is an error of its own."""
+    t, a, b = _two_views()
+    f = [spec.Figure(a, "typ", "schematic", 6.0), spec.Figure(b, "typ", "schematic", 20.0)]     # extracted: not run
+    listed = {"x:a@extracted": "no layout", "x:b@extracted": "no layout"}
+    assert spec.unmet_errors(f, [t], listed) == []
+    f2 = [spec.Figure(a, "typ", "schematic", 5.99), spec.Figure(b, "typ", "schematic", 20.0)]   # just past, schematic
+    assert spec.unmet_errors(f2, [t], listed) == [f"x:a@schematic: binding row missed and not on {spec.UNMET.name}"]
+    f3 = f + [spec.Figure(a, "typ", "extracted", 6.0), spec.Figure(b, "typ", "extracted", 20.0)]   # now met
+    assert sorted(e.split(":")[1] for e in spec.unmet_errors(f3, [t], listed)) == ["a@extracted", "b@extracted"]
+    assert "no such row" in spec.unmet_errors(f, [t], {**listed, "x:a@nokit_view": "why"})[0]
+
+
+def test_unmet_keys_of_other_tables_are_theirs():
+    t, f = _figs([6.0, 6.01], [20.0, 19.99])
+    assert spec.unmet_errors(f, [t], {"y:a@schematic": "another block's row"}) == []
 
 
 def test_unmet_stretch_row_gates_nothing():
@@ -341,19 +366,29 @@ def test_unmet_stretch_row_gates_nothing():
 
 
 def test_committed_unmet_list_against_real_tables():
-    """The committed list: each key a binding row of spec/; as it stands the LNA rows (no LNA yet) are missed."""
+    """The committed list: each key a binding row of spec/ on one of its table's views; as it stands the LNA's
+    extracted view (no LNA layout yet) is missed on every binding row, and nothing of the stage is listed."""
     rows = {r.key: r for r in ALL_ROWS}
     listed = spec.unmet()
-    assert all(k in rows and rows[k].binding for k in listed)
-    # met-everything figures for the stage alone: exactly the listed LNA rows are missed and listed -> no error
+    views = {t.name: t.views for t in TABLES}
+    for k in listed:
+        row, _, view = k.partition("@")
+        assert row in rows and rows[row].binding and view in views[row.split(":")[0]], k
+    # met-everything figures for the stage alone: nothing of the stage is missed, nothing of it listed
     figs = [spec.Figure(r, c, v, r.limit) for r in STAGE.rows for c in STAGE.corners for v in STAGE.views]
     figs += [spec.Figure(r, "mc", v, r.limit) for r in STAGE.mc_rows for v in STAGE.views]
-    assert spec.missed(figs, TABLES) == set(listed)
-    assert spec.unmet_errors(figs, TABLES, listed) == []
+    assert spec.missed(figs, [STAGE]) == set()
+    assert spec.unmet_errors(figs, [STAGE], listed) == []
     # one stage figure just past its limit, not listed: the sign-off must fail
     r = STAGE.row("pdc")
     bad = figs + [spec.Figure(r, "hbt_bcs", "extracted", r.limit + _eps(r.limit))]
-    assert spec.unmet_errors(bad, TABLES, listed) == [f"stage:pdc: binding row missed and not on {spec.UNMET.name}"]
+    assert spec.unmet_errors(bad, [STAGE], listed) == [
+        f"stage:pdc@extracted: binding row missed and not on {spec.UNMET.name}"]
+    # the LNA met on its measured views: exactly its extracted rows are missed, and they are the list
+    lna = next(t for t in TABLES if t.name == "lna")
+    lf = [spec.Figure(r, c, v, r.limit) for r in lna.rows for c in lna.corners for v in lna.measured_views]
+    lf += [spec.Figure(r, "mc", v, r.limit) for r in lna.mc_rows for v in lna.measured_views]
+    assert spec.missed(lf, [lna]) == {k for k in listed if k.startswith("lna:")}
 
 
 # --------------------------------------------------------------------------------------------- the exit status
@@ -371,8 +406,19 @@ def test_signoff_verdict_passes_when_every_gate_passes():
     assert signoff.verdict(_rep(), []) == []
 
 
+def test_schematic_level_verdict_needs_no_layout_but_its_faults_and_estimate():
+    """A block signed off at schematic level (the LNA before its layout): no DRC or LVS to hold, but its planted
+    faults and its layout estimate (a prediction) are."""
+    rep = _rep(level="schematic", drc={}, lvs={})
+    assert signoff.verdict(rep, []) == []
+    assert "planted fault" in " ".join(signoff.verdict(_rep(level="schematic", drc={}, lvs={}, faults=[
+        {"fault": "cs_half_mn3", "check": "spec", "caught": False, "detail": "met"}]), []))
+    assert "layout estimate" in " ".join(signoff.verdict(_rep(level="schematic", drc={}, lvs={}, estimate={}), []))
+
+
 @pytest.mark.parametrize("rep, errs, why", [
-    (_rep(), ["stage:pdc: binding row missed and not on unmet.toml"], "stage:pdc"),
+    (_rep(), ["stage:pdc@annotated: binding row missed and not on unmet.toml"], "stage:pdc"),
+    (_rep(faults=[]), [], "planted faults: none ran"),
     (_rep(drc={"errors": 1, "rules_checked": 862}), [], "DRC: 1 errors"),
     (_rep(drc={"errors": 0, "rules_checked": drc.FULL_DECK_RULES}), [], "rules checked"),
     (_rep(drc={}), [], "DRC"),

@@ -29,7 +29,7 @@ def test_tables_load_and_brief_rows_exist():
 def test_every_listed_row_exists_and_is_binding():
     rows = {r.key: r for t in spec.tables() for r in t.rows + t.mc_rows}
     for k in spec.unmet():
-        assert k in rows and rows[k].binding, k
+        assert k.split("@")[0] in rows and rows[k.split("@")[0]].binding, k
 
 
 def _t():
@@ -44,7 +44,7 @@ def test_unmet_rules():
     ok = [spec.Figure(r1, "typ", "schematic", 7.0), spec.Figure(r2, "typ", "schematic", -12.0)]
     assert spec.unmet_errors(ok, [t], {}) == []
     miss = [spec.Figure(r1, "typ", "schematic", 5.0), spec.Figure(r2, "typ", "schematic", -12.0)]
-    assert "x:a" in spec.unmet_errors(miss, [t], {})[0]              # a miss not on the list fails
+    assert "x:a@schematic" in spec.unmet_errors(miss, [t], {})[0]    # a miss not on the list fails
     assert spec.unmet_errors(miss, [t], {"x:a": "why"}) == []        # listed: fine
     assert "now met" in spec.unmet_errors(ok, [t], {"x:a": "why"})[0]  # listed but met: fails
     assert "x:b" in " ".join(spec.unmet_errors(ok[:1], [t], {}))     # never measured = not met
@@ -78,6 +78,8 @@ ST = {r.id: r for r in STAGE.rows + STAGE.mc_rows}
 LNA_BRIEF = {
     "s21_140": (">=", 18.0, "dB", True),       # S21 of at least 18 dB at 140 GHz
     "bw3db": (">=", 30.0, "GHz", True),        # -3 dB band of at least 30 GHz covering 125 to 155 GHz
+    "f3db_lo": ("<=", 125.0, "GHz", True),     # ... covering 125 (its lower edge at or below 125 GHz)
+    "f3db_hi": (">=", 155.0, "GHz", True),     # ... to 155 GHz (its upper edge at or above 155 GHz)
     "nf_band": ("<=", 8.0, "dB", True),        # NF from .noise of at most 8 dB across that band
     "s11_band": ("<=", -10.0, "dB", True),     # S11 of at most -10 dB across that band
     "op1db_140": (">=", -5.0, "dBm", True),    # output P1dB of at least -5 dBm at 140 GHz
@@ -139,19 +141,46 @@ def test_brief_fixture_is_the_brief():
         assert text == SHARED_BRIEF.read_text(), f"{BRIEF} differs from {SHARED_BRIEF}: copy it again"
 
 
+# the brief's band item is held as three rows: its width and both edges (issue 7); every other item as one row
+BAND_ROWS = {"bw3db", "f3db_lo", "f3db_hi"}
+# the rows of our own that every amplifier carries (issue 7), each saying so in its brief field
+OWN_ROWS = {"mu_min", "vce_max", "ic1_dev", "ic2_dev", "ic3_dev"}
+LNA_MC_ROWS = {"mc_ic1_sigma": ("<=", 5.0, "%"), "mc_ic2_sigma": ("<=", 5.0, "%"), "mc_ic3_sigma": ("<=", 5.0, "%"),
+               "mc_pdc_max": ("<=", 60.0, "mW"), "mc_pdc_3sigma": ("<=", 60.0, "mW"),
+               "mc_s21_140_min": (">=", 18.0, "dB"), "mc_nf_140_max": ("<=", 8.0, "dB")}
+
+
 def test_lna_rows_are_the_briefs_rows():
     """Every row of the brief's table stands in spec/lna.toml with its words verbatim (the bullet's words, or their
-    start), binding as the bullet list, stretch as the stretch sentence; one row per item, none more, none less."""
+    start), binding as the bullet list, stretch as the stretch sentence: one row per item (the band item: its
+    width and both edges), none more, none less; besides them only our own rows, marked as ours."""
     binding, stretch = _brief_lists()
     assert len(binding) == 6 and len(stretch) == 3
     rows = TABLES["lna"].rows
-    assert len(rows) == len(binding) + len(stretch)
+    brief_rows = [r for r in rows if r.id not in OWN_ROWS]
+    assert len(brief_rows) == len(binding) + len(stretch) + len(BAND_ROWS) - 1
     for items, is_binding in ((binding, True), (stretch, False)):
         for item in items:
-            hits = [r.id for r in rows if item.startswith(r.brief)]
-            assert len(hits) == 1, f"brief item '{item}': rows {hits}"
-            assert LNA[hits[0]].binding is is_binding, f"{hits[0]}: marked {'stretch' if is_binding else 'binding'}"
-    assert TABLES["lna"].mc_rows == []
+            hits = {r.id for r in brief_rows if item.startswith(r.brief)}
+            assert len(hits) == 1 or hits == BAND_ROWS, f"brief item '{item}': rows {hits}"
+            for h in hits:
+                assert LNA[h].binding is is_binding, f"{h}: marked {'stretch' if is_binding else 'binding'}"
+    for rid in OWN_ROWS:
+        assert LNA[rid].binding and LNA[rid].brief.startswith("a row of ours"), rid
+    assert {r.id for r in rows} == set(LNA_BRIEF) | OWN_ROWS
+
+
+def test_lna_mc_rows_and_design_values():
+    t = TABLES["lna"]
+    assert {r.id: (r.op, r.limit, r.unit) for r in t.mc_rows} == LNA_MC_ROWS
+    assert all(r.binding for r in t.mc_rows)
+    assert t.mc["seed"] == MC_SEED and t.mc["runs"] == MC_RUNS and t.mc["corners"] == ["typ"]
+    assert LNA_MC_ROWS["mc_pdc_max"][1] == LNA["pdc"].limit and LNA_MC_ROWS["mc_s21_140_min"][1] == LNA["s21_140"].limit
+    assert sorted(t.design["stages"]) == ["1", "2", "3"] and sorted(t.design["ic_ma"]) == ["1", "2", "3"]
+    assert t.views == ["schematic", "annotated", "extracted"] and t.measured_views == ["schematic", "annotated"]
+    assert set(t.moonshot) == {"s21_140", "f3db_lo", "f3db_hi", "nf_band"}
+    assert t.moonshot["s21_140"] == (">=", 23.0) and t.moonshot["nf_band"] == ("<=", 6.5)
+    assert t.moonshot["f3db_lo"] == ("<=", 105.0) and t.moonshot["f3db_hi"] == (">=", 175.0)
 
 
 @pytest.mark.parametrize("rid", list(LNA_BRIEF))
@@ -159,11 +188,16 @@ def test_lna_row_limit_unit_sense(rid):
     r, (op, lim, unit, binding) = LNA[rid], LNA_BRIEF[rid]
     assert (r.op, r.limit, r.unit, r.binding) == (op, lim, unit, binding), rid
     assert r.brief in _brief(), f"{rid}: '{r.brief}' is not the brief's text"
-    # the row's own number and unit are the ones its brief text states
-    assert f"{r.limit:g} {r.unit}" in r.brief or f"{r.limit:g}{r.unit}" in r.brief, (rid, r.brief)
+    # the row's own number and unit are the ones its brief text states (a band edge: "covering 125 to 155 GHz")
+    if rid in ("f3db_lo", "f3db_hi"):
+        assert f"covering 125 to 155 {r.unit}" in r.brief and f"{r.limit:g}" in r.brief, (rid, r.brief)
+    else:
+        assert f"{r.limit:g} {r.unit}" in r.brief or f"{r.limit:g}{r.unit}" in r.brief, (rid, r.brief)
     for words, sense in SENSE_WORDS.items():
-        if f" {words} " in f" {r.brief} ":
+        if f" {words} " in f" {r.brief} " and rid not in ("f3db_lo", "f3db_hi"):
             assert r.op == sense, f"{rid}: the brief says '{words}', the row holds {r.op}"
+    if rid in ("f3db_lo", "f3db_hi"):       # covering the band: the lower edge at or below it, the upper at or above
+        assert r.op == {"f3db_lo": "<=", "f3db_hi": ">="}[rid]
 
 
 def test_lna_band_and_frequency_are_the_briefs():
@@ -221,7 +255,7 @@ def test_corner_names_and_sections():
     assert benches.CORNERS == CORNERS and benches.LIB_FILES == LIB_FILES
     for t in TABLES.values():
         assert t.corners == list(CORNERS), t.name
-        assert t.views == {"stage": ["annotated", "extracted"], "lna": ["schematic", "extracted"]}[t.name], t.name
+        assert t.views == {"stage": ["annotated", "extracted"], "lna": ["schematic", "annotated", "extracted"]}[t.name], t.name
     for c, secs in CORNERS.items():
         assert benches.libs(c) == list(zip(LIB_FILES, secs))
         assert benches.libs(c, mismatch=True) == [(f, s + "_mismatch") for f, s in zip(LIB_FILES, secs)]

@@ -22,7 +22,7 @@ def report(request):
           python=True)
     from lumnet import datasheet, signoff
     rep = signoff.run("stage")
-    request.config._lumnet_signoff_ran = True
+    request.config._lumnet_signoff_ran = request.config._lumnet_stage_ran = True
     datasheet.write(rep)
     return rep
 
@@ -40,12 +40,12 @@ def test_every_row_measured_at_every_corner(report, view):
 
 @pytest.mark.parametrize("view", TABLE.views)
 def test_table_met_or_listed(report, view):
-    bad = [f for f in _figs(report, view) if f.row.binding and not f.ok and f.row.key not in LISTED]
+    bad = [f for f in _figs(report, view) if f.row.binding and not f.ok and not spec.is_listed(f.row, view, LISTED)]
     assert not bad, "misses not on spec/unmet.toml:\n" + spec.format_table(bad)
 
 
 def test_unmet_list_says_exactly_what_is_not_met(report):
-    errs = spec.unmet_errors(report.figures, spec.tables(), LISTED)
+    errs = spec.unmet_errors(report.figures, [TABLE], LISTED)
     assert not errs, "\n".join(errs)
 
 
@@ -111,4 +111,4 @@ def test_summary_json(report):
     assert len(rows) == len(d["table"])
     assert all(x["value"] is None or not math.isnan(x["value"]) for x in d["table"])
     assert d["mc"][TABLE.views[0]]["seed"] == TABLE.mc["seed"]
-    assert (BUILD / "datasheet.md").exists()
+    assert (BUILD / "datasheet-stage.md").exists()

@@ -1,8 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2
 * LUMNET cascode cell of the D-band LNA (one per stage; the stages are equal, so one cell with fixed sizes).
-* Q1 npn13G2 Nx=5 common emitter, Q2 Nx=4 common base; Te: emitter line (w 10, ends on the ground, stub=1u);
+* Q1 npn13G2 Nx=5 common emitter, Q2 Nx=4 common base; Te: emitter line (w 10, stub=1u) from Q1's emitter stack to
+* es, the stage's DC emitter return (Re1 bypassed by Ce in the bias cell);
 * via stacks (circuits/viastack): TopMetal2 down to Q1 E and B, Q2 C and B (Q2 B from the Ccas plate, TopMetal1).
-* Pins: b (Q1 base line), c (Q2 collector line), vcas (CB base bias), gnd. Sizes: circuits/lna/README.md.
+* Pins: b (Q1 base line), c (Q2 collector line), vcas (CB base bias), es (Te's far end), gnd. Sizes: circuits/lna/README.md.
 }
 G {}
 K {}
@@ -40,6 +41,8 @@ C {viastack/via.sym} 150 300 2 0 {name=VQ1B model=via_m1_tm2 vias="via1=180 via2
 C {viastack/via.sym} 220 300 2 1 {name=VQ1E model=via_m2_tm2 vias="via2=57 via3=57 via4=57 topvia1=9 topvia2=4" w_um=7.87 l_um=0.94 spiceprefix=X}
 C {tline/cpw.sym} 220 390 1 0 {name=Te w=10 l=30u stub=1u spiceprefix=X}
 C {lab_wire.sym} 220 345 0 0 {name=l4 sig_type=std_logic lab=e}
-C {lna/ground.sym} 220 420 0 0 {name=l5 lab=gnd}
+N 220 420 400 420 {}
+N 400 420 400 -80 {}
+C {iopin.sym} 400 -80 0 0 {name=p5 lab=es}
 C {lna/ground.sym} 170 390 0 0 {name=l6 lab=gnd}
 C {lna/ground.sym} 40 480 0 0 {name=l7 lab=gnd}
