@@ -1,4 +1,4 @@
-"""Command line: python -m lumnet signoff [block] | estimate [block] | viastacks [block] | unmet | release-check
+"""Command line: python -m lumnet signoff [block] | estimate [block] | viastacks [block] | mc [block] | unmet | release-check
                  | centre [block] | grade LAB DIR... | student-kit LAB | lab-report LAB"""
 from __future__ import annotations
 
@@ -130,6 +130,22 @@ def _viastacks(block: str, write: bool = False) -> int:
     return 1 if errs else 0
 
 
+def _mc_seeds(block: str, seeds: list[int]) -> int:
+    """The fixed-seed Monte Carlo again at other seeds (does the result hang on the seed?): one line per view and
+    seed, the table's MC rows."""
+    from . import signoff
+    table = spec.load(block)
+    folder = BUILD / block / "mc_seeds"
+    views = [signoff.schematic_view(block, folder / f"{v}_view", annotate=(v == "annotated"), name=v)
+             for v in table.measured_views]
+    print(f"{'view':<11}{'seed':>10}  " + "  ".join(f"{r.id:>14}" for r in table.mc_rows))
+    for v in views:
+        for sd in seeds:
+            res = signoff.benches.run_mc(block, v, folder / v.name / str(sd), runs=int(table.mc["runs"]), seed=sd)
+            print(f"{v.name:<11}{sd:>10}  " + "  ".join(f"{res[r.id]:>14.2f}" for r in table.mc_rows), flush=True)
+    return 0
+
+
 def _grade(lab: str, dirs: list[str], out: str | None, plots: bool, verbose: bool) -> int:
     """Grade submission folders: a report per student, one CSV; exit 1 when any check fails."""
     from . import grade
@@ -174,6 +190,9 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("block", nargs="?", default="stage")
     c.add_argument("--evals", type=int, default=150, help="the evaluation budget (a count, not seconds)")
     c.add_argument("--write", action="store_true", help="write the centred sizes into the block's .sch")
+    ms = sub.add_parser("mc", help="the block's Monte Carlo at other seeds (the table's MC rows per seed)")
+    ms.add_argument("block", nargs="?", default="lna")
+    ms.add_argument("--seeds", default="1,2,3,4,5,6,7,8,9,10", help="comma-separated seeds")
     g = sub.add_parser("grade", help="grade submission folders (or a class folder of them): reports and a CSV")
     g.add_argument("lab", help="the lab: passive")
     g.add_argument("dirs", nargs="+", help="submission folders, or folders holding one per student")
@@ -192,6 +211,8 @@ def main(argv: list[str] | None = None) -> int:
             r = centre.centre(a.block, a.evals, a.write)
             print(centre.format_result(r))
             return 0
+        if a.cmd == "mc":
+            return _mc_seeds(a.block, [int(x) for x in a.seeds.split(",")])
         if a.cmd == "grade":
             return _grade(a.lab, a.dirs, a.out, not a.no_plots, a.verbose)
         if a.cmd == "student-kit":

@@ -20,6 +20,7 @@ import re
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+from typing import NamedTuple
 
 from . import ROOT, viastack
 from .spice import spice_value
@@ -131,13 +132,16 @@ def per_net(caps: dict[tuple[str, str], float], gnd: str = "gnd") -> dict[str, f
     return dict(tot)
 
 
-def write(block: str, caps: dict[tuple[str, str], float], source: str, out: Path | None = None) -> Path:
+def write(block: str, caps: dict[tuple[str, str], float], source: str, out: Path | None = None,
+          header: list[str] | None = None) -> Path:
+    """The estimate file; `header` (comment lines) replaces the extraction's header (a prediction says so)."""
     out = Path(out or path(block))
-    lines = [f"# Layout estimate of `{block}`: interconnect C of its signed-off layout on the schematic's nets (fF).",
-             "# Written by `python -m lumnet estimate " + block + "` from " + source + ".",
-             "# The schematic view adds these capacitors in its bench (lumnet/estimate.py); the sign-off fails when a",
-             f"# fresh extraction differs by more than {TOL_REL:.0%} (of the fresh value) and more than {TOL_ABS_FF} fF on any net.",
-             f'block = "{block}"', ""]
+    lines = (header or [
+        f"# Layout estimate of `{block}`: interconnect C of its signed-off layout on the schematic's nets (fF).",
+        "# Written by `python -m lumnet estimate " + block + "` from " + source + ".",
+        "# The schematic view adds these capacitors in its bench (lumnet/estimate.py); the sign-off fails when a",
+        f"# fresh extraction differs by more than {TOL_REL:.0%} (of the fresh value) and more than {TOL_ABS_FF} fF on any net."]) + \
+        [f'block = "{block}"', ""]
     for (a, b), c in sorted(caps.items()):
         lines += ["[[cap]]", f'a = "{a}"', f'b = "{b}"', f"fF = {c * 1e15:.3f}", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -203,3 +207,320 @@ def dut_pins(dut_text: str, block: str) -> list[str]:
     if not m:
         raise EstimateError(f"no .subckt {block} in the DUT netlist")
     return [x for x in m.group(1).split() if "=" not in x]
+
+
+# ==================================================================================================================
+# A block without a layout: its estimate predicted from the stage's extraction, structure by structure (issue 7).
+# The map, circuits/<block>/estimate_from_stage.toml, says which stage nets each structure owns, how its C scales
+# with the sizes read from both netlists, and where each instance of it sits in the block (its header: the rules).
+# ==================================================================================================================
+MAP_NAME = "estimate_from_stage.toml"
+_LAWS = ("fixed", "area", "side")
+
+
+def map_path(block: str) -> Path:
+    return ROOT / "circuits" / block / MAP_NAME
+
+
+class _Sub:
+    """One .subckt of a netlist: its pins and its element lines (name, nodes, model, params), all lower case."""
+
+    def __init__(self, name: str, pins: list[str]):
+        self.name, self.pins = name, pins
+        self.elems: list[tuple[str, list[str], str, dict[str, str]]] = []
+
+    def device(self, name: str):
+        for e in self.elems:
+            if e[0] == "x" + name.lower():
+                return e
+        return None
+
+
+def subckts(text: str) -> dict[str, _Sub]:
+    """The .subckt definitions of a SPICE netlist by (lower-case) name."""
+    from .spice import logical_lines
+    subs: dict[str, _Sub] = {}
+    cur = None
+    for _, s in logical_lines(text):
+        t = s.lower().split()
+        if t[0] == ".subckt" and len(t) > 1:
+            cur = subs[t[1]] = _Sub(t[1], [x for x in t[2:] if "=" not in x])
+        elif t[0] == ".ends":
+            cur = None
+        elif cur is not None and not t[0].startswith("."):
+            pos = [x for x in t[1:] if "=" not in x]
+            prm = dict(x.split("=", 1) for x in t[1:] if "=" in x)
+            if t[0].startswith("x"):
+                cur.elems.append((t[0], pos[:-1], pos[-1] if pos else "", prm))
+            else:
+                cur.elems.append((t[0], pos[:2], "", prm))
+    return subs
+
+
+def hier_nets(text: str, top: str) -> set[str]:
+    """Every net of .subckt `top` as the estimate names it: its own nets and pins plain (b1, vcc), a net inside an
+    instance by its path (xcas1.e, xmn3.n1; ngspice adds the bench's instance: x1.xcas1.e). A pin of an inner
+    cell is no net of its own there: it is the net it is wired to one level up."""
+    subs = subckts(text)
+    if top.lower() not in subs:
+        raise EstimateError(f"no .subckt {top} in the netlist")
+
+    def walk(name: str, prefix: str, depth: int) -> set[str]:
+        if depth > 20:
+            raise EstimateError(f".subckt {name}: instances nested deeper than 20 (a loop?)")
+        s = subs[name]
+        out = {prefix + p for p in s.pins} if not prefix else set()
+        for ename, nodes, model, _ in s.elems:
+            out |= {prefix + n for n in nodes if not prefix or n not in s.pins}
+            if ename.startswith("x") and model in subs:
+                out |= walk(model, f"{prefix}{ename}.", depth + 1)
+        return out
+    return walk(top.lower(), "", 0)
+
+
+def _cell(subs: dict[str, _Sub], top: str, path: str) -> _Sub | None:
+    s = subs.get(top.lower())
+    for inst in [p for p in path.lower().split(".") if p]:
+        if s is None:
+            return None
+        e = next((e for e in s.elems if e[0] == inst), None)
+        s = subs.get(e[2]) if e else None
+    return s
+
+
+def _size(el, key: str, where: str) -> float:
+    try:
+        return spice_value(el[3][key])
+    except (KeyError, ValueError):
+        raise EstimateError(f"{where}: {el[0].upper()} has no numeric {key}= ({' '.join(f'{k}={v}' for k, v in el[3].items())})") from None
+
+
+def _same(a, b) -> bool:
+    """Two device lines that are the same structure: same model and, for a kit device, the same sizes (a line:
+    the same model, i.e. the same cross-section; its length is not the tee's)."""
+    if a[2] != b[2]:
+        return False
+    keys = _KEY.get(a[2], ())
+    return all(abs(spice_value(a[3].get(k, "0")) - spice_value(b[3].get(k, "0"))) <= 1e-9 * max(
+        1e-30, abs(spice_value(a[3].get(k, "0")))) for k in keys)
+
+
+class _Where:
+    """file:line for a message about the map: the line of a structure's name, or of a value after it."""
+
+    def __init__(self, path: Path, text: str):
+        self.path, self.lines = path, text.splitlines()
+
+    def __call__(self, structure: str, needle: str | None = None) -> str:
+        start = next((i for i, ln in enumerate(self.lines) if re.match(rf'\s*name\s*=\s*"{re.escape(structure)}"', ln)), 0)
+        at = start
+        if needle:
+            at = next((i for i in range(start, len(self.lines)) if needle in self.lines[i]), start)
+        return f"{self.path}:{at + 1}: structure '{structure}'"
+
+
+class Contribution(NamedTuple):
+    """One stage capacitor placed on one pair of the block's nets."""
+    structure: str                  # the map's structure that owns it
+    cell: str                       # the instance of that structure ("" = the block's own subckt)
+    stage_pair: tuple[str, str]     # its nets in the stage
+    pair: tuple[str, str]           # its nets in the block
+    stage_f: float                  # the stage's C (farad)
+    factor: float                   # the structure's law, with both netlists' sizes
+    farad: float                    # stage_f x factor x the split's weight
+
+
+def _norm(a: str, b: str, gnd: str = "gnd") -> tuple[str, str]:
+    if b != gnd and (a == gnd or a > b):
+        a, b = b, a
+    return a, b
+
+
+def load_map(src: Path) -> tuple[dict, _Where]:
+    src = Path(src)
+    try:
+        text = src.read_text()
+        d = tomllib.loads(text)
+    except FileNotFoundError:
+        raise EstimateError(f"{src}: no structure map (the prediction needs one)") from None
+    except tomllib.TOMLDecodeError as e:
+        raise EstimateError(f"{src}: {e}") from None
+    return d, _Where(src, text)
+
+
+def contributions(block: str = "lna", lna_text: str | None = None, stage_text: str | None = None,
+                  stage_caps: dict | None = None, map_file: Path | None = None) -> list[Contribution]:
+    """Every stage capacitor of the map's stage, placed on the block's nets once per instance of the structure
+    that owns it, scaled by the structure's law with the sizes of both netlists (read with xschem when no text
+    is given). Refuses (EstimateError naming the map file, line and structure) a map that names a net the block
+    does not have, a device that is not in a cell, a structure whose sizes no law covers, a stage capacitor
+    that no structure owns."""
+    src = Path(map_file or map_path(block))
+    d, where = load_map(src)
+    stage = d.get("stage")
+    if not isinstance(stage, str) or d.get("block", block) != block:
+        raise EstimateError(f"{src}: needs stage = \"<block>\" and block = \"{block}\"")
+    if lna_text is None or stage_text is None:
+        from . import BUILD, xschem
+        folder = BUILD / block / "predict"
+        if lna_text is None:
+            lna_text = xschem.netlist(ROOT / "circuits" / block / f"{block}.sch", folder / "sch").read_text()
+        if stage_text is None:
+            stage_text = xschem.netlist(ROOT / "circuits" / stage / f"{stage}.sch", folder / stage).read_text()
+    caps = read(stage) if stage_caps is None else stage_caps
+    subs_l, subs_s = subckts(lna_text), subckts(stage_text)
+    if block.lower() not in subs_l:
+        raise EstimateError(f"the {block} netlist has no .subckt {block}")
+    if stage.lower() not in subs_s:
+        raise EstimateError(f"the {stage} netlist has no .subckt {stage}")
+    nets = hier_nets(lna_text, block)
+    top_s = subs_s[stage.lower()]
+    structs = d.get("structure", [])
+    if not structs:
+        raise EstimateError(f"{src}: no [[structure]]")
+
+    # ownership: every stage net has at most one owner; every stage cap one structure (or [[left_out]])
+    owner: dict[str, str] = {}
+    for s in structs:
+        name = s.get("name", "?")
+        for k in ("name", "nets", "instance"):
+            if k not in s:
+                raise EstimateError(f"{where(name)}: needs `{k}`")
+        for n in s["nets"]:
+            if n in owner:
+                raise EstimateError(f"{where(name, n)}: stage net {n} is already owned by '{owner[n]}'")
+            owner[n] = name
+    stage_nets = hier_nets(stage_text, stage)
+    for s in structs:
+        for n in list(s["nets"]) + list(s.get("touch", [])):
+            if n.lower() not in stage_nets:
+                raise EstimateError(f"{where(s['name'], n)}: '{n}' is not a net of the {stage} netlist")
+    left = {_norm(*x["pair"]): x.get("why", "") for x in d.get("left_out", [])}
+
+    def claim(a: str, b: str) -> list[dict]:
+        if b == "gnd":
+            return [s for s in structs if a in s["nets"]]
+        return [s for s in structs if (a in s["nets"] and b in s["nets"] + s.get("touch", []))
+                or (b in s["nets"] and a in s["nets"] + s.get("touch", []))]
+    mine: dict[str, list[tuple[tuple[str, str], float]]] = {s["name"]: [] for s in structs}
+    for (a, b), c in sorted(caps.items()):
+        who = claim(a, b)
+        if len(who) > 1:
+            raise EstimateError(f"{src}: stage capacitor ({a}, {b}) is claimed by {', '.join(repr(s['name']) for s in who)}: "
+                                "one structure may own it")
+        if not who:
+            if (a, b) in left:
+                continue
+            raise EstimateError(f"{src}: stage capacitor ({a}, {b}) {c * 1e15:.3f} fF is owned by no structure "
+                                "(add its nets to one, or list it under [[left_out]] with why)")
+        mine[who[0]["name"]].append(((a, b), c))
+
+    out: list[Contribution] = []
+    for s in structs:
+        name = s["name"]
+        span = set(s["nets"]) | set(s.get("touch", []))
+        laws = s.get("laws", {})
+        for key in laws:
+            if key.count("/") != 1 or not set(key.split("/")) <= span | {"gnd"}:
+                raise EstimateError(f"{where(name, key)}: law key '{key}' is not a pair 'a/b' of its nets")
+        for inst in s["instance"]:
+            cell = inst.get("cell", "")
+            at = f"cell = \"{cell}\""
+            lcell = _cell(subs_l, block, cell)
+            if lcell is None:
+                raise EstimateError(f"{where(name, at)}: instance '{cell}' is not in the {block} netlist")
+            here = f"{where(name, at)}, instance '{cell or block}'"
+            for dev in s.get("same", []):
+                a, b = top_s.device(dev), lcell.device(dev)
+                if a is None or b is None:
+                    raise EstimateError(f"{here}: device {dev} is not in {'the ' + stage if a is None else cell or block}")
+                if not _same(a, b):
+                    raise EstimateError(f"{here}: {dev} is {b[2]} {' '.join(f'{k}={v}' for k, v in b[3].items())}, "
+                                        f"the {stage}'s {a[2]} {' '.join(f'{k}={v}' for k, v in a[3].items())}: no "
+                                        "rule scales this structure to other sizes (draw the stage at these and extract)")
+
+            def factor(law: str) -> float:
+                kind, _, dev = law.partition(":")
+                if kind not in _LAWS or (kind != "fixed") != bool(dev):
+                    raise EstimateError(f"{where(name, law)}: law '{law}': one of fixed, area:<cmim>, side:<cmim>")
+                if kind == "fixed":
+                    return 1.0
+                a, b = top_s.device(dev), lcell.device(dev)
+                if a is None or b is None or a[2] != "cap_cmim" or b[2] != "cap_cmim":
+                    raise EstimateError(f"{here}: law '{law}': {dev} is not a cmim in both the {stage} and "
+                                        f"{cell or block}")
+                ws, ls = (_size(a, k, here) for k in ("w", "l"))
+                wl, ll = (_size(b, k, here) for k in ("w", "l"))
+                return wl * ll / (ws * ls) if kind == "area" else (wl + ll) / (ws + ls)
+            # stage net -> [(lna net, {partner: weight})]
+            m = {}
+            for sn, ln in inst.get("nets", {}).items():
+                if sn not in span:
+                    raise EstimateError(f"{where(name, sn + ' =')}, instance '{cell or block}': {sn} is not one of its "
+                                        f"stage nets ({', '.join(sorted(span))})")
+                m[sn] = [(ln, None)]
+            for sp in inst.get("split", []):
+                sn, ln, w = sp.get("stage"), sp.get("net"), sp.get("weights", {})
+                if sn not in span or sn in inst.get("nets", {}):
+                    raise EstimateError(f"{here}: split of '{sn}': not one of its stage nets, or mapped in `nets` too")
+                bad = set(w) - span - {"gnd"}
+                if bad:
+                    raise EstimateError(f"{here}: split of '{sn}': weights for {', '.join(sorted(bad))}, not its nets")
+                m.setdefault(sn, []).append((ln, w))
+            missing = sorted(span - set(m))
+            if missing:
+                raise EstimateError(f"{here}: stage nets {', '.join(missing)} have no net in this instance")
+            for sn, parts in m.items():
+                for ln, _ in parts:
+                    if not isinstance(ln, str) or ln.lower() not in nets:
+                        hint = ""
+                        if isinstance(ln, str) and "." in ln:
+                            ic, _, pn = ln.lower().rpartition(".")
+                            c = _cell(subs_l, block, ic)
+                            if c is not None and pn in c.pins:
+                                hint = f" ({pn} is a pin of {ic}: name the net it is wired to)"
+                        raise EstimateError(f"{where(name, str(ln))}, instance '{cell or block}': net '{ln}' (for the "
+                                            f"{stage}'s {sn}) is not a net of the {block} netlist{hint}")
+                if len(parts) > 1:
+                    for partner in (span | {"gnd"}) - {sn}:
+                        tot = sum(float(w.get(partner, 0.0)) for _, w in parts)
+                        if abs(tot - 1.0) > 1e-9:
+                            raise EstimateError(f"{here}: split of {sn}: the weights of partner {partner} sum to "
+                                                f"{tot:g}, not 1")
+
+            def ends(x: str, partner: str) -> list[tuple[str, float]]:
+                if x == "gnd":
+                    return [("gnd", 1.0)]
+                return [(ln.lower(), 1.0 if w is None else float(w.get(partner, 0.0))) for ln, w in m[x]]
+            for (a, b), c in mine[name]:
+                f = factor(laws.get(f"{a}/{b}", s.get("law", "fixed")))
+                for la, wa in ends(a, b):
+                    for lb, wb in ends(b, a):
+                        if wa * wb == 0.0:
+                            continue
+                        out.append(Contribution(name, cell, (a, b), _norm(la, lb), c, f, c * f * wa * wb))
+    return out
+
+
+def predict(block: str = "lna", lna_text: str | None = None, stage_text: str | None = None,
+            stage_caps: dict | None = None, map_file: Path | None = None) -> dict[tuple[str, str], float]:
+    """{(net_a, net_b): farad} on the block's nets (net_b may be gnd), predicted from the stage's extraction by
+    the structure map circuits/<block>/estimate_from_stage.toml (`contributions`). A capacitor whose two stage
+    nets land on one block net is dropped (nothing to simulate)."""
+    out: dict[tuple[str, str], float] = defaultdict(float)
+    for c in contributions(block, lna_text, stage_text, stage_caps, map_file):
+        if c.pair[0] != c.pair[1]:
+            out[c.pair] += c.farad
+    return dict(out)
+
+
+def write_prediction(block: str, caps: dict[tuple[str, str], float], out: Path | None = None) -> Path:
+    """The predicted estimate in the committed format (estimate.read reads it), with a header that says what it is."""
+    return write(block, caps, "", out, header=[
+        f"# Layout estimate of `{block}`, PREDICTED (no {block} layout exists yet): interconnect C on the schematic's nets (fF).",
+        f"# Not an extraction: `python -m lumnet estimate {block}` maps the stage's extraction (circuits/stage/"
+        "layout_estimate.toml)",
+        f"# structure by structure onto the {block}'s nets (circuits/{block}/{MAP_NAME}, lumnet/estimate.py predict), "
+        f"sizes from the {block}'s netlist.",
+        "# The annotated view adds these capacitors in its bench; tests/test_lna_estimate.py holds this file against a",
+        f"# fresh prediction ({TOL_REL:.0%} and {TOL_ABS_FF} fF per net). Once the layout exists, its extraction replaces it."])

@@ -44,6 +44,8 @@ class Report:
     layout: dict = field(default_factory=dict)
     estimate: dict = field(default_factory=dict)        # the committed layout estimate against a fresh extraction
     viastacks: dict = field(default_factory=dict)       # the schematic's via stacks against a fresh layout's
+    friis: dict = field(default_factory=dict)           # view -> corner -> lumnet.friis.compare (multi-stage blocks)
+    errors: list = field(default_factory=list)          # other checks of the sign-off that failed (each fails it)
     seconds: dict = field(default_factory=dict)
 
     def drives(self) -> dict:
@@ -55,7 +57,8 @@ class Report:
                 "layout": self.layout, "estimate": self.estimate, "viastacks": self.viastacks,
                 "table": [f.as_dict() for f in self.figures],
                 "drive": self.drives(),
-                "mc": self.mc, "faults": self.faults, "seconds": self.seconds}
+                "mc": self.mc, "faults": self.faults, "friis": _friis_summary(self.friis), "errors": self.errors,
+                "seconds": self.seconds}
 
 
 # --------------------------------------------------------------------------------------------- views
@@ -266,6 +269,9 @@ def run_schematic(block: str, out: Path | None = None) -> Report:
         rep.curves.update(curves)
         rep.mc[name] = _mc_summary(mres)
         rep.seconds[name] = round(time.time() - t1, 1)
+    if table.design.get("stages"):
+        rep.friis, ferrs = friis_tables(block, views, folder / "friis")
+        rep.errors += [f"Friis: {e}" for e in ferrs]
     if "annotated" in views:
         fresh = estimate.predict(block)
         path = estimate.write_prediction(block, fresh, folder / "layout_estimate.toml")
@@ -346,6 +352,7 @@ def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
         out.append("layout estimate: no fresh extraction (or prediction) to hold the committed estimate against")
     out += [f"layout estimate: {e}" for e in rep.estimate.get("errors", [])]
     out += [f"via stacks: {e}" for e in rep.viastacks.get("errors", [])]
+    out += list(rep.errors)
     return out
 
 
@@ -382,6 +389,33 @@ def format_moonshot(figures: list[spec.Figure], table: spec.Table) -> str:
         lines.append(f"  {rid:<10} {view:<10} worst at {corner:<8} {val:>8}  {op} {lim:g} {table.row(rid).unit:<4}"
                      f" {'reached' if ok else 'not reached'}")
     return "\n".join(lines)
+
+
+def _friis_summary(fr: dict) -> dict:
+    """The per-stage Friis figures for the JSON (numbers only)."""
+    keys = ("name", "ga_db", "nf_db", "nfmin_db", "term", "share_pct")
+    return {v: {c: {"stages": [{k: x.get(k) for k in keys} for x in d["stages"]],
+                    "friis_nf_db": d["friis_nf_db"], "lna_nf_db": d["lna_nf_db"]} for c, d in per.items()}
+            for v, per in fr.items()}
+
+
+FRIIS_CORNERS = ("typ", "hbt_wcs")     # the per-stage Friis table: typical and the corner that holds the NF row
+
+
+def friis_tables(block: str, views: dict, folder: Path) -> tuple[dict, list[str]]:
+    """Each stage's available gain, NF and Friis term (lumnet.friis) on each view at FRIIS_CORNERS, and what in it
+    disagrees with the uncut block (friis.check: the cut stages must be the LNA)."""
+    from . import friis
+    out, errs = {}, []
+    for name, v in views.items():
+        text = v.dut.read_text() + "\n" + v.bench.read_text()
+        out[name] = {}
+        for c in FRIIS_CORNERS:
+            r = friis.compare(text, c, Path(folder) / name / c)
+            r.pop("sweep", None)
+            out[name][c] = r
+            errs += [f"{name} {c}: {e}" for e in friis.check(r)]
+    return out, errs
 
 
 def _mc_summary(res: dict) -> dict:

@@ -148,7 +148,7 @@ def test_milestone_recorded():
     analysis behind it; a revised limit prints the brief's figure beside it, within a factor of 2 (6 dB)."""
     ms = TABLE.milestone
     assert ms.get("date") and ms.get("hand_analysis"), "no milestone in spec/lna.toml"
-    rows = ms.get("row", {})
+    rows = ms.get("rows", {})
     for r in TABLE.rows + TABLE.mc_rows:
         if not r.binding:
             continue

@@ -6,20 +6,33 @@ mismatch, are clean in the kit's DRC and LVS, and still meet it after extraction
 template, a hidden reference circuit and a pytest grader (`labs/`).
 
 Today: lab 1 (`labs/01_passive`, the passive sixth-order network against the doubly-tuned transformer) is graded
-end to end, and one block goes through every sign-off step: `stage`, one cascode stage (npn13G2 CE + CB, 2.0 V)
-with the sixth-order output network of the reference paper, every inductor our own coplanar line on TopMetal2.
+end to end; one block goes through every sign-off step: `stage`, one cascode stage (npn13G2 CE + CB, 2.0 V)
+with the sixth-order output network of the reference paper, every inductor our own coplanar line on TopMetal2; and
+the three-stage LNA, `lna` (circuits/lna: the brief's block, Fig. 7 of the paper), is signed off at schematic level
+(issue 7: the brief's table and our rows on the `schematic` and `annotated` views at 7 corners, the Monte Carlo,
+three planted faults, the first milestone recorded in spec/lna.toml); its layout is next (its `extracted` view
+stands on the unmet list).
 
 ## The two commands
 
 ```sh
 make signoff     # fresh machine: makes .venv (Python 3.11) and build/venv-kpex (Python 3.13, klayout-pex),
-                 # then signs off `stage`: table at 7 corners on annotated and extracted views, 20-run MC,
-                 # DRC, LVS, extraction, planted faults; prints the table and the unmet list; writes
-                 # build/signoff/stage.json and build/datasheet.md (plots and layout picture in build/datasheet/)
-make test        # the test suite, sign-off included (what CI runs: .ci/run)
+                 # then signs off `stage` (table at 7 corners on annotated and extracted views, 20-run MC, DRC, LVS,
+                 # extraction, planted faults: build/signoff/stage.json, build/datasheet-stage.md) and the LNA
+                 # (table at 7 corners on schematic and annotated views, 20-run MC per view, Friis per stage,
+                 # planted faults, the moonshot printed: build/signoff/lna.json, build/datasheet.md with its plots
+                 # and Touchstone files in build/datasheet/); prints each table and the unmet list
+make test        # the test suite, both sign-offs included (what CI runs: .ci/run)
 ```
 
-`make release` refuses while the unmet list (`spec/unmet.toml`) holds a row.
+`make release` refuses while the unmet list (`spec/unmet.toml`) holds a row. `make benchmark` runs the LNA's
+sign-off on two cores (its printed times are issue 7's benchmark).
+
+The LNA on its own: `.venv/bin/python -m lumnet signoff lna`; its centring `.venv/bin/python -m lumnet centre lna
+--evals 600 [--write]` (circuits/lna/centre.toml: what it may move, the aims; seeded Nelder-Mead over both views at
+the HBT corners, prints the hand analysis beside); its layout estimate `.venv/bin/python -m lumnet estimate lna`
+(predicted from the stage's extraction, structure by structure: circuits/lna/estimate_from_stage.toml); its Monte
+Carlo at other seeds `.venv/bin/python -m lumnet mc lna --seeds 1,2,3`.
 
 ## Staff: grading a lab and handing out its kit
 
@@ -60,18 +73,20 @@ the missing path; under `CI=true` (as CI runs) it fails instead, and so does any
 | folder | what |
 |---|---|
 | `labs/01_passive/` | lab 1: `student/` (README, template `dtt.sch`, `sixth.sch`, symbols, `.ac` benches), `reference/` (hidden: complete networks, `REPORT.md`), `grader/` (`lab.toml`, the staff's data; pytest files) |
-| `spec/` | the specification tables as data: `stage.toml` (the stage's budget), `lna.toml` (the brief's LNA table, binding and stretch rows), `unmet.toml` (THE list of binding rows not yet met) |
+| `spec/` | the specification tables as data: `stage.toml` (the stage's budget), `lna.toml` (the brief's LNA table, binding and stretch rows, our rows, the MC rows, the moonshot, the milestone), `unmet.toml` (THE list of binding rows not yet met, per row and view) |
 | `circuits/tline/` | our coplanar line: `cpw.lib` (segmented RLGC subcircuits, generated), `cpw.sym`, README with the model and its limits |
 | `circuits/viastack/` | our via stack (TopMetal2 down to a device pin as series R and L): `viastack.lib` (generated), `via.sym` (a short in LVS), README with the model, the stage's stacks and the limits; `python -m lumnet viastacks stage` prints the stacks a fresh layout draws against the schematic's |
 | `circuits/pad/` | our GSG probe pad (TopMetal2 over a Metal1 shield, 50 um pitch): `pad.lib` (generated), `gsg.sym`, README with the model, its numbers and limits; drawn by `layout/pad.py` |
 | `circuits/bias/` | the bias cell of one cascode stage (issue 7): `bias.sch` / `bias.sym` (mirror with emitter degeneration, Q1's DC emitter return Re1 bypassed by Ce, CB divider), `tb_bias.sch` (the cell with the stage's cascode on 2.0 V), README with the hand analysis, the MC over 11 seeds, the corners, the RF cost and the change proposed for `stage.sch`; `python -m lumnet.bias` measures it all again |
+| `circuits/lna/` | the LNA (issue 7): `lna.sch` (top: MN1, three cascodes, MN3-MN5, bias cells above), `cascode.sch` / `cascode_mn2.sch` (stage 1: with MN2), `net6*.sch` (one schematic per sixth-order network), `tb_lna.sch` (GSG pads, 50 ohm ports), `centre.toml`, `hand.toml` (the hand analysis as data), `estimate_from_stage.toml` and `layout_estimate.toml` (the predicted estimate), README with the hand analysis, the sizing and the milestone |
 | `circuits/stage/` | `stage.sch` / `stage.sym` (xschem), `tb_stage.sch` (bench: 50 ohm ports, supply), `layout_estimate.toml` (the layout's interconnect C on the schematic's nets), `centre.toml` (what `python -m lumnet centre stage` may move), `README.md` (how the stage was sized, what the truthful models cost) |
 | `benches/passive/` | lab 1's grader deck (jinja2): every bench of a submission in one `.ac` run per schematic |
+| `benches/lna/` | the LNA's decks: `sp` (60-220 GHz, both -3 dB edges), `noise` (.noise over the band), `op` (power, each stage's current, every Vce), `tran` (P1dB), `stab` (mu 1-300 GHz), `mc` (per-stage mirror currents, S21 and NF at 140 GHz); `settings.toml` the sweeps |
 | `benches/stage/` | ngspice control decks (jinja2): `sp` (S-parameters + noise 100-180 GHz, IEEE NF), `noise` (.noise at 140 GHz), `op` (DC power, every Vce), `tran` (P1dB at 140 GHz, .tran + Fourier, peak Vce), `stab` (mu over 1-300 GHz), `drive` (the bias under the P1dB drive, 300 periods), `mc` (fixed-seed mismatch MC) |
 | `benches/bias/` | the bias cell's decks: `op` (every probe), `sens` (area sensitivities by `alter`), `mc` (fixed-seed mismatch MC), `rppd` (each resistor alone) |
 | `layout/` | klayout.db generators: `tline.py` (the line primitive), `pad.py` (the GSG pad), `stage.py` (the block, sizes read from its netlist; it records its via stacks) |
 | `signoff/` | `lumnet.lvs` (kit LVS deck included unchanged + a length/width tolerance on `res_topmetal2`), `EXTRACTION.md` |
-| `lumnet/` | the shared Python: `kit` (discovery), `ngspice` (runs), `xschem` (netlists), `spice` (netlist text), `cpw` (line model), `measure`, `spec`, `benches`, `drc`, `lvs`, `pex`, `estimate` (layout estimate), `viastack` (via stacks), `pad` (GSG pad model), `centre` (the committed optimiser), `layout` (runs the generators), `faults`, `signoff`, `datasheet`, `grade` (checks, class CSV, reports, student kit), `passive` (lab 1's data and hand analysis, eqs. 1-6), `passive_grade` (lab 1's grader) |
+| `lumnet/` | the shared Python: `kit` (discovery), `ngspice` (runs), `xschem` (netlists), `spice` (netlist text), `cpw` (line model), `measure`, `spec`, `benches`, `drc`, `lvs`, `pex`, `estimate` (layout estimate; the LNA's predicted from the stage's), `floorplan` (the LNA's core area until its layout exists), `friis` (the LNA stage by stage), `viastack` (via stacks), `pad` (GSG pad model), `centre` (the committed optimiser), `layout` (runs the generators), `faults`, `signoff`, `datasheet`, `grade` (checks, class CSV, reports, student kit), `passive` (lab 1's data and hand analysis, eqs. 1-6), `passive_grade` (lab 1's grader) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 
 ## What the sign-off does (`python -m lumnet signoff stage`)
