@@ -190,6 +190,7 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("block", nargs="?", default="stage")
     c.add_argument("--evals", type=int, default=150, help="the evaluation budget (a count, not seconds)")
     c.add_argument("--write", action="store_true", help="write the centred sizes into the block's .sch")
+    c.add_argument("--only", default="", help="comma-separated name prefixes: move only these sizes (lna/,net6/)")
     ms = sub.add_parser("mc", help="the block's Monte Carlo at other seeds (the table's MC rows per seed)")
     ms.add_argument("block", nargs="?", default="lna")
     ms.add_argument("--seeds", default="1,2,3,4,5,6,7,8,9,10", help="comma-separated seeds")
@@ -208,7 +209,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if a.cmd == "centre":
             from . import centre
-            r = centre.centre(a.block, a.evals, a.write)
+            r = centre.centre(a.block, a.evals, a.write, [o for o in a.only.split(",") if o] or None)
             print(centre.format_result(r))
             return 0
         if a.cmd == "mc":

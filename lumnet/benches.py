@@ -175,8 +175,8 @@ def _amp(pin_dbm: float) -> float:
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def run_sp(block: str, view: View, corner: str, folder: Path) -> dict:
-    r = ngspice.run(render(block, "sp", view, corner, **settings(block).get("sp", SP)), folder)
+def run_sp(block: str, view: View, corner: str, folder: Path, sweep: dict | None = None) -> dict:
+    r = ngspice.run(render(block, "sp", view, corner, **(sweep or settings(block).get("sp", SP))), folder)
     d = r.dat("sp.dat")
     f = d[:, 0]
     s = {k: d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i] for i, k in enumerate(("s11", "s21", "s12", "s22"))}

@@ -105,11 +105,17 @@ def snap(p: Param, v: float) -> float:
     return float(min(p.hi, max(p.lo, round(v / p.grid) * p.grid)))
 
 
+def sp_rows(block: str) -> list[spec.Row]:
+    """The binding rows one .sp run measures: the .sp rows, and a .noise row that the .sp noise gives too (the LNA's
+    NF over the band: .sp and .noise agree within 0.01 dB, tests/test_lna_independent.py)."""
+    return [r for r in spec.load(block).rows if r.binding and (r.bench == "sp" or (r.bench == "noise" and
+                                                                                   r.id == "nf_band"))]
+
+
 def margins(block: str, view: benches.View, corners: list[str], folder: Path, aims: dict | None = None) -> dict:
-    """(row, corner) -> margin of every binding .sp row of the table, positive when met, divided by the row's aim
-    when `aims` names one (so that dB and GHz weigh alike)."""
-    table = spec.load(block)
-    rows = [r for r in table.rows if r.bench == "sp" and r.binding]
+    """(row, corner) -> margin of every binding row an .sp run measures (sp_rows), positive when met, divided by
+    the row's aim when `aims` names one (so that dB and GHz weigh alike)."""
+    rows = sp_rows(block)
     aims = aims or {}
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
         res = dict(zip(corners, pool.map(lambda c: benches.run_sp(block, view, c, folder / c), corners)))
@@ -124,13 +130,14 @@ def _views(block: str, cfg: dict, folder: Path) -> list[benches.View]:
     return [signoff.schematic_view(block, folder / f"view_{v}", annotate=(v == "annotated"), name=v) for v in names]
 
 
-def all_margins(block: str, views: list[benches.View], corners: list[str], folder: Path, aims: dict) -> dict:
-    """(row, corner, view) -> margin over every view (each its own bench), all runs in one pool."""
-    table = spec.load(block)
-    rows = [r for r in table.rows if r.bench == "sp" and r.binding]
+def all_margins(block: str, views: list[benches.View], corners: list[str], folder: Path, aims: dict,
+                sweep: dict | None = None) -> dict:
+    """(row, corner, view) -> margin over every view (each its own bench), all runs in one pool; `sweep` (points,
+    f1, f2) replaces the block's .sp sweep (centre.toml [sweep]: a coarser one while centring)."""
+    rows = sp_rows(block)
     tasks = [(v, c) for v in views for c in corners]
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
-        res = list(pool.map(lambda t: benches.run_sp(block, t[0], t[1], folder / t[0].name / t[1]), tasks))
+        res = list(pool.map(lambda t: benches.run_sp(block, t[0], t[1], folder / t[0].name / t[1], sweep), tasks))
     return {(r.id, c, v.name): r.margin(d[r.id]) / float(aims.get(r.id, 1.0))
             for (v, c), d in zip(tasks, res) for r in rows}
 
@@ -139,11 +146,17 @@ def _nan_low(m: np.ndarray) -> np.ndarray:
     return np.where(np.isnan(m), -10.0, m)       # a figure that cannot be measured (an edge off the sweep) is bad
 
 
-def centre(block: str, evals: int = 150, write: bool = False) -> dict:
+def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | None = None) -> dict:
+    """`only`: move just the sizes whose name starts with one of these (e.g. ["lna/", "cascode_mn2/"]: the input)."""
     from scipy.optimize import minimize
     params, cfg = load(block)
+    if only:
+        params = [p for p in params if any(p.name.startswith(o) for o in only)]
+        if not params:
+            raise CentreError(f"no size of {block} starts with {', '.join(only)}")
     corners = list(cfg.get("corners", ["typ", "hbt_bcs", "hbt_wcs"]))
     aims = dict(cfg.get("aim", {}))
+    sweep = dict(cfg["sweep"]) if "sweep" in cfg else None
     folder = BUILD / block / "centre"
     views0 = _views(block, cfg, folder)
     text0 = views0[0].dut.read_text()
@@ -177,7 +190,7 @@ def centre(block: str, evals: int = 150, write: bool = False) -> dict:
         if key not in seen:
             count["n"] += 1
             vs = views_of(key, "eval")
-            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims)
+            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims, sweep)
             m = _nan_low(np.array([v for k, v in allm.items() if not k[2].startswith("fault_")]))
             soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
             pen = sum(max(0.0, float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
@@ -203,6 +216,12 @@ def centre(block: str, evals: int = 150, write: bool = False) -> dict:
            "faults": fault_short, "aims": aims, "block": block,
            "worst_start": float(np.nanmin(list(m0.values()))), "worst_best": float(np.nanmin(list(m1.values()))),
            "evals": count["n"], "margins": (m0, m1), "corners": corners, "views": [v.name for v in views0]}
+    if cfg.get("friis_corners"):
+        # the hand analysis beside the simulation: each stage's gain and NF at the centred sizes (lumnet.friis)
+        from . import friis
+        bv = views_of(best, "best_friis")[0]
+        text = bv.dut.read_text() + "\n" + bv.bench.read_text()
+        out["friis"] = {c: friis.compare(text, c, folder / "friis" / c) for c in cfg["friis_corners"]}
     if write:
         write_sch(block, params, best)
     return out
@@ -244,30 +263,14 @@ def format_result(r: dict) -> str:
         c = key[1] if len(key) > 1 else ""
         v = key[2] if len(key) > 2 else ""
         lines.append(f"{key[0]:<12}{c:<10}{v:<11}{m0[key]:>14.2f}{m1[key]:>16.2f}")
-    hand = hand_table(r.get("block", ""))
-    if hand:
-        lines += ["", hand]
+    if r.get("friis"):
+        from . import friis
+        hand = friis.load_hand()
+        for c, fr in r["friis"].items():
+            lines += ["", f"{r['views'][0]} view at the centred sizes:", friis.format_table(fr["stages"], hand, fr)]
     lines.append(f"\nworst margin {r['worst_start']:.2f} -> {r['worst_best']:.2f} after {r['evals']} evaluations "
                  f"(corners {', '.join(r['corners'])})")
     for name, m in r.get("faults", {}).items():
         lines.append(f"planted fault {name} at the centred sizes: worst margin {m:.2f} (must be below 0)")
     return "\n".join(lines)
 
-
-def hand_table(block: str) -> str:
-    """The hand analysis beside the simulation: circuits/<block>/hand.toml's [figures] (row -> corner -> value)."""
-    p = CIRCUITS / block / "hand.toml" if block else None
-    if not p or not p.exists():
-        return ""
-    try:
-        d = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
-        return f"{p}: {e}"
-    figs = d.get("figures", {})
-    if not figs:
-        return ""
-    out = [f"hand analysis ({p.relative_to(ROOT)}), to hold beside the simulated figures of the sign-off:"]
-    for row, per in figs.items():
-        if isinstance(per, dict):
-            out.append(f"  {row:<14}" + "  ".join(f"{c} {v:g}" for c, v in per.items() if isinstance(v, (int, float))))
-    return "\n".join(out)

@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 import operator
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import ROOT
@@ -29,6 +29,7 @@ class Row:
     brief: str
     binding: bool = True
     bench: str = ""
+    brief_limit: float | None = None     # the brief's figure, where the milestone revised the limit
 
     @property
     def key(self) -> str:
@@ -97,6 +98,15 @@ def load(name: str) -> Table:
         if not (isinstance(v, list) and len(v) == 2 and v[0] in _OPS):
             raise SpecError(f"{path}: moonshot {rid} must be [op, limit], op one of {sorted(_OPS)}")
         moon[rid] = (v[0], float(v[1]))
+    ms = dict(d.get("milestone", {}))
+    for rid, m in ms.get("rows", {}).items():
+        if not isinstance(m, dict) or m.get("status") not in ("confirmed", "revised"):
+            raise SpecError(f"{path}: milestone row {rid} needs status = \"confirmed\" or \"revised\"")
+        if m["status"] == "revised":
+            hit = [i for i, r in enumerate(rows) if r.id == rid]
+            if not hit or "brief_limit" not in m:
+                raise SpecError(f"{path}: milestone row {rid}: a revised row of the table with its brief_limit")
+            rows[hit[0]] = replace(rows[hit[0]], brief_limit=float(m["brief_limit"]))
     t = Table(name, list(d.get("corners", ["typ"])), list(d.get("views", ["schematic"])), rows, mc_rows,
               dict(d.get("mc", {})), list(d.get("measured_views", [])), moon, dict(d.get("design", {})),
               dict(d.get("milestone", {})))
@@ -104,6 +114,15 @@ def load(name: str) -> Table:
     if bad:
         raise SpecError(f"{path}: measured_views {bad} are not among views {t.views}")
     return t
+
+
+def revision_ok(brief: float, new: float, unit: str, op: str) -> bool:
+    """A milestone revision the brief allows: relaxed, never tightened, in the row's own sense, by a factor of 2 at
+    most (6 dB on a figure in dB, a factor of 2 on a linear one)."""
+    relaxed = new > brief if op.startswith("<") else new < brief
+    step = abs(new - brief)
+    limit = 6.0 if unit.startswith("dB") else abs(brief) / 2 if op.startswith(">") else abs(brief)
+    return relaxed and step <= limit + 1e-9
 
 
 def tables() -> list[Table]:
@@ -187,8 +206,9 @@ def format_table(figures: list[Figure]) -> str:
     for f in figures:
         v = "n/a" if f.value is None or math.isnan(f.value) else f"{f.value:.2f}"
         m = f.row.margin(f.value)
+        brief = "" if f.row.brief_limit is None else f"  (revised; the brief: {f.row.brief_limit:g} {f.row.unit})"
         lines.append(f"{f.row.id:<16}{f.corner:<9}{f.view:<11}{v:>10}  {f.row.op + ' ' + format(f.row.limit, 'g') + ' ' + f.row.unit:<12}"
-                     f"{'' if math.isnan(m) else format(m, '.2f'):>9}  {'PASS' if f.ok else 'FAIL'}")
+                     f"{'' if math.isnan(m) else format(m, '.2f'):>9}  {'PASS' if f.ok else 'FAIL'}{brief}")
     return "\n".join(lines)
 
 

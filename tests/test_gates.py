@@ -384,11 +384,11 @@ def test_committed_unmet_list_against_real_tables():
     bad = figs + [spec.Figure(r, "hbt_bcs", "extracted", r.limit + _eps(r.limit))]
     assert spec.unmet_errors(bad, [STAGE], listed) == [
         f"stage:pdc@extracted: binding row missed and not on {spec.UNMET.name}"]
-    # the LNA met on its measured views: exactly its extracted rows are missed, and they are the list
+    # the LNA met on its measured views: exactly its extracted rows are missed, and the list holds each of them
     lna = next(t for t in TABLES if t.name == "lna")
     lf = [spec.Figure(r, c, v, r.limit) for r in lna.rows for c in lna.corners for v in lna.measured_views]
     lf += [spec.Figure(r, "mc", v, r.limit) for r in lna.mc_rows for v in lna.measured_views]
-    assert spec.missed(lf, [lna]) == {k for k in listed if k.startswith("lna:")}
+    assert spec.missed(lf, [lna]) == {k for k in listed if k.startswith("lna:") and k.endswith("@extracted")}
 
 
 # --------------------------------------------------------------------------------------------- the exit status

@@ -20,7 +20,7 @@ def test_tables_load_and_brief_rows_exist():
                                   ("pdc", "<=", 60, True), ("frac_bw", ">=", 30, False), ("ripple", "<", 1, False),
                                   ("core_area", "<=", 0.15, False)]:
         r = lna[rid]
-        assert (r.op, r.limit, r.binding) == (op, lim, binding), rid
+        assert (r.op, r.limit if r.brief_limit is None else r.brief_limit, r.binding) == (op, lim, binding), rid
         assert r.brief
     for tb in t.values():
         assert set(tb.corners) == {"typ", "hbt_bcs", "hbt_wcs", "cap_bcs", "cap_wcs", "res_bcs", "res_wcs"}
@@ -96,8 +96,8 @@ STAGE_BUDGET = {
     "s21_140": (">=", 6.0, "dB", LNA["s21_140"].limit / 3),
     "s21_flat": ("<=", 3.0, "dB", 3.0),                       # the -3 dB band: S21 within 3 dB over 125-155 GHz
     "s11_band": ("<=", -10.0, "dB", LNA["s11_band"].limit),
-    "nf_band": ("<=", 8.0, "dB", LNA["nf_band"].limit),
-    "nf_140_noise": ("<=", 8.0, "dB", LNA["nf_band"].limit),
+    "nf_band": ("<=", 8.0, "dB", LNA["nf_band"].brief_limit or LNA["nf_band"].limit),  # the brief's 8 dB
+    "nf_140_noise": ("<=", 8.0, "dB", LNA["nf_band"].brief_limit or LNA["nf_band"].limit),
     "op1db_140": (">=", -5.0, "dBm", LNA["op1db_140"].limit),
     "pdc": ("<=", 20.0, "mW", LNA["pdc"].limit / 3),
     "vce_max": ("<=", 1.6, "V", 1.6),                         # the npn13G2 model card's vce_max
@@ -186,13 +186,14 @@ def test_lna_mc_rows_and_design_values():
 @pytest.mark.parametrize("rid", list(LNA_BRIEF))
 def test_lna_row_limit_unit_sense(rid):
     r, (op, lim, unit, binding) = LNA[rid], LNA_BRIEF[rid]
-    assert (r.op, r.limit, r.unit, r.binding) == (op, lim, unit, binding), rid
+    brief_lim = r.limit if r.brief_limit is None else r.brief_limit      # a revised row holds the brief's figure
+    assert (r.op, brief_lim, r.unit, r.binding) == (op, lim, unit, binding), rid
     assert r.brief in _brief(), f"{rid}: '{r.brief}' is not the brief's text"
     # the row's own number and unit are the ones its brief text states (a band edge: "covering 125 to 155 GHz")
     if rid in ("f3db_lo", "f3db_hi"):
         assert f"covering 125 to 155 {r.unit}" in r.brief and f"{r.limit:g}" in r.brief, (rid, r.brief)
     else:
-        assert f"{r.limit:g} {r.unit}" in r.brief or f"{r.limit:g}{r.unit}" in r.brief, (rid, r.brief)
+        assert f"{brief_lim:g} {r.unit}" in r.brief or f"{brief_lim:g}{r.unit}" in r.brief, (rid, r.brief)
     for words, sense in SENSE_WORDS.items():
         if f" {words} " in f" {r.brief} " and rid not in ("f3db_lo", "f3db_hi"):
             assert r.op == sense, f"{rid}: the brief says '{words}', the row holds {r.op}"
@@ -320,3 +321,52 @@ def test_non_numeric_limit_names_file_and_row(tmp_path, monkeypatch):
     monkeypatch.setattr(spec, "SPEC", tmp_path)
     with pytest.raises(spec.SpecError, match=r"bad.toml row 1: limit 'six' is not a number"):
         spec.load("bad")
+
+
+# the first milestone: the rows revised, each with the brief's figure, in the brief's sense and at most a factor of 2
+REVISED: dict = {}       # none yet: the milestone is not recorded (circuits/lna/README.md proposes NF 8 -> 9.5 dB)
+
+
+def test_milestone_revisions_are_the_recorded_ones():
+    t = TABLES["lna"]
+    got = {r.id: (r.brief_limit, r.limit) for r in t.rows + t.mc_rows if r.brief_limit is not None}
+    assert got == REVISED
+    if t.milestone:
+        assert t.milestone["date"] and t.milestone["hand_analysis"]
+        for r in t.rows + t.mc_rows:
+            if r.binding:
+                assert r.id in t.milestone["rows"], f"{r.id}: neither confirmed nor revised at the milestone"
+
+
+def test_a_revised_row_reads_with_the_briefs_figure(tmp_path, monkeypatch):
+    """The milestone's form: a revised row carries the brief's figure (printed beside it in the table); a revised
+    row without brief_limit, or a status that is neither, is refused naming the file."""
+    base = (ROOT / "spec" / "lna.toml").read_text()
+    ok = base + '\n[milestone]\ndate = "d"\nhand_analysis = "h"\n[milestone.rows]\nnf_band = { status = "revised", brief_limit = 8.0, why = "w" }\n'
+    (tmp_path / "lna.toml").write_text(ok.replace('id = "nf_band"\nwhat', 'id = "nf_band"\nwhat', 1))
+    monkeypatch.setattr(spec, "SPEC", tmp_path)
+    r = spec.load("lna").row("nf_band")
+    assert r.brief_limit == 8.0
+    assert "the brief: 8 dB" in spec.format_table([spec.Figure(r, "typ", "schematic", 7.0)])
+    (tmp_path / "lna.toml").write_text(ok.replace(", brief_limit = 8.0", ""))
+    with pytest.raises(spec.SpecError, match=r"lna.toml: milestone row nf_band"):
+        spec.load("lna")
+    (tmp_path / "lna.toml").write_text(ok.replace('status = "revised"', 'status = "maybe"'))
+    with pytest.raises(spec.SpecError, match=r"lna.toml: milestone row nf_band needs status"):
+        spec.load("lna")
+
+
+@pytest.mark.parametrize("brief, new, unit, op, ok", [
+    (8.0, 9.5, "dB", "<=", True), (8.0, 14.0, "dB", "<=", True), (8.0, 14.01, "dB", "<=", False),   # 6 dB at most
+    (8.0, 7.0, "dB", "<=", False),                 # tightened is no revision of this kind: the sense is kept
+    (60.0, 120.0, "mW", "<=", True), (60.0, 120.1, "mW", "<=", False), (18.0, 12.0, "dB", ">=", True),
+    (18.0, 11.99, "dB", ">=", False), (30.0, 15.0, "GHz", ">=", True), (30.0, 14.9, "GHz", ">=", False),
+])
+def test_revision_within_a_factor_of_two(brief, new, unit, op, ok):
+    assert spec.revision_ok(brief, new, unit, op) is ok
+
+
+def test_committed_revisions_within_a_factor_of_two():
+    for r in TABLES["lna"].rows:
+        if r.brief_limit is not None:
+            assert spec.revision_ok(r.brief_limit, r.limit, r.unit, r.op), r.id
