@@ -79,7 +79,79 @@ The first stage's cascode differs from the other two (MN2 between its devices, i
 same cell with the MN2 chain, placed as CAS1 with `schematic=lna/cascode_mn2.sch` on the instance (the same
 treatment); the three bias cells are one cell, `circuits/bias/bias.sch`.
 
-<<RESULTS>>
+## Sizes (after `python -m lumnet centre lna`)
+
+Cells: Q1 npn13G2 Nx=5 (CE), Q2 Nx=4 (CB) in every cascode; stage 1's MN2: Tm 10 um (w 6) between the stacks
+VQ1C and VQ2E (counts estimated as the stage's collector and emitter stacks scaled by Nx), Te 72.5 um (w 10);
+stages 2 and 3: Te 26 um. MN1: Cin 24 x 24 um, Tsh 111.5 um to vb1, Tser 4 um. The bias cell: circuits/bias/README.md
+(Ic1 5.65 mA designed; Rref 2 x 18, Rer 2 x 3.45, Re1 20 x 1.5 um, Ce 15 x 15 um). Cvcc 20 um, Cvbo 12 um.
+The networks (um; Cs is the cmim side; all lines w 6):
+
+| network | Tla | Tl1 | Ts1 | Cs | Ts2 | Tl2 | Tlb |
+|---|---|---|---|---|---|---|---|
+| MN3 (`net6.sch`) | 117.5 | 81.5 | 18 | 8 | 32.5 | 124 | 33 |
+| MN4 (`net6_mn4.sch`) | 110.5 | 94.5 | 64 | 4.9 | 4 | 160 | 28 |
+| MN5 (`net6_mn5.sch`) | 89 | 59 | 20 | 5 | 20.5 | 194 | 88 |
+
+Device count (flattened): 9 npn13G2 (6 in the cascodes, 3 in the bias cells), 21 rppd, 15 cap_cmim, 24 lines,
+39 via stacks (tests/test_lna_schematic.py holds the table).
+
+**The centring.** `python -m lumnet centre lna` (lumnet/centre.py, circuits/lna/centre.toml): Nelder-Mead over the
+27 sizes above, its initial simplex's signs from a fixed seed, a budget counted in evaluations; each evaluation runs
+.sp (2 GHz steps, 60-220 GHz) at typ, hbt_bcs and hbt_wcs on both views and the two planted .sp faults; the
+objective is a soft minimum of every binding .sp row's margin divided by its aim (S21 2 dB, each band edge 10 GHz,
+the width 20 GHz, NF 0.5 dB, S11 1 dB), less 10 x how far a planted fault falls short of missing a row. It prints the
+margins before and after and, at the end, each stage's gain and NF beside the hand analysis (lumnet/friis.py,
+hand.toml). Three rounds were run: 700 evaluations without the NF row (-5.99 -> -0.86 aims: the band found on both
+views, NF lost: 10.1 dB at hbt_wcs annotated), 731 with it (-1.17 -> -0.89), 57 on MN1 and MN2 alone (-> -0.84, Tser
+and Tm at their lower bounds). The worst rows stay short of their aims and of their limits (below).
+
+## Sign-off (`python -m lumnet signoff lna`; build/signoff/lna.json, build/datasheet.md)
+
+Views: `schematic` (the xschem netlist as drawn, in tb_lna.sch on our GSG pads) and `annotated` (the same plus
+`layout_estimate.toml`, predicted from the stage's extraction structure by structure: per cascode 8.6 fF on the base,
+8.8 on the emitter, 7.5 on Q1's collector/Q2's emitter, 4.9 on the collector; 15.1 fF on the input node a, 9.8 on
+`in`; 1.3 fF per tee; Cs plates scaled by area). The `extracted` view needs the LNA's layout: every binding row of it
+stands on the unmet list. Each row at 7 corners on both views, the fixed-seed 20-run Monte Carlo on both, each
+stage's Friis figures at typ and hbt_wcs, the committed estimate against a fresh prediction, three planted faults.
+
+Worst corner of each row (typ beside):
+
+| row | limit | schematic: typ / worst (corner) | annotated: typ / worst (corner) |
+|---|---|---|---|
+| S21(140) | >= 18 dB | 23.04 / **17.06** (hbt_wcs) | 26.95 / 20.46 (hbt_wcs) |
+| -3 dB band | >= 30 GHz over 125-155 | 110.0-169.8 / edges 122.6 (hbt_bcs), 163.6 (hbt_wcs) | 93.8-156.1 / **149.7** (hbt_wcs), 153.7 (cap_bcs) |
+| NF over 125-155 (.noise) | <= 8 dB | 7.30 / **9.07** (hbt_wcs) | 7.75 / **9.99** (hbt_wcs) |
+| S11 over 125-155 | <= -10 dB | -10.00 / **-9.30** (hbt_wcs) | -10.70 / **-8.93** (hbt_bcs) |
+| OP1dB(140) | >= -5 dBm | -0.58 / -1.63 (hbt_wcs) | 1.03 / -0.34 (hbt_wcs) |
+| PDC | <= 60 mW | 36.7 / 39.7 (res_bcs) | the same |
+| mu (1-300 GHz) | >= 1 | 1.0047 at 1 GHz (every corner: 1/|S22| of the choke-fed output) | the same |
+| Vce max | <= 1.6 V | 1.02 / 1.05 | the same |
+| Ic per stage off 5.65 mA | <= 15 % | 0.2 / 8.1 % (res_bcs) | the same |
+| MC (20 runs, seed 20261216) | | mirror sigma 3.48 / 3.62 / 3.48 %, PDC max 37.7 mW, mean + 3 sigma 38.1 mW, S21 min 22.1 dB, NF(140) max 7.08 dB | sigma the same, S21 min 25.9 dB, NF max 6.69 dB |
+| stretch: fractional band, ripple, core area | 30 %, < 1 dB, 0.15 mm2 | 42.7 %, 1.9 dB (typ), 0.126 mm2 (floor plan) | 49.9 %, 2.5 dB | 
+
+Planted faults, each caught by the table at some corner: CAS2's Q1 at Nx=2 (ic2_dev 27.8 %: the mirror's output
+device shrank; the band's lower edge at hbt_bcs), MN3's Cs at half area (S11 -9.7 dB at typ, S21 16.8 dB at
+hbt_wcs), BIAS2's Rref at half value (ic2_dev 74 %). The moonshot (paper's silicon: S21 >= 23 dB, band 105-175 GHz,
+NF <= 6.5 dB at the worst corner) is printed, not reached. 116 s on 8 cores for the whole sign-off.
+
+## The first milestone: not yet
+
+The milestone is recorded in spec/lna.toml when every binding row is met on both views. Today six (row, view) pairs
+miss, each on the unmet list with its figure: S21 at hbt_wcs (schematic, 0.9 dB short), S11 (both views, 0.7 and
+1.1 dB), the upper band edge at hbt_wcs (annotated, 5 GHz), NF at hbt_wcs (both views). The two views sit 13-18 GHz
+apart (the estimate's C): one sizing has to cover 125-155 GHz on both, which costs the slow corner its gain.
+
+**The NF revision the hand analysis proposes (8 -> 9.5 dB, the brief's 8 dB printed beside).** Friis at 155 GHz and
+hbt_wcs, from each stage's noise parameters (lumnet/friis.py on the drawn LNA): the first cascode's NFmin is 7.0 dB
+on the schematic and 7.7 dB with its layout's C; the pad and MN1 lose 0.36 dB; the second stage adds
+(F2min - 1)/G1 = 0.8-0.95 with G1 at most 7 dB. With every network matched perfectly the LNA's NF at the band's top
+at the slow corner is 8.0 dB (schematic) and 8.7 dB (annotated): the brief's 8 dB is the floor, not a limit a
+30 GHz band can meet there. 9.5 dB leaves 0.8 dB for the match; at every other corner the design meets 8 dB. The
+design today is 9.07 / 9.99 dB there: stage 1 sits off its noise optimum (|Gs| 0.47, 0.8 dB above NFmin at 140 GHz),
+which the next sizing round (MN1 with a longer series line, or a smaller first device) must take back.
+
 
 ## Hand analysis (before any sizing)
 
