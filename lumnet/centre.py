@@ -19,12 +19,12 @@ from __future__ import annotations
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, ROOT, benches, ngspice, spec
+from . import BUILD, ROOT, benches, estimate, ngspice, spec
 
 CIRCUITS = ROOT / "circuits"
 
@@ -131,13 +131,15 @@ def _views(block: str, cfg: dict, folder: Path) -> list[benches.View]:
 
 
 def all_margins(block: str, views: list[benches.View], corners: list[str], folder: Path, aims: dict,
-                sweep: dict | None = None) -> dict:
+                sweep: dict | None = None, limits: dict | None = None) -> dict:
     """(row, corner, view) -> margin over every view (each its own bench), all runs in one pool; `sweep` (points,
     f1, f2) replaces the block's .sp sweep (centre.toml [sweep]: a coarser one while centring)."""
     rows = sp_rows(block)
     tasks = [(v, c) for v in views for c in corners]
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
         res = list(pool.map(lambda t: benches.run_sp(block, t[0], t[1], folder / t[0].name / t[1], sweep), tasks))
+    limits = limits or {}
+    rows = [replace(r, limit=float(limits[r.id])) if r.id in limits else r for r in rows]
     return {(r.id, c, v.name): r.margin(d[r.id]) / float(aims.get(r.id, 1.0))
             for (v, c), d in zip(tasks, res) for r in rows}
 
@@ -157,6 +159,7 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     corners = list(cfg.get("corners", ["typ", "hbt_bcs", "hbt_wcs"]))
     aims = dict(cfg.get("aim", {}))
     sweep = dict(cfg["sweep"]) if "sweep" in cfg else None
+    limits = dict(cfg.get("target", {}))      # rows centred on another limit than the table's (a proposed revision)
     folder = BUILD / block / "centre"
     views0 = _views(block, cfg, folder)
     text0 = views0[0].dut.read_text()
@@ -166,6 +169,13 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     seen: dict[tuple, float] = {}
     tau = float(cfg.get("tau_db", 0.25))
 
+    plain = next((v for v in views0 if v.name == "schematic"), None)
+    stage_text = None
+    if cfg.get("repredict") and plain is not None:
+        from . import xschem
+        st = estimate.load_map(estimate.map_path(block))[0]["stage"]
+        stage_text = xschem.netlist(CIRCUITS / st / f"{st}.sch", folder / "stage_sch").read_text()
+
     def views_of(x, tag: str) -> list[benches.View]:
         text = text0
         for p, v in zip(params, x):
@@ -173,7 +183,18 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
         d = folder / tag
         d.mkdir(parents=True, exist_ok=True)
         (d / "dut.spice").write_text(text)
-        return [benches.View(v.name, (d / "dut.spice").resolve(), v.bench, v.ce, v.hbts) for v in views0]
+        out = []
+        for v in views0:
+            bench = v.bench
+            if v.name == "annotated" and stage_text is not None:
+                # the annotated view with the estimate predicted for these sizes (a smaller cmim, less plate C)
+                est = estimate.predict(block, lna_text=text, stage_text=stage_text)
+                body = plain.bench.read_text()
+                bench = d / "bench_annotated.spice"
+                bench.write_text(body + estimate.spice(est, estimate.dut_pins(text, block), estimate.instance_pins(body)))
+                bench = bench.resolve()
+            out.append(benches.View(v.name, (d / "dut.spice").resolve(), bench, v.ce, v.hbts))
+        return out
 
     from .faults import FAULTS_OF, apply as fault_apply
     must_miss = [(f, float(cfg.get("fault_miss_db", 0.3))) for f in FAULTS_OF.get(block, ())
@@ -190,7 +211,7 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
         if key not in seen:
             count["n"] += 1
             vs = views_of(key, "eval")
-            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims, sweep)
+            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims, sweep, limits)
             m = _nan_low(np.array([v for k, v in allm.items() if not k[2].startswith("fault_")]))
             soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
             pen = sum(max(0.0, float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
@@ -207,9 +228,10 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     res = minimize(worst, x0, method="Nelder-Mead",
                    options={"maxfev": evals, "initial_simplex": np.array(simplex), "xatol": 0.25, "fatol": 0.005})
     best = np.array([snap(p, v) for p, v in zip(params, res.x)])
-    m0 = all_margins(block, views_of(x0, "start"), corners, folder / "start", aims)
-    m1 = all_margins(block, views_of(best, "best"), corners, folder / "best", aims)
-    fm = all_margins(block, fault_views(views_of(best, "best_faults")), corners, folder / "best_faults", aims)
+    m0 = all_margins(block, views_of(x0, "start"), corners, folder / "start", aims, limits=limits)
+    m1 = all_margins(block, views_of(best, "best"), corners, folder / "best", aims, limits=limits)
+    fm = all_margins(block, fault_views(views_of(best, "best_faults")), corners, folder / "best_faults", aims,
+                     limits=limits)
     fault_short = {f.name: float(_nan_low(np.array([v for k, v in fm.items() if k[2] == f"fault_{f.name}"])).min())
                    for f, _ in must_miss}
     out = {"params": [(p.name, p.kind, float(a), float(b)) for p, a, b in zip(params, x0, best)],

@@ -39,7 +39,7 @@ C {viastack/via.sym} 150 60 0 1 {name=VQ2B model=via_m1_tm1 vias="via1=48 via2=4
 C {iopin.sym} 150 -60 0 0 {name=p4 lab=vcas}
 C {viastack/via.sym} 150 300 2 0 {name=VQ1B model=via_m1_tm2 vias="via1=180 via2=180 via3=180 via4=180 topvia1=6 topvia2=3" w_um=5.17 l_um=3.38 spiceprefix=X}
 C {viastack/via.sym} 220 300 2 1 {name=VQ1E model=via_m2_tm2 vias="via2=57 via3=57 via4=57 topvia1=9 topvia2=4" w_um=7.87 l_um=0.94 spiceprefix=X}
-C {tline/cpw.sym} 220 390 1 0 {name=Te w=10 l=26u stub=1u spiceprefix=X}
+C {tline/cpw.sym} 220 390 1 0 {name=Te w=10 l=23.5u stub=1u spiceprefix=X}
 C {lab_wire.sym} 220 345 0 0 {name=l4 sig_type=std_logic lab=e}
 N 220 420 400 420 {}
 N 400 420 400 -80 {}

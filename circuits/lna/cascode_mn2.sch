@@ -39,7 +39,7 @@ C {viastack/via.sym} 150 -100 0 1 {name=VQ2B model=via_m1_tm1 vias="via1=48 via2
 C {iopin.sym} 150 -220 0 0 {name=p4 lab=vcas}
 C {viastack/via.sym} 150 300 2 0 {name=VQ1B model=via_m1_tm2 vias="via1=180 via2=180 via3=180 via4=180 topvia1=6 topvia2=3" w_um=5.17 l_um=3.38 spiceprefix=X}
 C {viastack/via.sym} 220 300 2 1 {name=VQ1E model=via_m2_tm2 vias="via2=57 via3=57 via4=57 topvia1=9 topvia2=4" w_um=7.87 l_um=0.94 spiceprefix=X}
-C {tline/cpw.sym} 220 390 1 0 {name=Te w=10 l=72.5u stub=1u spiceprefix=X}
+C {tline/cpw.sym} 220 390 1 0 {name=Te w=10 l=65u stub=1u spiceprefix=X}
 C {lab_wire.sym} 220 345 0 0 {name=l4 sig_type=std_logic lab=e}
 N 220 420 400 420 {}
 N 400 420 400 -240 {}
@@ -52,7 +52,7 @@ N 220 110 220 120 {}
 N 220 180 220 210 {}
 N 190 80 170 80 {}
 C {viastack/via.sym} 220 10 2 0 {name=VQ2E model=via_m2_tm2 vias="via2=46 via3=46 via4=46 topvia1=7 topvia2=3" w_um=6.30 l_um=0.94 spiceprefix=X}
-C {tline/cpw.sym} 220 80 1 0 {name=Tm w=6 l=10u spiceprefix=X}
+C {tline/cpw.sym} 220 80 1 0 {name=Tm w=6 l=12u spiceprefix=X}
 C {lna/ground.sym} 170 80 0 0 {name=l8 lab=gnd}
 C {viastack/via.sym} 220 150 0 0 {name=VQ1C model=via_m1_tm2 vias="via1=45 via2=45 via3=45 via4=45 topvia1=7 topvia2=3" w_um=6.30 l_um=0.96 spiceprefix=X}
 C {lab_wire.sym} 220 45 0 0 {name=l1 sig_type=std_logic lab=m}

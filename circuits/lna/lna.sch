@@ -35,10 +35,10 @@ C {iopin.sym} 1560 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 -360 2 0 {name=p3 lab=vcc}
 C {iopin.sym} 0 160 2 0 {name=p4 lab=gnd}
 C {viastack/via.sym} 60 0 3 0 {name=VCinc0 model=via_tm1_tm2 vias="topvia2=121" w_um=20.90 l_um=20.90 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
 C {viastack/via.sym} 180 0 1 0 {name=VCinc1 model=via_m5_tm2 vias="topvia1=24 topvia2=11" w_um=21.24 l_um=0.83 spiceprefix=X}
 C {lab_wire.sym} 230 0 0 0 {name=l1 sig_type=std_logic lab=a}
-C {tline/cpw.sym} 250 -70 3 0 {name=Tsh w=6 l=111.5u spiceprefix=X}
+C {tline/cpw.sym} 250 -70 3 0 {name=Tsh w=6 l=116u spiceprefix=X}
 C {lna/ground.sym} 280 -70 0 0 {name=l2 lab=gnd}
 C {tline/cpw.sym} 310 0 0 0 {name=Tser w=6 l=4u spiceprefix=X}
 C {lna/ground.sym} 310 30 0 0 {name=l3 lab=gnd}

@@ -81,17 +81,18 @@ treatment); the three bias cells are one cell, `circuits/bias/bias.sch`.
 
 ## Sizes (after `python -m lumnet centre lna`)
 
-Cells: Q1 npn13G2 Nx=5 (CE), Q2 Nx=4 (CB) in every cascode; stage 1's MN2: Tm 10 um (w 6) between the stacks
-VQ1C and VQ2E (counts estimated as the stage's collector and emitter stacks scaled by Nx), Te 72.5 um (w 10);
-stages 2 and 3: Te 26 um. MN1: Cin 24 x 24 um, Tsh 111.5 um to vb1, Tser 4 um. The bias cell: circuits/bias/README.md
+Cells: Q1 npn13G2 Nx=5 (CE), Q2 Nx=4 (CB) in every cascode; stage 1's MN2: Tm 12 um (w 6) between the stacks
+VQ1C and VQ2E (counts estimated as the stage's collector and emitter stacks scaled by Nx), Te 65 um (w 10);
+stages 2 and 3: Te 23.5 um. MN1: Cin 15.8 x 15.8 um (about 374 fF: a DC block that matches a little, with
+less plate C to ground than a larger one), Tsh 116 um to vb1, Tser 4 um. The bias cell: circuits/bias/README.md
 (Ic1 5.65 mA designed; Rref 2 x 18, Rer 2 x 3.45, Re1 20 x 1.5 um, Ce 15 x 15 um). Cvcc 20 um, Cvbo 12 um.
 The networks (um; Cs is the cmim side; all lines w 6):
 
 | network | Tla | Tl1 | Ts1 | Cs | Ts2 | Tl2 | Tlb |
 |---|---|---|---|---|---|---|---|
-| MN3 (`net6.sch`) | 117.5 | 81.5 | 18 | 8 | 32.5 | 124 | 33 |
-| MN4 (`net6_mn4.sch`) | 110.5 | 94.5 | 64 | 4.9 | 4 | 160 | 28 |
-| MN5 (`net6_mn5.sch`) | 89 | 59 | 20 | 5 | 20.5 | 194 | 88 |
+| MN3 (`net6.sch`) | 109.5 | 82.5 | 11 | 8 | 29 | 144.5 | 28.5 |
+| MN4 (`net6_mn4.sch`) | 109 | 108 | 61 | 6 | 4 | 174.5 | 26 |
+| MN5 (`net6_mn5.sch`) | 88.5 | 61.5 | 18 | 5.2 | 22 | 197 | 89.5 |
 
 Device count (flattened): 9 npn13G2 (6 in the cascodes, 3 in the bias cells), 21 rppd, 15 cap_cmim, 24 lines,
 39 via stacks (tests/test_lna_schematic.py holds the table).
@@ -100,11 +101,14 @@ Device count (flattened): 9 npn13G2 (6 in the cascodes, 3 in the bias cells), 21
 27 sizes above, its initial simplex's signs from a fixed seed, a budget counted in evaluations; each evaluation runs
 .sp (2 GHz steps, 60-220 GHz) at typ, hbt_bcs and hbt_wcs on both views and the two planted .sp faults; the
 objective is a soft minimum of every binding .sp row's margin divided by its aim (S21 2 dB, each band edge 10 GHz,
-the width 20 GHz, NF 0.5 dB, S11 1 dB), less 10 x how far a planted fault falls short of missing a row. It prints the
-margins before and after and, at the end, each stage's gain and NF beside the hand analysis (lumnet/friis.py,
-hand.toml). Three rounds were run: 700 evaluations without the NF row (-5.99 -> -0.86 aims: the band found on both
-views, NF lost: 10.1 dB at hbt_wcs annotated), 731 with it (-1.17 -> -0.89), 57 on MN1 and MN2 alone (-> -0.84, Tser
-and Tm at their lower bounds). The worst rows stay short of their aims and of their limits (below).
+the width 20 GHz, NF 0.5 dB, S11 1 dB), less 10 x how far a planted fault falls short of missing a row; the NF row
+is centred on the 9.5 dB the hand analysis proposes (centre.toml [target]); the annotated view's estimate is
+predicted anew for every size set (`repredict`: a smaller cmim has less plate C). It prints the margins before and
+after and, at the end, each stage's gain and NF beside the hand analysis (lumnet/friis.py, hand.toml). Rounds run:
+700 evaluations without the NF row (-5.99 -> -0.86 aims: the band found on both views, NF lost: 10.1 dB at
+hbt_wcs annotated), 731 with it (-1.17 -> -0.89), 57 on MN1 and MN2 alone (-0.84), then with the estimate
+re-predicted and Cin free down to 5 um: 601 (-1.07 -> -0.32) and a restart, 267 (-> -0.30, converged). The worst
+rows stay short of their aims and some of their limits (below).
 
 ## Sign-off (`python -m lumnet signoff lna`; build/signoff/lna.json, build/datasheet.md)
 
@@ -119,29 +123,32 @@ Worst corner of each row (typ beside):
 
 | row | limit | schematic: typ / worst (corner) | annotated: typ / worst (corner) |
 |---|---|---|---|
-| S21(140) | >= 18 dB | 23.04 / **17.06** (hbt_wcs) | 26.95 / 20.46 (hbt_wcs) |
-| -3 dB band | >= 30 GHz over 125-155 | 110.0-169.8 / edges 122.6 (hbt_bcs), 163.6 (hbt_wcs) | 93.8-156.1 / **149.7** (hbt_wcs), 153.7 (cap_bcs) |
-| NF over 125-155 (.noise) | <= 8 dB | 7.30 / **9.07** (hbt_wcs) | 7.75 / **9.99** (hbt_wcs) |
-| S11 over 125-155 | <= -10 dB | -10.00 / **-9.30** (hbt_wcs) | -10.70 / **-8.93** (hbt_bcs) |
-| OP1dB(140) | >= -5 dBm | -0.58 / -1.63 (hbt_wcs) | 1.03 / -0.34 (hbt_wcs) |
+| S21(140) | >= 18 dB | 23.39 / **17.51** (hbt_wcs) | 27.40 / 21.07 (hbt_wcs) |
+| -3 dB band | >= 30 GHz over 125-155 | 102.3-172.1 / edges 108.8 (hbt_bcs), 165.5 (hbt_wcs) | 90.8-158.1 / upper edge **152.0** (hbt_wcs) |
+| NF over 125-155 (.noise) | <= 8 dB | 6.96 / **8.77** (hbt_wcs) | 7.40 / **9.50** (hbt_wcs) |
+| S11 over 125-155 | <= -10 dB | -11.61 / -10.39 (hbt_wcs) | -11.54 / -10.24 (hbt_bcs) |
+| OP1dB(140) | >= -5 dBm | -0.57 / -1.53 (hbt_wcs) | 0.90 / -0.41 (hbt_wcs) |
 | PDC | <= 60 mW | 36.7 / 39.7 (res_bcs) | the same |
-| mu (1-300 GHz) | >= 1 | 1.0047 at 1 GHz (every corner: 1/|S22| of the choke-fed output) | the same |
+| mu (1-300 GHz) | >= 1 | 1.01 at 1 GHz (every corner: 1/|S22| of the choke-fed output) | the same |
 | Vce max | <= 1.6 V | 1.02 / 1.05 | the same |
 | Ic per stage off 5.65 mA | <= 15 % | 0.2 / 8.1 % (res_bcs) | the same |
-| MC (20 runs, seed 20261216) | | mirror sigma 3.48 / 3.62 / 3.48 %, PDC max 37.7 mW, mean + 3 sigma 38.1 mW, S21 min 22.1 dB, NF(140) max 7.08 dB | sigma the same, S21 min 25.9 dB, NF max 6.69 dB |
-| stretch: fractional band, ripple, core area | 30 %, < 1 dB, 0.15 mm2 | 42.7 %, 1.9 dB (typ), 0.126 mm2 (floor plan) | 49.9 %, 2.5 dB | 
+| MC (20 runs, seed 20261216) | | mirror sigma 3.48 / 3.62 / 3.48 %, PDC max 37.7 mW, mean + 3 sigma 38.1 mW, S21 min 22.4 dB, NF(140) max 6.86 dB | sigma the same, S21 min 26.4 dB, NF max 6.68 dB |
+| stretch: fractional band, ripple, core area | 30 %, < 1 dB, 0.15 mm2 | 50.9 %, 1.7 dB (typ), 0.12 mm2 (floor plan) | 54.1 %, 1.7 dB |
 
 Planted faults, each caught by the table at some corner: CAS2's Q1 at Nx=2 (ic2_dev 27.8 %: the mirror's output
 device shrank; the band's lower edge at hbt_bcs), MN3's Cs at half area (S11 -9.7 dB at typ, S21 16.8 dB at
 hbt_wcs), BIAS2's Rref at half value (ic2_dev 74 %). The moonshot (paper's silicon: S21 >= 23 dB, band 105-175 GHz,
-NF <= 6.5 dB at the worst corner) is printed, not reached. 116 s on 8 cores for the whole sign-off.
+NF <= 6.5 dB at the worst corner) is printed, not reached. The whole sign-off: 116-161 s on 8 cores, 163 s on 2
+(`make benchmark`).
 
 ## The first milestone: not yet
 
-The milestone is recorded in spec/lna.toml when every binding row is met on both views. Today six (row, view) pairs
-miss, each on the unmet list with its figure: S21 at hbt_wcs (schematic, 0.9 dB short), S11 (both views, 0.7 and
-1.1 dB), the upper band edge at hbt_wcs (annotated, 5 GHz), NF at hbt_wcs (both views). The two views sit 13-18 GHz
-apart (the estimate's C): one sizing has to cover 125-155 GHz on both, which costs the slow corner its gain.
+The milestone is recorded in spec/lna.toml when every binding row is met on both views. Today four (row, view)
+pairs miss, each on the unmet list with its figure: S21 at hbt_wcs (schematic, 0.5 dB short), the upper band edge at
+hbt_wcs (annotated, 3 GHz), NF at hbt_wcs (both views; within the proposed 9.5 dB on the schematic, at it on the
+annotated view). The two views sit 13-18 GHz apart (the estimate's C): one sizing has to cover 125-155 GHz on both,
+which costs the slow corner its gain; the output match (S22 -3 to -6 dB, 1.8 dB of mismatch loss at hbt_wcs) is
+where the next round should look.
 
 **The NF revision the hand analysis proposes (8 -> 9.5 dB, the brief's 8 dB printed beside).** Friis at 155 GHz and
 hbt_wcs, from each stage's noise parameters (lumnet/friis.py on the drawn LNA): the first cascode's NFmin is 7.0 dB
@@ -149,8 +156,7 @@ on the schematic and 7.7 dB with its layout's C; the pad and MN1 lose 0.36 dB; t
 (F2min - 1)/G1 = 0.8-0.95 with G1 at most 7 dB. With every network matched perfectly the LNA's NF at the band's top
 at the slow corner is 8.0 dB (schematic) and 8.7 dB (annotated): the brief's 8 dB is the floor, not a limit a
 30 GHz band can meet there. 9.5 dB leaves 0.8 dB for the match; at every other corner the design meets 8 dB. The
-design today is 9.07 / 9.99 dB there: stage 1 sits off its noise optimum (|Gs| 0.47, 0.8 dB above NFmin at 140 GHz),
-which the next sizing round (MN1 with a longer series line, or a smaller first device) must take back.
+design today is 8.77 / 9.50 dB there.
 
 
 ## Hand analysis (before any sizing)
