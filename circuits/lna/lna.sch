@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* LUMNET D-band three-stage cascode LNA (IHP SG13G2, 2.0 V), drawn from the SPICE prototype that simulates
+* LUMNET D-band three-stage cascode LNA (IHP SG13G2, 2.0 V), sized by `python -m lumnet centre lna`
 * (circuits/lna/README.md). Input network MN1: Cin (cmim, both plate stacks), Tsh to vb1 (stage 1's base bias), Tser; three
 * cascodes (CAS1..3), each biased from above by its bias cell (BIAS1..3); sixth-order networks MN3, MN4
 * (interstage, L2 to the next stage's vb) and MN5 (output, L2 to vbo, decoupled by Cvbo); Cvcc on the supply.

@@ -1,4 +1,4 @@
-# `lna`: the three-stage D-band cascode LNA (IHP SG13G2, 2.0 V), signed off at schematic level
+# `lna`: the three-stage D-band cascode LNA (IHP SG13G2, 2.0 V), its sign-off at schematic level (issue 7, in progress)
 
 The brief's block (use case 2; Fig. 7 of the paper): three npn13G2 cascode stages, MN1 bringing the 50 ohm source
 to the first device's noise optimum, MN2 between the first stage's common-emitter collector and its common-base
