@@ -405,3 +405,23 @@ def mc_stage_result(runs: int, seed: int, icc, ic: dict, s21_140_db, nf_140_db) 
         v = np.asarray(v, float)
         out[f"mc_ic{k}_sigma"] = float(100 * v.std(ddof=1) / v.mean())
     return out
+
+
+def run_plain_ac(view: View, corner: str, drive: str, f1: float, f2: float, points: int, folder: Path) -> dict:
+    """The independent check of the S-parameter benches: the bench's two port sources replaced by a 1 V source behind
+    50 ohm at `drive` (p1 or p2) and 50 ohm at the other port, then a plain .ac. Returns f and v(p1), v(p2)."""
+    body = view.bench.read_text()
+    body, n = re.subn(r"^V[12]\s+p[12]\s+0\s.*$", "", body, flags=re.M | re.I)
+    if n != 2:
+        raise ngspice.SimError(f"{view.bench}: {n} port sources found, not 2")
+    other = "p2" if drive == "p1" else "p1"
+    body += f"Vs s 0 dc 0 ac 1\nRs s {drive} 50\nRl {other} 0 50\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench_ac.spice").write_text(body)
+    lib = "\n".join(f".lib {f} {sec}" for f, sec in libs(corner))
+    deck = (f"* plain .ac, {view.name} {corner}, drive {drive}\n{lib}\n.include {CPW_LIB}\n.include {view.dut}\n"
+            f".include {folder / 'bench_ac.spice'}\n.control\nac lin {points} {f1} {f2}\n"
+            f"wrdata ac.dat v(p1) v(p2)\n.endc\n.end\n")
+    d = ngspice.run(deck, folder).dat("ac.dat")
+    return {"f": d[:, 0], "p1": d[:, 1] + 1j * d[:, 2], "p2": d[:, 4] + 1j * d[:, 5]}

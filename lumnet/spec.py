@@ -181,6 +181,11 @@ def is_listed(row: Row, view: str, listed: dict[str, str]) -> bool:
     return any(_covers(k, f"{row.key}@{view}") for k in listed)
 
 
+def unlisted_misses(figures: list[Figure], view: str, listed: dict[str, str]) -> list[Figure]:
+    """The binding figures of one view that miss and are not on the unmet list for that view."""
+    return [f for f in figures if f.view == view and f.row.binding and not f.ok and not is_listed(f.row, view, listed)]
+
+
 def unmet_errors(figures: list[Figure], all_tables: list[Table], listed: dict[str, str]) -> list[str]:
     """What makes CI fail, for the given tables (the blocks a sign-off measured): a miss that is not on the unmet
     list, a listed row that is now met on every view it names, an unknown key (row or view) of one of these

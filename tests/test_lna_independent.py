@@ -80,21 +80,6 @@ def table(views):
 
 
 # ============================================================================================== plain .ac
-def _plain_ac(view, corner: str, drive: str, f1: float, f2: float, points: int, folder) -> dict:
-    """The bench's port sources replaced by a 1 V source behind 50 ohm at `drive` and 50 ohm at the other port."""
-    body = view.bench.read_text()
-    body, n = re.subn(r"^V[12]\s+p[12]\s+0\s.*$", "", body, flags=re.M | re.I)
-    assert n == 2, f"{view.bench}: {n} port sources found, not 2"
-    other = "p2" if drive == "p1" else "p1"
-    body += f"Vs s 0 dc 0 ac 1\nRs s {drive} 50\nRl {other} 0 50\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench_ac.spice").write_text(body)
-    libs = "\n".join(f".lib {lib} {sec}" for lib, sec in benches.libs(corner))
-    deck = (f"* lna, plain .ac, {view.name} {corner}, drive {drive}\n{libs}\n.include {benches.CPW_LIB}\n"
-            f".include {view.dut}\n.include {folder / 'bench_ac.spice'}\n.control\nac lin {points} {f1} {f2}\n"
-            f"wrdata ac.dat v(p1) v(p2)\n.endc\n.end\n")
-    d = ngspice.run(deck, folder).dat("ac.dat")
-    return {"f": d[:, 0], "p1": d[:, 1] + 1j * d[:, 2], "p2": d[:, 4] + 1j * d[:, 5]}
 
 
 @pytest.mark.parametrize("vname, corner", CASES)
@@ -103,7 +88,7 @@ def test_s21_s11_against_plain_ac(views, table, vname, corner):
     figs, curves = table
     cv = curves[(vname, corner)]
     sw = benches.settings("lna")["sp"]
-    ac = _plain_ac(views[vname], corner, "p1", sw["f1"], sw["f2"], sw["points"], RUN / vname / corner / "ac")
+    ac = benches.run_plain_ac(views[vname], corner, "p1", sw["f1"], sw["f2"], sw["points"], RUN / vname / corner / "ac")
     assert np.allclose(ac["f"], cv["f_hz"])
     f, s21, s11 = ac["f"], measure.db(2 * ac["p2"]), measure.db(2 * ac["p1"] - 1)
     assert np.max(np.abs(s21 - measure.db(cv["s21"]))) < 0.05
@@ -315,7 +300,7 @@ def test_mu_against_plain_ac_and_finer_sweeps(views, table, vname, corner):
     def one(job):
         kind, x = job
         if kind == "ac":
-            return _plain_ac(view, corner, x, sw["f1"], sw["f2"], sw["points"], RUN / vname / corner / f"mu_{x}")
+            return benches.run_plain_ac(view, corner, x, sw["f1"], sw["f2"], sw["points"], RUN / vname / corner / f"mu_{x}")
         f1, f2 = max(sw["f1"], f[x] - 1e9), min(sw["f2"], f[x] + 1e9)
         d = ngspice.run(benches.render("lna", "stab", view, corner, points=int(round((f2 - f1) / 0.01e9)) + 1,
                                        f1=f1, f2=f2), RUN / vname / corner / f"mu_fine{x}").dat("stab.dat")

@@ -44,7 +44,7 @@ def test_every_row_measured_at_every_corner(report, view):
 
 @pytest.mark.parametrize("view", TABLE.measured_views)
 def test_table_met_or_listed(report, view):
-    bad = [f for f in _figs(report, view) if f.row.binding and not f.ok and not spec.is_listed(f.row, view, LISTED)]
+    bad = spec.unlisted_misses(report.figures, view, LISTED)
     assert not bad, "misses not on spec/unmet.toml:\n" + spec.format_table(bad)
 
 

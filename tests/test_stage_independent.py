@@ -27,27 +27,10 @@ def view():
     return signoff.schematic_view("stage", RUN / "view")
 
 
-def _plain_ac(view, corner: str, drive: str, f1: float, f2: float, points: int, folder) -> dict:
-    """A plain .ac: the bench's port sources replaced by a 1 V source behind 50 ohm at `drive` and 50 ohm at the
-    other port. Returns v(p1), v(p2) over f."""
-    body = view.bench.read_text()
-    body = re.sub(r"^V[12]\s+p[12]\s+0\s.*$", "", body, flags=re.M | re.I)
-    other = "p2" if drive == "p1" else "p1"
-    body += f"Vs s 0 dc 0 ac 1\nRs s {drive} 50\nRl {other} 0 50\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench_ac.spice").write_text(body)
-    libs = "\n".join(f".lib {lib} {sec}" for lib, sec in benches.libs(corner))
-    deck = (f"* stage, plain .ac, {corner}, drive {drive}\n{libs}\n.include {benches.CPW_LIB}\n.include {view.dut}\n"
-            f".include {folder / 'bench_ac.spice'}\n.control\nac lin {points} {f1} {f2}\n"
-            f"wrdata ac.dat v(p1) v(p2)\n.endc\n.end\n")
-    d = ngspice.run(deck, folder).dat("ac.dat")
-    return {"f": d[:, 0], "p1": d[:, 1] + 1j * d[:, 2], "p2": d[:, 4] + 1j * d[:, 5]}
-
-
 @pytest.mark.parametrize("corner", ["typ", "hbt_wcs"])
 def test_sp_against_plain_ac(view, corner):
     sp = benches.run_sp("stage", view, corner, RUN / corner / "sp")
-    ac = _plain_ac(view, corner, "p1", benches.SP["f1"], benches.SP["f2"], benches.SP["points"], RUN / corner / "ac1")
+    ac = benches.run_plain_ac(view, corner, "p1", benches.SP["f1"], benches.SP["f2"], benches.SP["points"], RUN / corner / "ac1")
     assert np.allclose(ac["f"], sp["f_hz"])
     s21, s11 = 2 * ac["p2"], 2 * ac["p1"] - 1
     assert np.max(np.abs(measure.db(s21) - measure.db(sp["s21"]))) < 0.05
@@ -61,8 +44,8 @@ def test_sp_against_plain_ac(view, corner):
 
 def test_mu_against_two_plain_ac_runs(view):
     st = benches.run_stab("stage", view, "typ", RUN / "typ" / "stab")
-    a = _plain_ac(view, "typ", "p1", benches.STAB["f1"], benches.STAB["f2"], benches.STAB["points"], RUN / "mu1")
-    b = _plain_ac(view, "typ", "p2", benches.STAB["f1"], benches.STAB["f2"], benches.STAB["points"], RUN / "mu2")
+    a = benches.run_plain_ac(view, "typ", "p1", benches.STAB["f1"], benches.STAB["f2"], benches.STAB["points"], RUN / "mu1")
+    b = benches.run_plain_ac(view, "typ", "p2", benches.STAB["f1"], benches.STAB["f2"], benches.STAB["points"], RUN / "mu2")
     s11, s21 = 2 * a["p1"] - 1, 2 * a["p2"]
     s22, s12 = 2 * b["p2"] - 1, 2 * b["p1"]
     mu = measure.mu_stability(s11, s12, s21, s22)
