@@ -67,9 +67,11 @@ def format_mc(mc: dict) -> list[str]:
     return out
 
 
-def _estimate(block: str, mp: int) -> int:
+def _estimate(block: str, mp: int, draw: str | None = None) -> int:
     """Draw, check and extract the layout; write its layout estimate beside the schematic. A block with no layout
-    generator and a structure map (circuits/<block>/estimate_from_stage.toml): its estimate predicted instead."""
+    generator and a structure map (circuits/<block>/estimate_from_stage.toml): its estimate predicted instead.
+    `draw` (`Q1:nx=4`): the layout drawn with that one device at another size, checked and extracted, its estimate
+    written to circuits/<block>/drawn/ (what a prediction's `drawn:` law reads), the block's own left as it is."""
     import shutil
     from . import estimate, layout, signoff, xschem
     if estimate.map_path(block).exists() and not (layout.GENERATORS / f"{block}.py").exists():
@@ -83,14 +85,35 @@ def _estimate(block: str, mp: int) -> int:
         for net, c in sorted(estimate.per_net(estimate.read(block)).items(), key=lambda x: -x[1]):
             print(f"  {net:<12} {c * 1e15:7.2f} fF")
         return 0
-    folder = BUILD / block / "estimate"
-    lay = signoff.layout_signoff(block, folder, signoff.schematic_view(block, folder / "schematic_view"), mp)
-    if lay["drc"].total or not lay["lvs"].match or "estimate_fresh" not in lay:
-        print(f"no estimate: DRC {lay['drc'].summary()}; {lay['lvs'].summary()}")
-        return 1
-    shutil.copy(lay["estimate_fresh"], estimate.path(block))
-    caps = estimate.read(block)
-    print(f"wrote {estimate.path(block)}: {len(caps)} capacitors")
+    if draw:
+        try:
+            d = estimate.parse_draw(draw)
+            target = estimate.drawn_path(block, d)
+            caps, lay = signoff.redrawn_extraction(block, d, BUILD / block / f"estimate_{target.stem}", mp)
+        except estimate.EstimateError as e:
+            print(f"error: {e}")
+            return 2
+        if caps is None:
+            print(f"no estimate: DRC {lay['drc'].summary()}; {lay['lvs'].summary()}")
+            return 1
+        arg = ",".join(f"{x}:{k}={v:g}" for x, k, v in d)
+        target = estimate.write(block, caps, "", target, header=[
+            f"# Interconnect C (fF) of `{block}` DRAWN WITH {arg} (the signed-off {block}: layout_estimate.toml), on "
+            "the schematic's nets.",
+            f"# Written by `python -m lumnet estimate {block} --draw {arg}`: the layout drawn so, kit DRC clean, LVS "
+            "matched, extracted.",
+            "# Read by a prediction's `drawn:` law (circuits/lna/estimate_from_stage.toml); tests/test_lna_estimate.py "
+            "holds it against a fresh extraction."])
+    else:
+        folder = BUILD / block / "estimate"
+        lay = signoff.layout_signoff(block, folder, signoff.schematic_view(block, folder / "schematic_view"), mp)
+        if lay["drc"].total or not lay["lvs"].match or "estimate_fresh" not in lay:
+            print(f"no estimate: DRC {lay['drc'].summary()}; {lay['lvs'].summary()}")
+            return 1
+        target = estimate.path(block)
+        shutil.copy(lay["estimate_fresh"], target)
+        caps = estimate.read(block, target)
+    print(f"wrote {target}: {len(caps)} capacitors")
     for net, c in sorted(estimate.per_net(caps).items(), key=lambda x: -x[1]):
         print(f"  {net:<8} {c * 1e15:7.2f} fF")
     return 0
@@ -181,6 +204,8 @@ def main(argv: list[str] | None = None) -> int:
     e = sub.add_parser("estimate", help="extract the layout, write circuits/<block>/layout_estimate.toml")
     e.add_argument("block", nargs="?", default="stage")
     e.add_argument("--mp", type=int, default=1, help="run_drc.py --mp")
+    e.add_argument("--draw", metavar="DEV:PARAM=VALUE[,...]", help="draw devices at other sizes (Q1:nx=4,Q2:nx=5) "
+                   "and write that extraction to circuits/<block>/drawn/ (for an LNA prediction's drawn law)")
     vs = sub.add_parser("viastacks", help="the via stacks a fresh layout draws, against the schematic's")
     vs.add_argument("block", nargs="?", default="stage")
     vs.add_argument("--write", action="store_true", help="write the layout's counts into the schematic's via instances")
@@ -225,7 +250,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "signoff":
             return _signoff(a.block, a.mp)
         if a.cmd == "estimate":
-            return _estimate(a.block, a.mp)
+            return _estimate(a.block, a.mp, a.draw)
         if a.cmd == "viastacks":
             return _viastacks(a.block, a.write)
         if a.cmd == "unmet":

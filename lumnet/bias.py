@@ -161,15 +161,32 @@ def sizes(cell_text: str) -> dict[str, tuple[float, float]]:
     return out
 
 
-def view(folder: Path, dut_text: str | None = None, name: str = "schematic") -> benches.View:
-    """The cell netlisted from bias.sch (or a given .subckt bias text: a variant) in its bench tb_bias.sch."""
+# each sizing of the cell and the Nx of the Q1 it drives in the LNA (the bench's Q1 is set to it): stage 1 at its
+# noise current, stages 2 and 3 (bias_gain) nearer the density of peak fT
+CELLS = {"bias": 5, "bias_gain": 4}
+
+
+def view(folder: Path, dut_text: str | None = None, name: str = "schematic", cell: str = "bias") -> benches.View:
+    """The cell netlisted from bias.sch (or `cell`.sch, a sizing of the same drawing, placed in the bench as
+    `bias`; or a given .subckt bias text: a variant) in its bench tb_bias.sch."""
     folder = Path(folder)
     dut = xschem.netlist(CELL / "bias.sch", folder / "sch")
+    if cell != "bias":
+        # the sizing's own netlist orders its pins as drawn (it has no symbol of its own): bias.sym's order
+        head = re.search(r"^\.subckt bias\s.*$", dut.read_text(), re.M | re.I).group(0)
+        other = xschem.netlist(CELL / f"{cell}.sch", folder / f"sch_{cell}").read_text()
+        m = re.search(rf"^\.subckt {cell}\s.*$", other, re.M | re.I)
+        if m is None or sorted(m.group(0).split()[2:]) != sorted(head.split()[2:]):
+            raise ValueError(f"{CELL / f'{cell}.sch'}: not a sizing of bias.sch (pins {m and m.group(0).split()[2:]})")
+        dut.write_text(other[:m.start()] + head + other[m.end():])
     if dut_text is not None:
         dut.write_text(dut_text)
     tb = xschem.netlist(CELL / "tb_bias.sch", folder / "tb", block=False)
     body = folder / "tb" / "bench.spice"
-    body.write_text(benches.bench_body(tb.read_text(), "bias"))
+    text = benches.bench_body(tb.read_text(), "bias")
+    if CELLS.get(cell, 5) != 5:
+        text = re.sub(r"^(XQ1\s.*\bnpn13G2\s+Nx=)\d+", rf"\g<1>{CELLS[cell]}", text, count=1, flags=re.M)
+    body.write_text(text)
     return benches.View(name, dut.resolve(), body.resolve(), CE, benches.hbts(body.read_text()))
 
 
@@ -407,18 +424,19 @@ def adopt(stage_text: str, cell_text: str) -> str:
 SEEDS = tuple(range(1, 11))        # the 10 other seeds the README reports beside the fixed one
 
 
-def report(folder: Path, runs: int, seed: int) -> str:
-    """The figures of circuits/bias/README.md, measured again (python -m lumnet.bias)."""
+def report(folder: Path, runs: int, seed: int, cell_name: str = "bias") -> str:
+    """The figures of circuits/bias/README.md, measured again (python -m lumnet.bias [--cell bias_gain]): the
+    cell in the bench, and (for `bias`) the stage's old mirror beside it."""
     folder = Path(folder)
-    v = view(folder / "cell")
+    v = view(folder / "cell", cell=cell_name)
     cell = v.dut.read_text()
     old = view(folder / "old", dut_text=degeneration_removed(cell), name="old")
     km = kit_model()
     lines = []
-    for name, vv in (("cell", v), ("old mirror", old)):
+    for name, vv in (("cell", v), ("old mirror", old))[:1 if cell_name != "bias" else 2]:
         o = run_op(vv, "typ", folder / name / "op")
         s = run_sens(vv, folder / name / "sens")
-        h = hand(o, vv.dut.read_text(), km)
+        h = hand(o, vv.dut.read_text(), km, CELLS[cell_name])
         rb, rbr = (rppd_ohm(*sizes(vv.dut.read_text())[n]) for n in ("Rb", "Rbr"))
         fixed = run_mc(vv, folder / name / f"mc{seed}", runs, seed)
         long_ = run_mc(vv, folder / name / f"mc{seed}_200", 200, seed)
@@ -439,7 +457,7 @@ def report(folder: Path, runs: int, seed: int) -> str:
         if name == "cell":
             nosh = run_op(without_selfheating(vv, folder / "noselft"), "typ", folder / "noselft" / "op")
             shift = (o["ic1"] / o["icr"]) / (nosh["ic1"] / nosh["icr"]) - 1
-            hand_shift = selfheating_shift(o, cell, km)
+            hand_shift = selfheating_shift(o, cell, km, CELLS[cell_name])
             lines.append(f"  self-heating raises Ic1/Icr by {100 * shift:.2f} % (hand {100 * hand_shift:.2f} %)")
             bl = run_op(lines_shorted(vv, folder / "shorted"), "typ", folder / "shorted" / "op")
             te = run_op(lines_shorted(vv, folder / "shorted_te", BIAS_LINES + ("XTe",)), "typ",
@@ -513,6 +531,10 @@ if __name__ == "__main__":
     import sys
     from . import BUILD, spec
     mc = spec.load("stage").mc
-    print(report(BUILD / "bias_report", mc["runs"], mc["seed"]))
+    args = sys.argv[1:]
+    name = args[args.index("--cell") + 1] if "--cell" in args[:-1] else "bias"
+    if name not in CELLS:
+        sys.exit(f"lumnet.bias: no cell {name!r} (circuits/bias holds {', '.join(CELLS)})")
+    print(report(BUILD / f"bias_report_{name}", mc["runs"], mc["seed"], name))
     if "--rf" in sys.argv[1:]:
         print(rf_cost(BUILD / "bias_rf", mc["runs"], mc["seed"]))

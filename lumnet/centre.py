@@ -7,6 +7,13 @@ the schematic as drawn and annotated with its layout estimate), else the view th
 Deterministic: a fixed start (the schematic as drawn), an initial simplex drawn from a fixed seed (scipy, numpy's
 default_rng(seed)) and a budget counted in evaluations, never in seconds.
 
+`method = "slp"` in centre.toml: sequential linear programming on the worst margin itself (max t subject to every
+margin >= t, each margin linearised by one-sided differences of one grid step, every planted .sp fault still missing,
+a box trust region that grows on a step that delivers and halves on one that does not; scipy's linprog). Where two
+rows trade against each other (the LNA's upper band edge on one view against its gain on the other) the soft
+minimum's simplex stalls on the ridge; the linear programme walks along it. Sizes move off the grid while it runs and
+are put on the grid at the end (the margins reported are the gridded ones).
+
     python -m lumnet centre stage [--evals 150] [--write]
     python -m lumnet centre lna --evals 600 --write
 
@@ -166,7 +173,6 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     x0 = np.array([read_value(text0, p) for p in params])
     span = np.array([p.hi - p.lo for p in params])
     count = {"n": 0}
-    seen: dict[tuple, float] = {}
     tau = float(cfg.get("tau_db", 0.25))
 
     plain = next((v for v in views0 if v.name == "schematic"), None)
@@ -204,30 +210,51 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
         return [benches.View(f"fault_{f.name}", _fault_dut(views[0], f, fault_apply, block), views[0].bench,
                              views[0].ce, views[0].hbts) for f, _ in must_miss]
 
-    def worst(x) -> float:
-        """The soft minimum of the margins over rows, corners and views, less 10 x how far each planted fault falls
-        short of missing a row by fault_miss_db (a fault that the table stops catching is a design that fails)."""
-        key = tuple(snap(p, v) for p, v in zip(params, x))
-        if key not in seen:
+    method = str(cfg.get("method", "nelder-mead"))
+    if method not in ("nelder-mead", "slp"):
+        raise CentreError(f"{CIRCUITS / block / 'centre.toml'}: method {method!r}: nelder-mead or slp")
+    on_grid = method != "slp"
+    vectors: dict[tuple, tuple[np.ndarray, np.ndarray]] = {}
+
+    def vector(x) -> tuple[np.ndarray, np.ndarray]:
+        """The margins (rows x corners x views, in aims) and, per planted fault, how far it misses beyond
+        fault_miss_db (>= 0: still caught well enough), at the sizes x (on the grid for Nelder-Mead)."""
+        key = tuple((snap(p, v) if on_grid else float(min(p.hi, max(p.lo, round(v, 3))))) for p, v in zip(params, x))
+        if key not in vectors:
             count["n"] += 1
             vs = views_of(key, "eval")
             allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims, sweep, limits)
-            m = _nan_low(np.array([v for k, v in allm.items() if not k[2].startswith("fault_")]))
-            soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
-            pen = sum(max(0.0, float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
-                          + by) for f, by in must_miss)
-            seen[key] = soft - 10.0 * pen
+            m = _nan_low(np.array([v for k, v in sorted(allm.items()) if not k[2].startswith("fault_")]))
+            c = np.array([-float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
+                          - by for f, by in must_miss])
+            vectors[key] = (m, c)
             if count["n"] % 25 == 0:
-                print(f"centre {block}: {count['n']} evaluations, best so far {max(seen.values()):.3f}", flush=True)
-        return -seen[key]
+                print(f"centre {block}: {count['n']} evaluations, best so far "
+                      f"{max(score(a, b) for a, b in vectors.values()):.3f}", flush=True)
+        return vectors[key]
 
-    worst(x0)
-    rng = np.random.default_rng(int(cfg.get("seed", 20261217)))
-    step = float(cfg.get("simplex_step", 0.08))
-    simplex = [x0] + [x0 + np.eye(len(x0))[i] * step * span[i] * rng.choice((-1.0, 1.0)) for i in range(len(x0))]
-    res = minimize(worst, x0, method="Nelder-Mead",
-                   options={"maxfev": evals, "initial_simplex": np.array(simplex), "xatol": 0.25, "fatol": 0.005})
-    best = np.array([snap(p, v) for p, v in zip(params, res.x)])
+    def worst(x) -> float:
+        """The soft minimum of the margins over rows, corners and views, less 10 x how far each planted fault falls
+        short of missing a row by fault_miss_db (a fault that the table stops catching is a design that fails)."""
+        m, c = vector(x)
+        soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
+        return -(soft - 10.0 * float(np.sum(np.maximum(0.0, -c))))
+
+    if method == "slp":
+        grid = np.array([p.grid for p in params])
+        lo = np.array([p.lo for p in params])
+        hi = np.array([p.hi for p in params])
+        best = slp(vector, x0, lo, hi, grid, evals, lambda: count["n"],
+                   lambda s: print(f"centre {block}: {s}", flush=True))
+        best = np.array([snap(p, v) for p, v in zip(params, best)])
+    else:
+        worst(x0)
+        rng = np.random.default_rng(int(cfg.get("seed", 20261217)))
+        step = float(cfg.get("simplex_step", 0.08))
+        simplex = [x0] + [x0 + np.eye(len(x0))[i] * step * span[i] * rng.choice((-1.0, 1.0)) for i in range(len(x0))]
+        res = minimize(worst, x0, method="Nelder-Mead",
+                       options={"maxfev": evals, "initial_simplex": np.array(simplex), "xatol": 0.25, "fatol": 0.005})
+        best = np.array([snap(p, v) for p, v in zip(params, res.x)])
     m0 = all_margins(block, views_of(x0, "start"), corners, folder / "start", aims, limits=limits)
     m1 = all_margins(block, views_of(best, "best"), corners, folder / "best", aims, limits=limits)
     fm = all_margins(block, fault_views(views_of(best, "best_faults")), corners, folder / "best_faults", aims,
@@ -247,6 +274,64 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     if write:
         write_sch(block, params, best)
     return out
+
+
+def score(m: np.ndarray, c: np.ndarray) -> float:
+    """The worst margin, or a planted fault's shortfall where one misses by less than asked (c < 0)."""
+    return float(min(m.min(), c.min())) if len(c) and c.min() < 0 else float(m.min())
+
+
+def slp(vector, x0, lo, hi, grid, evals: int, used, say=lambda s: None, grow: float = 1.5,
+        start_steps: float = 4.0, max_steps: float = 20.0, min_steps: float = 0.25) -> np.ndarray:
+    """Sequential linear programming on the worst margin: at x, each margin m and fault constraint c (how far a
+    planted fault misses beyond what centre.toml asks) differenced one grid step along each size (J, Jc), then the
+    linear programme max t s.t. m + J d >= t, c_j + Jc_j d >= t for a fault short of its miss (c_j < 0) and >= 0
+    for the others, |d_i| <= D_i, lo <= x + d <= hi (scipy linprog, HiGHS). A step whose score (`score`) rises,
+    with no fault that missed enough falling short, is taken, and D grows by `grow` when it delivered at least half
+    of what the programme predicted; otherwise D halves, down to `min_steps` grid steps, where it stops.
+    `vector(x)` -> (m, c); `used()` counts the evaluations so far: the budget `evals` stops it too. Returns the
+    best x (off the grid)."""
+    from scipy.optimize import linprog
+    x = np.clip(np.asarray(x0, float), lo, hi)
+    m, c = vector(x)
+    delta = start_steps * grid
+    n = len(x)
+
+    def ok(cc, before) -> bool:
+        return not len(cc) or bool(np.all(cc[before >= 0] >= 0.0))
+    while used() < evals:
+        J = np.zeros((len(m), n))
+        Jc = np.zeros((len(c), n))
+        for i in range(n):
+            xp = x.copy()
+            xp[i] = x[i] + grid[i] if x[i] + grid[i] <= hi[i] else x[i] - grid[i]
+            mp, cp = vector(xp)
+            J[:, i] = (mp - m) / (xp[i] - x[i])
+            if len(c):
+                Jc[:, i] = (cp - c) / (xp[i] - x[i])
+        moved = False
+        while used() < evals and np.any(delta > min_steps * grid):
+            bounds = [(max(-delta[i], lo[i] - x[i]), min(delta[i], hi[i] - x[i])) for i in range(n)] + [(None, None)]
+            A = np.r_[np.c_[-J, np.ones(len(m))], np.c_[-Jc, (c < 0).astype(float)]]
+            b = np.r_[m, c]
+            r = linprog(np.r_[np.zeros(n), -1.0], A_ub=A, b_ub=b, bounds=bounds, method="highs")
+            if r.status != 0:
+                delta = delta / 2
+                continue
+            xn = np.clip(x + r.x[:n], lo, hi)
+            mn, cn = vector(xn)
+            predicted, gained = r.x[-1] - score(m, c), score(mn, cn) - score(m, c)
+            if gained > 0 and ok(cn, c):
+                if gained >= 0.5 * predicted:
+                    delta = np.minimum(delta * grow, max_steps * grid)
+                x, m, c, moved = xn, mn, cn, True
+                break
+            delta = delta / 2
+        say(f"{used()} evaluations, score {score(m, c):.3f}: worst margin {m.min():.3f}, faults "
+            f"{', '.join(f'{x:+.3f}' for x in c) or 'none'} (trust region {float(np.max(delta / grid)):.2f} steps)")
+        if not moved:
+            break
+    return x
 
 
 def _fault_dut(view: benches.View, f, fault_apply, block: str) -> Path:

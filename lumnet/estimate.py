@@ -37,6 +37,46 @@ def path(block: str) -> Path:
     return ROOT / "circuits" / block / "layout_estimate.toml"
 
 
+Draw = tuple[tuple[str, str, float], ...]     # ((device, parameter, value), ...): sizes a layout is drawn at
+
+
+def drawn_path(block: str, draw: Draw) -> Path:
+    """The estimate of the block's layout drawn with some devices at other sizes (`python -m lumnet estimate
+    <block> --draw Q1:nx=4,Q2:nx=5`): circuits/<block>/drawn/Q1_nx4_Q2_nx5.toml (devices in name order)."""
+    return ROOT / "circuits" / block / "drawn" / ("_".join(f"{d}_{p.lower()}{v:g}" for d, p, v in sorted(draw)) + ".toml")
+
+
+_DRAW = re.compile(r"^(\w+):(\w+)=([0-9.]+)$")
+
+
+def parse_draw(arg: str) -> Draw:
+    """`Q1:nx=4,Q2:nx=5` (any case) -> (("Q1", "nx", 4.0), ("Q2", "nx", 5.0)); anything else, or one device
+    twice, is refused with the form it needs."""
+    out = []
+    for part in arg.split(","):
+        m = _DRAW.match(part.strip())
+        if not m:
+            raise EstimateError(f"--draw {arg!r}: needs <device>:<param>=<number>[,...], e.g. Q1:Nx=4")
+        out.append((m.group(1), m.group(2).lower(), float(m.group(3))))
+    if len({d.lower() for d, _, _ in out}) != len(out):
+        raise EstimateError(f"--draw {arg!r}: a device named twice")
+    return tuple(sorted(out))
+
+
+def redrawn(text: str, draw: Draw, lvs: bool = False) -> str:
+    """The netlist with each device's parameter set (the simulation netlist's X<dev>, or the LVS netlist's
+    <prefix><dev>: QQ1 for Q1); EstimateError when the block has no such device or parameter."""
+    for dev, param, value in draw:
+        name = re.escape(dev)
+        pat = (rf"^((?:X|Q|C|R)?{name}\s.*?\b{re.escape(param)}=)(\S+)" if lvs
+               else rf"^(X{name}\s.*?\b{re.escape(param)}=)(\S+)")
+        text, n = re.subn(pat, lambda m: m.group(1) + f"{value:g}", text, flags=re.M | re.I)
+        if n != 1:
+            raise EstimateError(f"--draw {dev}:{param}={value:g}: {n} lines of the {'LVS' if lvs else 'simulation'} "
+                                f"netlist carry {dev} with {param}= (needs exactly one)")
+    return text
+
+
 _KEY = {"npn13g2": ("nx",), "cap_cmim": ("w", "l"), "rppd": ("w", "l", "b")}
 
 
@@ -215,7 +255,7 @@ def dut_pins(dut_text: str, block: str) -> list[str]:
 # with the sizes read from both netlists, and where each instance of it sits in the block (its header: the rules).
 # ==================================================================================================================
 MAP_NAME = "estimate_from_stage.toml"
-_LAWS = ("fixed", "area", "side")
+_LAWS = ("fixed", "area", "side", "drawn")
 
 
 def map_path(block: str) -> Path:
@@ -430,21 +470,45 @@ def contributions(block: str = "lna", lna_text: str | None = None, stage_text: s
             if lcell is None:
                 raise EstimateError(f"{where(name, at)}: instance '{cell}' is not in the {block} netlist")
             here = f"{where(name, at)}, instance '{cell or block}'"
+            drawn = "drawn" in [s.get("law", "fixed"), *laws.values()]
+            draw = []
             for dev in s.get("same", []):
                 a, b = top_s.device(dev), lcell.device(dev)
                 if a is None or b is None:
                     raise EstimateError(f"{here}: device {dev} is not in {'the ' + stage if a is None else cell or block}")
+                if drawn and a[2] == b[2] and len(_KEY.get(a[2], ())) == 1 and not _same(a, b):
+                    k = _KEY[a[2]][0]          # an HBT at another Nx: the stage drawn so (below)
+                    draw.append((dev, k, spice_value({q.lower(): x for q, x in b[3].items()}.get(k, "0"))))
+                    continue
                 if not _same(a, b):
                     raise EstimateError(f"{here}: {dev} is {b[2]} {' '.join(f'{k}={v}' for k, v in b[3].items())}, "
                                         f"the {stage}'s {a[2]} {' '.join(f'{k}={v}' for k, v in a[3].items())}: no "
                                         "rule scales this structure to other sizes (draw the stage at these and extract)")
+            drawn_caps = None
+            if draw:
+                # the stage drawn and extracted with these HBTs at this cell's Nx: its committed estimate
+                f = drawn_path(stage, tuple(draw))
+                if not f.exists():
+                    arg = ",".join(f"{d}:{k}={v:g}" for d, k, v in sorted(draw))
+                    raise EstimateError(f"{here}: {', '.join(f'{d} at {k}={v:g}' for d, k, v in draw)}, not the "
+                                        f"{stage}'s sizes: no extraction of the {stage} drawn so "
+                                        f"({f.relative_to(ROOT)}; write it with `python -m lumnet estimate {stage} "
+                                        f"--draw {arg}`)")
+                drawn_caps = read(stage, f)
 
-            def factor(law: str) -> float:
+            def factor(law: str, pair: tuple[str, str] = ("", "")) -> float:
                 kind, _, dev = law.partition(":")
-                if kind not in _LAWS or (kind != "fixed") != bool(dev):
-                    raise EstimateError(f"{where(name, law)}: law '{law}': one of fixed, area:<cmim>, side:<cmim>")
+                if kind not in _LAWS or (kind not in ("fixed", "drawn")) != bool(dev):
+                    raise EstimateError(f"{where(name, law)}: law '{law}': one of fixed, drawn, area:<cmim>, "
+                                        "side:<cmim>")
                 if kind == "fixed":
                     return 1.0
+                if kind == "drawn":
+                    # the pair's C in the stage drawn with this cell's HBT sizes, over the stage's as signed off
+                    if drawn_caps is None:
+                        return 1.0
+                    c0, c1 = caps.get(pair, 0.0), drawn_caps.get(pair, 0.0)
+                    return c1 / c0 if c0 > 0 else 1.0
                 a, b = top_s.device(dev), lcell.device(dev)
                 if a is None or b is None or a[2] != "cap_cmim" or b[2] != "cap_cmim":
                     raise EstimateError(f"{here}: law '{law}': {dev} is not a cmim in both the {stage} and "
@@ -493,7 +557,7 @@ def contributions(block: str = "lna", lna_text: str | None = None, stage_text: s
                     return [("gnd", 1.0)]
                 return [(ln.lower(), 1.0 if w is None else float(w.get(partner, 0.0))) for ln, w in m[x]]
             for (a, b), c in mine[name]:
-                f = factor(laws.get(f"{a}/{b}", s.get("law", "fixed")))
+                f = factor(laws.get(f"{a}/{b}", s.get("law", "fixed")), (a, b))
                 for la, wa in ends(a, b):
                     for lb, wb in ends(b, a):
                         if wa * wb == 0.0:

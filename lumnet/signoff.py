@@ -187,12 +187,33 @@ def mc_figures(table: spec.Table, res: dict, view: str) -> list[spec.Figure]:
 
 
 # --------------------------------------------------------------------------------------------- layout side
-def layout_signoff(block: str, folder: Path, sch_view: benches.View, mp: int = 1) -> dict:
-    """Layout from the schematic's sizes, kit DRC, LVS against the schematic, extraction -> the extracted view."""
+def redrawn_extraction(block: str, draw, folder: Path, mp: int = 1):
+    """The block's layout drawn with some devices at other sizes (`draw`: estimate.parse_draw's ((Q1, nx, 4), ...)),
+    checked with the kit's DRC and LVS against the schematic so edited, and extracted: (its estimate
+    {(a, b): farad}, the layout sign-off); the estimate None when DRC or LVS fails. EstimateError when the block
+    has no such device."""
+    folder = Path(folder)
+    v0 = schematic_view(block, folder / "schematic_view")
+    view = schematic_view(block, folder / "schematic_view", dut_text=estimate.redrawn(v0.dut.read_text(), draw))
+
+    def edit(text: str) -> str:
+        return estimate.redrawn(text, draw, lvs=True)
+    edit(xschem.lvs_netlist(CIRCUITS / block / f"{block}.sch", folder / "lvs_probe").read_text())
+    lay = layout_signoff(block, folder, view, mp, lvs_edit=edit)
+    if lay["drc"].total or not lay["lvs"].match or "estimate_fresh" not in lay:
+        return None, lay
+    return estimate.read(block, lay["estimate_fresh"]), lay
+
+
+def layout_signoff(block: str, folder: Path, sch_view: benches.View, mp: int = 1, lvs_edit=None) -> dict:
+    """Layout from the schematic's sizes, kit DRC, LVS against the schematic, extraction -> the extracted view.
+    `lvs_edit` (text -> text): the same edit on the LVS netlist that the view's DUT carries (a redrawn size)."""
     folder = Path(folder)
     t0 = time.time()
     gds, side = layout.build(sch_view.dut, folder / "layout")
     lvs_sch = xschem.lvs_netlist(CIRCUITS / block / f"{block}.sch", folder / "lvs_sch")
+    if lvs_edit is not None:
+        lvs_sch.write_text(lvs_edit(lvs_sch.read_text()))
     with ThreadPoolExecutor(max_workers=2) as pool:
         fd = pool.submit(drc.run, gds, block, mp=mp, run_dir=folder / "drc")
         fl = pool.submit(lvs.run, gds, block, lvs_sch, run_dir=folder / "lvs")

@@ -285,10 +285,23 @@ def test_adopt_refuses_a_stage_that_has_the_cell_or_another_te():
 # --------------------------------------------------------------------------------------------- RF cost
 @pytest.fixture(scope="module")
 def stage_views(view):
+    """The stage as drawn; with the cell adopted at the stage's own decoupling (Cvb 10, Ccas 12 um: the emitter
+    resistor's cost alone); with the cell adopted as it is (Cvb 16, Ccas 30 um, the LNA's)."""
     stage = xschem.netlist(signoff.CIRCUITS / "stage" / "stage.sch", RUN / "stage" / "orig").read_text()
+    cell = view.dut.read_text()
     return {"drawn": signoff.schematic_view("stage", RUN / "stage" / "drawn"),
             "adopted": signoff.schematic_view("stage", RUN / "stage" / "adopted",
-                                              dut_text=bias.adopt(stage, view.dut.read_text()))}
+                                              dut_text=bias.adopt(stage, _stage_decoupling(cell))),
+            "adopted_lna": signoff.schematic_view("stage", RUN / "stage" / "adopted_lna",
+                                                  dut_text=bias.adopt(stage, cell))}
+
+
+def _stage_decoupling(cell: str) -> str:
+    """The cell with the stage's Cvb and Ccas (10 x 10, 12 x 12 um)."""
+    for dev, side in (("Cvb", 10), ("Ccas", 12)):
+        cell, n = re.subn(rf"^(X{dev}\s.*?\bw=)\S+(\s+l=)\S+", rf"\g<1>{side}e-6\g<2>{side}e-6", cell, flags=re.M)
+        assert n == 1, dev
+    return cell
 
 
 @pytest.mark.parametrize("corner", ["typ", "hbt_wcs"])
@@ -306,10 +319,14 @@ def test_rf_cost_of_the_dc_emitter_resistor(stage_views, view, corner):
     nf = {k: measure.at(x["f_hz"], x["nf_db"], benches.F0) for k, x in r.items()}
     assert abs(r["adopted"]["s21_140"] - r["drawn"]["s21_140"]) < 0.5
     assert abs(nf["adopted"] - nf["drawn"]) < 0.1
+    # the grown CB-base decoupling (circuits/lna/README.md: +1.2-1.6 dB in the LNA at hbt_wcs) shows in one stage too
+    assert 0.2 < r["adopted_lna"]["s21_140"] - r["adopted"]["s21_140"] < 1.5
 
 
 @pytest.mark.parametrize("corner", ["typ", "hbt_bcs"])
 def test_adopted_stage_unconditionally_stable(stage_views, corner):
-    """The bypassed emitter resistor is capacitive below ~20 GHz (README): mu >= 1 over 1-300 GHz still."""
-    st = benches.run_stab("stage", stage_views["adopted"], corner, RUN / "stage" / "adopted" / corner / "stab")
-    assert st["mu_min"] >= 1.0, (st["mu_min"], st["mu_min_f_ghz"])
+    """The bypassed emitter resistor is capacitive below ~20 GHz (README): mu >= 1 over 1-300 GHz still, with the
+    stage's decoupling and with the LNA's larger Cvb and Ccas."""
+    for k in ("adopted", "adopted_lna"):
+        st = benches.run_stab("stage", stage_views[k], corner, RUN / "stage" / k / corner / "stab")
+        assert st["mu_min"] >= 1.0, (k, st["mu_min"], st["mu_min_f_ghz"])

@@ -164,13 +164,15 @@ def _localised(good: list[dict], bad: list[dict]) -> None:
 
 
 def test_planted_fault_q1_halved_shows_in_stage_2(bench, results):
-    """Stage 2's Q1 at half its Nx (integer: 5 -> 2). Measured: stage 2's gain RISES (typ +1.0 dB, its NF -0.6 dB):
-    the mirror holds the stage near 6 mA, 1.2 mA per Nx at Nx 5, half the peak-fT density; at Nx 2 the device sits
-    near its peak. So the gate is on the size of the move and on where it shows, not on its sign."""
+    """Stage 2's Q1 at half its Nx (4 -> 2). The mirror holds the stage near 7.65 mA: 1.9 mA per Nx at Nx 4, just
+    below the peak-fT density, 3.8 mA per Nx at Nx 2, past it. Measured at typ: stage 2's gain moves little
+    (+0.2 dB: the peak is flat), its NFmin rises 0.4 dB (high injection). So the gate is on the stage's NFmin and on
+    where the fault shows, not on the gain's sign. (Before the gain stages ran 7.65 mA at Nx 4, the same fault took
+    Nx 5 at 5.65 mA to Nx 2 and the gain rose 1 dB.)"""
     good = results["typ"]["stages"]
     bad = friis.stages(_q1_nx(bench, 2, lambda n: max(1, n // 2)), "typ", OUT / "fault_q1_half")
     print("\n" + friis.format_table(bad, friis.load_hand()))
-    assert abs(bad[2]["ga_db"] - good[2]["ga_db"]) > 0.5
+    assert bad[2]["nfmin_db"] - good[2]["nfmin_db"] > 0.25
     _localised(good, bad)
 
 

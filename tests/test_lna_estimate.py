@@ -127,6 +127,16 @@ def _cmim(text: str, sub: str, cell: str, dev: str) -> tuple[float, float]:
     return float(prm["w"]), float(prm["l"])
 
 
+def _nx(text: str, sub: str, cell: str, dev: str) -> int:
+    """Nx of HBT `dev` in the subckt that `cell` (an X line in .subckt `sub`, or '' for sub itself) calls."""
+    body = re.search(rf"^\.subckt {sub}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    if cell:
+        line = re.search(rf"^{cell}\s.*$", body, re.M | re.I).group(0)
+        model = [t for t in line.split() if "=" not in t][-1]
+        body = re.search(rf"^\.subckt {model}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    return int(re.search(rf"^X{dev}\s.*npn13G2\s+Nx=(\d+)", body, re.M | re.I).group(1))
+
+
 def _expected_per_net(lna: str, stage: str) -> dict[str, float]:
     """The map's rules read again, on their own: each structure's stage caps, its stage per-net totals, scaled by
     its law, on each instance's nets (a split net: its share per partner)."""
@@ -142,6 +152,14 @@ def _expected_per_net(lna: str, stage: str) -> dict[str, float]:
                 law = s.get("laws", {}).get(f"{a}/{b}", s.get("law", "fixed"))
                 if law == "fixed":
                     return 1.0
+                if law == "drawn":
+                    # the file of the stage drawn with this cell's HBT sizes, named here on its own
+                    parts = [f"{d}_nx{_nx(lna, 'lna', inst['cell'], d)}" for d in sorted(s["same"]) if d.startswith("Q")
+                             and _nx(stage, "stage", "", d) != _nx(lna, "lna", inst["cell"], d)]
+                    if not parts:
+                        return 1.0
+                    drawn = estimate.read("stage", ROOT / "circuits/stage/drawn" / ("_".join(parts) + ".toml"))
+                    return drawn.get((a, b), 0.0) / caps[(a, b)] if caps[(a, b)] > 0 else 1.0
                 kind, dev = law.split(":")
                 (ws, ls), (wl, ll) = _cmim(stage, "stage", "", dev), _cmim(lna, "lna", inst["cell"], dev)
                 return wl * ll / (ws * ls) if kind == "area" else (wl + ll) / (ws + ls)
@@ -165,10 +183,17 @@ def test_per_net_totals_are_the_stage_structures_scaled(texts):
     bad = [f"{n}: predicted {pred[n] * 1e15:.3f} fF, the stage's structures {exp[n] * 1e15:.3f} fF"
            for n in exp if abs(pred[n] - exp[n]) > 0.01 * exp[n] + 1e-20]
     assert not bad, "; ".join(bad)
-    # the first cascode's m splits, it does not grow: m1 + m is the stage's m (the cascode's Nx are the stage's)
+    # the first cascode's m splits, it does not grow: m1 + m is the stage's m (its Nx are the stage's); the gain
+    # stages' Q1 at Nx=4: their m and e are the stage's drawn so (circuits/stage/drawn/Q1_nx4.toml)
     stage_m = estimate.per_net(estimate.read("stage"))["m"]
     assert math.isclose(pred["xcas1.m1"] + pred["xcas1.m"], stage_m, rel_tol=1e-9)
-    assert math.isclose(pred["xcas2.m"], stage_m, rel_tol=1e-9)
+    nx = {d: _nx(texts[0], "lna", "XCAS2", d) for d in ("Q1", "Q2")}
+    assert (nx["Q1"], _nx(texts[1], "stage", "", "Q1")) == (4, 5)
+    name = "_".join(f"{d}_nx{n}" for d, n in nx.items() if n != _nx(texts[1], "stage", "", d))
+    drawn = estimate.per_net(estimate.read("stage", ROOT / "circuits/stage/drawn" / f"{name}.toml"))
+    assert math.isclose(pred["xcas2.m"], drawn["m"], rel_tol=1e-9)
+    assert math.isclose(pred["xcas2.e"], drawn["e1"], rel_tol=1e-9)
+    assert drawn["e1"] < 0.9 * estimate.per_net(estimate.read("stage"))["e1"]     # a smaller device, less C
 
 
 def test_every_stage_cap_is_placed(texts):
@@ -260,3 +285,71 @@ def test_floorplan_lna_and_the_stage_it_is_measured_on(texts):
     assert abs(s_area / side["area_mm2"] - 1) < 0.05, (s_area, side["area_mm2"])
     print(f"\nLNA core area (floor plan, stretch row {floorplan.STRETCH_MM2} mm2, gates nothing):\n"
           + floorplan.format_breakdown(area, parts))
+
+
+# ============================================================================================== the drawn: law
+def _with_nx(lna: str, cell: str, nx: int) -> str:
+    body = re.search(rf"^\.subckt {cell}\b.*?^\.ends", lna, re.M | re.S | re.I)
+    new = re.sub(r"^(XQ1\s.*npn13G2\s+Nx=)\d+", rf"\g<1>{nx}", body.group(0), flags=re.M)
+    return lna[:body.start()] + new + lna[body.end():]
+
+
+def test_drawn_law_refuses_a_size_the_stage_was_not_drawn_at(texts):
+    """The gain stages' Q1 at Nx=3: no extraction of the stage drawn so is committed: the prediction stops, naming
+    the map file and structure and the command that would draw it; at Nx=5 (the stage's own) it needs none."""
+    with pytest.raises(estimate.EstimateError) as e:
+        _predict((_with_nx(texts[0], "cascode", 3), texts[1]))
+    msg = str(e.value)
+    assert "estimate_from_stage.toml" in msg and "'cascode'" in msg and "--draw Q1:nx=3" in msg, msg
+    assert "drawn/Q1_nx3" in msg, msg
+    five = estimate.per_net(_predict((_with_nx(texts[0], "cascode", 5), texts[1])))
+    stage = estimate.per_net(estimate.read("stage"))
+    assert math.isclose(five["xcas2.e"], stage["e1"], rel_tol=1e-9)
+
+
+def test_parse_draw_and_redrawn_refuse_bad_input():
+    assert estimate.parse_draw("Q1:Nx=4") == (("Q1", "nx", 4.0),)
+    assert estimate.parse_draw("Q2:nx=5, Q1:Nx=4") == (("Q1", "nx", 4.0), ("Q2", "nx", 5.0))
+    assert estimate.drawn_path("stage", estimate.parse_draw("Q2:nx=5,Q1:nx=4")).name == "Q1_nx4_Q2_nx5.toml"
+    for bad in ("Q1:Nx", "Q1=4", "Q1:Nx=four", "", "Q1:nx=4,"):
+        with pytest.raises(estimate.EstimateError, match="needs <device>:<param>=<number>"):
+            estimate.parse_draw(bad)
+    with pytest.raises(estimate.EstimateError, match="a device named twice"):
+        estimate.parse_draw("Q1:nx=4,q1:nx=3")
+    text = "XQ1 m b e gnd npn13G2 Nx=5\nXQ2 c v m gnd npn13G2 Nx=4\n"
+    two = estimate.redrawn(text, estimate.parse_draw("Q1:nx=4,Q2:nx=5"))
+    assert "XQ1 m b e gnd npn13G2 Nx=4" in two and "XQ2 c v m gnd npn13G2 Nx=5" in two
+    assert "QQ1 m b e gnd npn13G2 le=900e-9 Nx=3 m=1" in estimate.redrawn(
+        "QQ1 m b e gnd npn13G2 le=900e-9 Nx=5 m=1\n", (("Q1", "nx", 3.0),), lvs=True)
+    with pytest.raises(estimate.EstimateError, match="0 lines of the simulation netlist carry Q9"):
+        estimate.redrawn(text, (("Q9", "nx", 4.0),))
+
+
+def test_draw_command_with_a_wrong_device_says_so():
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-m", "lumnet", "estimate", "stage", "--draw", "Q9:nx=4"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "Q9" in r.stdout and "Traceback" not in r.stdout + r.stderr, r.stdout + r.stderr
+
+
+DRAWN = sorted((ROOT / "circuits/stage/drawn").glob("*.toml"))
+
+
+@pytest.mark.parametrize("path", DRAWN, ids=[p.stem for p in DRAWN])
+def test_committed_drawn_extraction_is_fresh(path):
+    """Each circuits/stage/drawn/<sizes>.toml is the stage drawn at those sizes (its name), kit DRC clean, LVS
+    matched against the schematic so edited, and extracted again now (the stage estimate's tolerance); a copy off
+    by 30 % on the redrawn devices' nets fails the same comparison."""
+    from lumnet import signoff
+    nokit(kit.SPICEINIT, kit.XSCHEMRC, kit.DRC_SCRIPT, kit.LVS_DECK, tools=("ngspice", "xschem", "klayout"),
+          python=True)
+    draw = estimate.parse_draw(",".join(re.sub(r"^(Q\w+?)_nx(\d+)$", r"\1:nx=\2", x)
+                                        for x in re.findall(r"Q\w+?_nx\d+", path.stem)))
+    assert estimate.drawn_path("stage", draw) == path
+    fresh, lay = signoff.redrawn_extraction("stage", draw, OUT / f"drawn_{path.stem}")
+    assert fresh is not None, f"DRC {lay['drc'].summary()}; {lay['lvs'].summary()}"
+    committed = estimate.read("stage", path)
+    assert estimate.compare(committed, fresh) == []
+    off = {k: c * (1.3 if {"e1", "c2"} & set(k) else 1.0) for k, c in committed.items()}
+    assert estimate.compare(off, fresh) != []

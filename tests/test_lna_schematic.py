@@ -42,7 +42,8 @@ PORTS = ("in", "out", "vcc", "gnd")
 NETWORKS = ("net6", "net6_mn4", "net6_mn5")     # MN3 (the symbol's own schematic), MN4, MN5
 MN2_CHAIN = ("XVQ1C", "XTm", "XVQ2E")            # Q1's collector -> stack -> line Tm -> stack -> Q2's emitter
 SYMBOLS = {"lna": "lna/lna.sym", "cascode": "lna/cascode.sym", "cascode_mn2": "lna/cascode.sym",
-           "net6": "lna/net6.sym", "net6_mn4": "lna/net6.sym", "net6_mn5": "lna/net6.sym", "bias": "bias/bias.sym"}
+           "net6": "lna/net6.sym", "net6_mn4": "lna/net6.sym", "net6_mn5": "lna/net6.sym", "bias": "bias/bias.sym",
+           "bias_gain": "bias/bias.sym"}
 
 # What each cell holds, kind by kind ("via": a via stack of any kind), and how often the LNA places it.
 #   cell          placed   npn13G2  rppd  cap_cmim  cpw_w6  cpw_w10  via
@@ -53,7 +54,8 @@ CELLS = {
     "net6":        (1, dict(cap_cmim=1, cpw_w6=6, via=2)),                    # Cs; Tla Tl1 Ts1 Ts2 Tl2 Tlb
     "net6_mn4":    (1, dict(cap_cmim=1, cpw_w6=6, via=2)),
     "net6_mn5":    (1, dict(cap_cmim=1, cpw_w6=6, via=2)),
-    "bias":        (3, dict(npn13G2=1, rppd=7, cap_cmim=3, via=5)),    # Qr; Rref Rbr Rer Rb Rt Rbo Re1; Cvb Ccas Ce
+    "bias":        (1, dict(npn13G2=1, rppd=7, cap_cmim=3, via=5)),    # Qr; Rref Rbr Rer Rb Rt Rbo Re1; Cvb Ccas Ce
+    "bias_gain":   (2, dict(npn13G2=1, rppd=7, cap_cmim=3, via=5)),    # the same cell sized for 7.8 mA (stages 2, 3)
 }
 # the flattened LNA
 FLAT = dict(npn13G2=9, rppd=21, cap_cmim=15, cpw_w6=21, cpw_w10=3, via=39)
@@ -445,6 +447,11 @@ def _free_sizes(cell: str) -> dict[str, tuple[str, ...]]:
     return out
 
 
+# the sizes stage 1's cascode holds of its own: Q1 at the noise current (Nx=5) where the gain stages run Nx=4 near
+# peak fT, and Q1's emitter stack as the layout draws it for that Nx
+STAGE1_OWN = {"XQ1": ("nx",), "XVQ1E": ("via1", "via2", "via3", "via4", "topvia1", "topvia2", "w_um", "l_um")}
+
+
 def mn2_errors(sim_text: str) -> list[str]:
     """cascode_mn2 against cascode: the MN2 chain in place, and the rest the same cell."""
     subs = parse(sim_text)
@@ -469,7 +476,7 @@ def mn2_errors(sim_text: str) -> list[str]:
         errs.append(f"{on_chain} touch the MN2 chain")
     rest = [Element(e.name, e.model, ["m" if n in chain else n for n in e.nodes], e.params)
             for e in eb if e.name not in MN2_CHAIN]
-    free = {**_free_sizes("cascode"), **_free_sizes("cascode_mn2")}
+    free = {**_free_sizes("cascode"), **_free_sizes("cascode_mn2"), **STAGE1_OWN}
     a = [sim_device(e, free.get(e.name, ())) for e in ea]
     b = [sim_device(e, free.get(e.name, ())) for e in rest]
     if sorted(e.name for e in ea) != sorted(e.name for e in rest) or not same_circuit(a, b, pa):
@@ -477,13 +484,16 @@ def mn2_errors(sim_text: str) -> list[str]:
     return errs
 
 
-@pytest.mark.parametrize("fault", [None, "Q1 Nx + 1", "Q2's emitter stack left out", "Tm from Q1's base",
-                                   "a pin more"])
+@pytest.mark.parametrize("fault", [None, "Q2 Nx + 1", "Q1's base stack halved", "Q2's emitter stack left out",
+                                   "Tm from Q1's base", "a pin more"])
 def test_cascode_mn2_is_cascode_but_for_mn2(nets, fault):
     text = nets["sim"]
-    if fault == "Q1 Nx + 1":
-        text = _edit(text, "cascode_mn2", "XQ1",
+    if fault == "Q2 Nx + 1":
+        text = _edit(text, "cascode_mn2", "XQ2",
                      lambda k: [f"Nx={int(x[3:]) + 1}" if x.startswith("Nx=") else x for x in k])
+    elif fault == "Q1's base stack halved":
+        text = _edit(text, "cascode_mn2", "XVQ1B",
+                     lambda k: [f"via1={int(x[5:]) // 2}" if x.startswith("via1=") else x for x in k])
     elif fault == "Q2's emitter stack left out":
         text = _edit(text, "cascode_mn2", "XVQ2E", lambda k: None)
     elif fault == "Tm from Q1's base":
@@ -556,8 +566,9 @@ def bias_wiring_errors(sim_text: str) -> list[str]:
     for k in (1, 2, 3):
         b, c = pins(f"XBIAS{k}"), pins(f"XCAS{k}")
         want = {"vcc": "vcc", "vb": f"vb{k}", "vcas": f"vcas{k}", "es": f"es{k}", "gnd": "gnd"}
-        if inst[f"XBIAS{k}"].model != "bias" or b != want:
-            errs.append(f"XBIAS{k}: {inst[f'XBIAS{k}'].model} {b}, wants bias {want}")
+        cell = "bias" if k == 1 else "bias_gain"       # stage 1 at the noise current, stages 2 and 3 at the gain one
+        if inst[f"XBIAS{k}"].model != cell or b != want:
+            errs.append(f"XBIAS{k}: {inst[f'XBIAS{k}'].model} {b}, wants {cell} {want}")
         if (c.get("vcas"), c.get("es")) != (f"vcas{k}", f"es{k}"):
             errs.append(f"XCAS{k}: vcas {c.get('vcas')}, es {c.get('es')}; wants vcas{k}, es{k}")
     if (inst["XCAS1"].model, inst["XCAS2"].model, inst["XCAS3"].model) != ("cascode_mn2", "cascode", "cascode"):

@@ -324,7 +324,7 @@ def test_non_numeric_limit_names_file_and_row(tmp_path, monkeypatch):
 
 
 # the first milestone: the rows revised, each with the brief's figure, in the brief's sense and at most a factor of 2
-REVISED: dict = {}       # none yet: the milestone is not recorded (circuits/lna/README.md proposes NF 8 -> 9.5 dB)
+REVISED: dict = {"nf_band": (8.0, 10.0)}    # recorded 2026-12-17 (circuits/lna/README.md: the first milestone)
 
 
 def test_milestone_revisions_are_the_recorded_ones():
@@ -341,14 +341,14 @@ def test_milestone_revisions_are_the_recorded_ones():
 def test_a_revised_row_reads_with_the_briefs_figure(tmp_path, monkeypatch):
     """The milestone's form: a revised row carries the brief's figure (printed beside it in the table); a revised
     row without brief_limit, or a status that is neither, is refused naming the file."""
-    base = (ROOT / "spec" / "lna.toml").read_text()
-    ok = base + '\n[milestone]\ndate = "d"\nhand_analysis = "h"\n[milestone.rows]\nnf_band = { status = "revised", brief_limit = 8.0, why = "w" }\n'
-    (tmp_path / "lna.toml").write_text(ok.replace('id = "nf_band"\nwhat', 'id = "nf_band"\nwhat', 1))
+    ok = (ROOT / "spec" / "lna.toml").read_text()          # the committed milestone revises nf_band
+    assert 'nf_band = { status = "revised", brief_limit = 8.0,' in ok
+    (tmp_path / "lna.toml").write_text(ok)
     monkeypatch.setattr(spec, "SPEC", tmp_path)
     r = spec.load("lna").row("nf_band")
     assert r.brief_limit == 8.0
     assert "the brief: 8 dB" in spec.format_table([spec.Figure(r, "typ", "schematic", 7.0)])
-    (tmp_path / "lna.toml").write_text(ok.replace(", brief_limit = 8.0", ""))
+    (tmp_path / "lna.toml").write_text(ok.replace('"revised", brief_limit = 8.0,', '"revised",'))
     with pytest.raises(spec.SpecError, match=r"lna.toml: milestone row nf_band"):
         spec.load("lna")
     (tmp_path / "lna.toml").write_text(ok.replace('status = "revised"', 'status = "maybe"'))

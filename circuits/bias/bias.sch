@@ -51,7 +51,7 @@ N 420 -140 480 -140 {lab=vb}
 C {iopin.sym} 480 -140 0 0 {name=p2 lab=vb}
 C {viastack/via.sym} 420 -110 0 0 {name=VCvbc0 model=via_tm1_tm2 vias="topvia2=25" w_um=8.90 l_um=8.90 spiceprefix=X}
 N 420 -80 420 -60 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 420 -30 0 0 {name=Cvb model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 -30 0 0 {name=Cvb model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 N 420 0 420 120 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 580 -330 0 0 {name=Rt value=1975 w=0.5e-6 l=3.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 580 -400 580 -360 {lab=vcc}
@@ -64,7 +64,7 @@ N 580 -260 580 -230 {lab=vcas}
 N 580 -170 580 -140 {lab=}
 C {viastack/via.sym} 580 -110 2 0 {name=VRboM model=via_m1_tm2 vias="via1=1 via2=16 via3=16 via4=16 topvia1=4 topvia2=1" w_um=1.26 l_um=1.26 spiceprefix=X}
 N 580 -80 580 120 {lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 660 -200 0 0 {name=Ccas model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -200 0 0 {name=Ccas model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 N 660 -260 660 -230 {lab=vcas}
 N 660 -170 660 120 {lab=gnd}
 C {iopin.sym} 900 -260 0 0 {name=p4 lab=es}

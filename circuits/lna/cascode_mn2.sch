@@ -52,7 +52,7 @@ N 220 110 220 120 {}
 N 220 180 220 210 {}
 N 190 80 170 80 {}
 C {viastack/via.sym} 220 10 2 0 {name=VQ2E model=via_m2_tm2 vias="via2=46 via3=46 via4=46 topvia1=7 topvia2=3" w_um=6.30 l_um=0.94 spiceprefix=X}
-C {tline/cpw.sym} 220 80 1 0 {name=Tm w=6 l=12u spiceprefix=X}
+C {tline/cpw.sym} 220 80 1 0 {name=Tm w=6 l=8u spiceprefix=X}
 C {lna/ground.sym} 170 80 0 0 {name=l8 lab=gnd}
 C {viastack/via.sym} 220 150 0 0 {name=VQ1C model=via_m1_tm2 vias="via1=45 via2=45 via3=45 via4=45 topvia1=7 topvia2=3" w_um=6.30 l_um=0.96 spiceprefix=X}
 C {lab_wire.sym} 220 45 0 0 {name=l1 sig_type=std_logic lab=m}

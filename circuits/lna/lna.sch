@@ -35,10 +35,10 @@ C {iopin.sym} 1560 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 -360 2 0 {name=p3 lab=vcc}
 C {iopin.sym} 0 160 2 0 {name=p4 lab=gnd}
 C {viastack/via.sym} 60 0 3 0 {name=VCinc0 model=via_tm1_tm2 vias="topvia2=121" w_um=20.90 l_um=20.90 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=12.7e-6 l=12.7e-6 m=1 spiceprefix=X}
 C {viastack/via.sym} 180 0 1 0 {name=VCinc1 model=via_m5_tm2 vias="topvia1=24 topvia2=11" w_um=21.24 l_um=0.83 spiceprefix=X}
 C {lab_wire.sym} 230 0 0 0 {name=l1 sig_type=std_logic lab=a}
-C {tline/cpw.sym} 250 -70 3 0 {name=Tsh w=6 l=116u spiceprefix=X}
+C {tline/cpw.sym} 250 -70 3 0 {name=Tsh w=6 l=112u spiceprefix=X}
 C {lna/ground.sym} 280 -70 0 0 {name=l2 lab=gnd}
 C {tline/cpw.sym} 310 0 0 0 {name=Tser w=6 l=4u spiceprefix=X}
 C {lna/ground.sym} 310 30 0 0 {name=l3 lab=gnd}
@@ -88,7 +88,7 @@ C {lna/ground.sym} 340 -160 0 0 {name=lg1 lab=gnd}
 C {lab_wire.sym} 460 -280 0 0 {name=lvcas1 sig_type=std_logic lab=vcas1}
 C {lab_wire.sym} 440 -160 0 0 {name=lvb1 sig_type=std_logic lab=vb1}
 C {lab_wire.sym} 430 -120 0 0 {name=les1 sig_type=std_logic lab=es1}
-C {bias/bias.sym} 700 -240 0 0 {name=BIAS2 spiceprefix=X}
+C {bias/bias.sym} 700 -240 0 0 {name=BIAS2 spiceprefix=X schematic=bias/bias_gain.sch}
 N 620 -360 620 -280 {}
 N 780 -280 820 -280 {}
 N 820 -280 820 -80 {}
@@ -101,7 +101,7 @@ C {lna/ground.sym} 700 -160 0 0 {name=lg2 lab=gnd}
 C {lab_wire.sym} 820 -280 0 0 {name=lvcas2 sig_type=std_logic lab=vcas2}
 C {lab_wire.sym} 800 -160 0 0 {name=lvb2 sig_type=std_logic lab=vb2}
 C {lab_wire.sym} 790 -120 0 0 {name=les2 sig_type=std_logic lab=es2}
-C {bias/bias.sym} 1060 -240 0 0 {name=BIAS3 spiceprefix=X}
+C {bias/bias.sym} 1060 -240 0 0 {name=BIAS3 spiceprefix=X schematic=bias/bias_gain.sch}
 N 980 -360 980 -280 {}
 N 1140 -280 1180 -280 {}
 N 1180 -280 1180 -80 {}

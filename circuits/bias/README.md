@@ -8,6 +8,7 @@ from a divider, every bias node decoupled by a cmim, no ideal element. The stage
 
 | file | what |
 |---|---|
+| `bias_gain.sch` | the same drawing sized for the LNA's gain stages (below) |
 | `bias.sch` / `bias.sym` | the cell (xschem): pins `vcc`, `vb` (Q1's base feed: the far end of the stage's line Tsh), `vcas` (the common-base base), `es` (Q1's DC emitter return: the far end of Te), `gnd` |
 | `tb_bias.sch` | its bench: the cell with the stage's cascode on 2.0 V: Q1 (Nx=5) with Tsh, Tser and Te, Q2 (Nx=4), the stage's via stacks at Q1 and Q2 (DC only, no ports) |
 | `../../benches/bias/` | ngspice decks: `op` (every probe), `sens` (area sensitivities by `alter`), `mc` (fixed-seed mismatch MC), `rppd` (each resistor alone) |
@@ -34,7 +35,7 @@ emitter returns through Te to `es`, where `Re1` (DC degeneration) goes to ground
 | Re1 | rppd 20 x 1.5 um | 23.0 ohm | Q1's emitter degeneration, 130 mV at 5.66 mA; 0.28 mA/um (kit Imax 1.2 mA/um) |
 | Ce | cmim 15 x 15 um | 0.34 pF | RF bypass of Re1 at the end of Te (3.3 ohm at 140 GHz) |
 | Rt / Rbo | rppd 0.5 x 3.62 um / 0.5 x 60 um | 1975 / 30.6 k ohm | vcas = 1.86 V (raised by Re1's drop, so Q1 keeps Vce 0.82 V) |
-| Cvb, Ccas | cmim 10 x 10, 12 x 12 um | 150, 216 fF | as in the stage |
+| Cvb, Ccas | cmim 16 x 16, 30 x 30 um | 0.39, 1.37 pF | the AC grounds of Q1's base feed (the end of Tsh or of an interstage L2) and of the CB base. The stage's 10 x 10 and 12 x 12 um (150, 216 fF) left -j5.3 ohm in the CB base at 140 GHz, which its beta carries into the cascode: the LNA's centring (circuits/lna/README.md) grew them, +1.2-1.6 dB of S21 at hbt_wcs. The RF-cost table below was measured with the stage's sizes |
 | VRe1, VCet, VCeb, VCvbc0, VRboM | our via stacks | | Re1's head up to TopMetal2 (es); Ce's top plate to es (49 TopVia2), its bottom plate down a Metal5-Metal1 ring to the ground plane; Cvb and Rbo as in the stage. Counts are this README's estimate: no layout of the cell exists yet |
 
 Operating point at typical (bench): Ic1 5.645 mA, Icr 0.400 mA, Vce(Q1) 0.820 V, Vce(Q2) 1.026 V, Vce(Qr) 0.840 V,
@@ -175,6 +176,35 @@ corners within 1 % of (rsh/260)^x.
 | Ic1 (mA) | 5.645 | 5.943 (+5.3 %) | 5.327 (-5.6 %) | 5.645 | 5.645 | 6.095 (+8.0 %) | 5.259 (-6.8 %) |
 | P bench (mW) | 12.23 | 12.83 | 11.59 | 12.23 | 12.23 | 13.23 | 11.38 |
 | Vce Q1 / Q2 (V) | 0.820 / 1.026 | 0.835 / 1.003 | 0.801 / 1.053 | | | 0.815 / 1.031 | 0.825 / 1.021 |
+
+## `bias_gain.sch`: the same cell sized for the LNA's gain stages (7.65 mA into Q1 at Nx=4)
+
+The LNA runs its first stage at the noise current above (5.65 mA, Q1 Nx=5: 1.13 mA per emitter) and its gain stages
+2 and 3 nearer the density of peak fT (kit facts: 2.3-2.6 mA per Nx at Vce 1 V): Q1 at Nx=4 and 7.65 mA, 1.9 mA per
+emitter. `bias_gain.sch` is `bias.sch` as drawn, resized: Rref 2 x 10.2 um (1354 ohm), Rer 2 x 3.0 um (423 ohm),
+Re1 19.6 x 1.5 um (23.5 ohm), Rt 0.5 x 1.81 um (1055 ohm); the rest as bias.sch. Placed as BIAS2 and BIAS3 with
+`schematic=bias/bias_gain.sch` (one symbol, two sizings, as the LNA's networks); `python -m lumnet.bias --cell
+bias_gain` measures it in this bench with the bench's Q1 at Nx=4.
+
+**Why these values (hand analysis, then the bench).** A smaller Q1 at a higher current has a larger terminal
+V'1 = nf V_T + Ic re(Nx) = 26 + 7.65 mA x 7.13 ohm = 81 mV. With bias.sch's drops scaled to the current (Re1
+14.1 ohm, D1 = 218 mV) Q1's area sensitivity V'1 / D1 was 0.37: hand sigma 4.1 %, 4.3 % over 200 runs, and at 20
+runs two seeds of ten read 5.6 and 5.8 % in the LNA, over the row. So D1 is raised to 288 mV: Re1 23.5 ohm
+(181 mV), Rer raised by the same drop on the reference side (Ir dRer = I1 dRe1), Rref trimmed for 7.65 mA. The
+72 mV more across Re1 would come off Q1's Vce; Rt raises vcas by as much (1.93 V), so Q1 keeps 0.80 V and Q2 gives
+up the difference (1.05 -> 0.99 V, where its fT has room).
+
+| | bias.sch (Q1 Nx=5) | bias_gain.sch (Q1 Nx=4) |
+|---|---|---|
+| Ic1 / Icr at typ | 5.645 / 0.400 mA | 7.665 / 0.628 mA |
+| V'1, D1 (Q1's loop) | | 81.0 mV, 288.4 mV |
+| Vce Q1 / Q2 at typ | 0.820 / 1.026 V | 0.800 / 0.987 V |
+| area sensitivity Q1 (hand / alter), Qr | | 0.281 / 0.281, -0.112 / -0.109 |
+| sigma hand (HBT, rppd) | 3.2 % | 3.07 % (3.02, 0.56) |
+| MC, seed 20261216, 20 runs / 200 runs | 3.61 / 3.39 % | **3.45** / 3.27 % |
+| seeds 1-10 (20 runs) | 2.27-3.57 % | 2.29-3.39 % |
+| corners (Ic1) | -6.8 .. +8.0 % | -6.5 % (res_wcs) .. +7.5 % (res_bcs) |
+| bench power at typ | 12.23 mW | 16.75 mW |
 
 ## RF cost (the stage's own netlist in a copy, annotated view, 7 corners)
 
