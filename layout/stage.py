@@ -2,7 +2,7 @@
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage.py \
         -rd netlist=build/stage/sch/stage.spice -rd out=build/stage/stage.gds -rd sidecar=build/stage/stage.json \
-        [-rd fault=cs_half|choke_cut|tm2_space|short]
+        [-rd fault=cs_half|choke_cut|tm2_space|short|gap_narrow|wall_cut|marker_split]
 
 Every size comes from the xschem netlist of circuits/stage/stage.sch (`.subckt stage in out vcc vbo gnd`):
 HBT Nx, cmim w/l, rppd w/l/b, line width (model cpw_w<W>) and length l. The topology (which instance sits on
@@ -46,13 +46,20 @@ _ROOT = Path(__file__).resolve().parent.parent
 if str(_ROOT) not in sys.path:
     sys.path.insert(0, str(_ROOT))
 
-from layout.tline import LineError, draw_line  # noqa: E402
+from layout.tline import LineError, WallSpec, draw_line  # noqa: E402
 from lumnet import viastack  # noqa: E402
 from lumnet.cpw import CrossSection  # noqa: E402
 
 CELL = "stage"
 PINS = ["in", "out", "vcc", "vbo", "gnd"]
-FAULTS = ("cs_half", "choke_cut", "tm2_space", "short")
+FAULTS = ("cs_half", "choke_cut", "tm2_space", "short", "gap_narrow", "wall_cut", "marker_split")
+# the line rule deck's planted faults (lumnet/linerules.py): the line each is drawn on and what it does
+FAULT_LINE = {"gap_narrow": "Tsh",       # its vertical run: the gap narrowed 8 -> 5 um over 70 um (LN.xsection)
+              "wall_cut": "Tl1",         # no wall via at any level, both walls (LN.walls)
+              "marker_split": "Tl2"}     # drawn 25 % long, its marker with a gap: pieces add up to L (LN.length)
+NARROW_UM, NARROW_LEN_UM = 3.0, 70.0     # gap_narrow: strip width (gap 8 -> 5 um) and length
+SPLIT_LONG = 1.25                        # marker_split: drawn length / schematic length
+NOFILL = (1, 5, 8, 10, 30, 50, 67, 126, 134)   # <layer>/23 over the block: the kit's fillers keep out
 VCAS_HALF = 2.0       # Q2's base stack: half height and width (um); 1.0 x 2.0 held one TopVia1 (4.5 ohm in
 VCAS_WIDTH = 3.0      # Q2's base, +0.18 dB NF): 4.0 x 3.0 holds two columns
 STUB = 2.0            # line stub outside the marker, each end (um)
@@ -479,8 +486,11 @@ class Stage:
         return self.xs(name).total_width_um
 
     def lt(self, name):
-        """centreline length of a line: marker L + two stubs"""
-        return self.s.line[name][1] + 2 * STUB
+        """centreline length of a line: marker L + two stubs (marker_split: the faulted line drawn SPLIT_LONG x L)"""
+        L = self.s.line[name][1]
+        if self.fault == "marker_split" and name == FAULT_LINE["marker_split"]:
+            L = snap(SPLIT_LONG * L)
+        return L + 2 * STUB
 
     def line(self, name, pts, cut=None, reverse=False):
         """Draw line `name` along pts; reverse: pts run from its second net to its first (the sidecar records the
@@ -489,11 +499,14 @@ class Stage:
         W, L = self.s.line[name]
         pts = [(snap(x), snap(y)) for x, y in pts]
         total = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
-        if abs(total - (L + 2 * STUB)) > 1e-6:
-            raise StageError(f"internal: line {name} drawn {total} um, wants {L + 2 * STUB}")
+        if abs(total - self.lt(name)) > 1e-6:
+            raise StageError(f"internal: line {name} drawn {total} um, wants {self.lt(name)}")
+        opts = {}
+        if self.fault in FAULT_LINE and name == FAULT_LINE[self.fault]:
+            opts = self.line_fault(name, pts, total)
         scratch = g.ly.create_cell(f"_scratch_{name}")
         try:
-            res = draw_line(scratch, pts, self.xs(name), stub_um=STUB, labels=None, cut=cut)
+            res = draw_line(scratch, pts, self.xs(name), stub_um=STUB, labels=None, cut=cut, **opts)
         except LineError as exc:
             raise StageError(f"line {name} (l={L}u, w={W}u) does not fit the plan: {exc}") from None
         regs = {}
@@ -512,6 +525,13 @@ class Stage:
         for v in VIAS:
             g.wall[v] += regs[v]
         g.gnd["TopMetal2"] += gstrips
+        if res.fault_shapes:
+            shapes = db.Region([p.to_itype(g.ly.dbu) for p in res.fault_shapes])
+            self.fault_at = dbox(shapes)
+            if self.fault == "gap_narrow":
+                g.gnd_fixed["TopMetal2"] += shapes      # ground that stays: the signal's keep-out would take it
+        elif self.fault == "wall_cut" and opts:
+            self.fault_at = dbox(fp)
         n0, n1 = self.s.nets[name][:2][::-1] if reverse else self.s.nets[name][:2]
         d0 = res.start_dir        # points out of the line at its start
         d1 = res.end_dir
@@ -539,6 +559,26 @@ class Stage:
                              "L_um": L, "W_um": W, "points_um": [list(p) for p in pts],
                              "drawn_marker_um": res.res_length_um, "n_vias": res.n_vias})
         return res
+
+    def line_fault(self, name, pts, total) -> dict:
+        """draw_line options of the line rule deck's planted faults (FAULT_LINE) for line `name`."""
+        seg = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:])]
+        if self.fault == "gap_narrow":
+            # the longest run, centred: a 3 um TopMetal2 strip on the inner edge of its left ground strip (Tsh's
+            # vertical run: the block's edge side, where the wider ground needs no new Slt.c.TM2 openings)
+            i = max(range(len(seg)), key=lambda k: seg[k])
+            if seg[i] < NARROW_LEN_UM + 2 * STUB:
+                raise StageError(f"gap_narrow: line {name}'s longest run ({seg[i]} um) is shorter than "
+                                 f"{NARROW_LEN_UM} um")
+            u0 = snap(sum(seg[:i]) + (seg[i] - NARROW_LEN_UM) / 2)
+            return {"narrow_gap": (u0, u0 + NARROW_LEN_UM, +1, NARROW_UM)}
+        if self.fault == "wall_cut":
+            return {"wall_vias": False}
+        # marker_split: the marker misses the part the line was drawn too long, in the middle of its longest run
+        L = self.s.line[name][1]
+        gap = snap(total - 2 * STUB - L)
+        i = max(range(len(seg)), key=lambda k: seg[k])
+        return {"marker_gap": (snap(sum(seg[:i]) + (seg[i] - gap) / 2), gap)}
 
     def hbt(self, name, x, y) -> Hbt:
         g = self.g
@@ -763,6 +803,18 @@ class Stage:
         pad_a_left = snap(min(cin.left, xc - iw / 2, xc - W["Tser"] / 2))
         pad_a = g.box(pad_a_left, ymt + 2.0, max(cin.right, xc + iw / 2, xc + W["Tser"] / 2), tser_end[1])
         self.reach(g.stack("a", {"Metal5": m5, "TopMetal1": island, "TopMetal2": pad_a}), "Cin", "c1")
+        # node a's pad (as wide as Cin) sits beside e1, inside Te's footprint: its keep-out s takes Te's lower ground
+        # strip (and the wall under it) past Te's marker start; declare that end's zone for the line rules
+        # (lumnet/linerules.py END_UM): to the pad's keep-out, plus the wall's end margin
+        te_lo = -(self.tw("Te") / 2)
+        if tser_end[1] + CrossSection().s_um > te_lo:
+            pad_right = dbox(pad_a).right
+            zone = snap(pad_right + CrossSection().s_um + WallSpec().end_margin_um - (E1.right + STUB))
+            rec = next(r for r in g.lines if r["name"] == "Te")
+            rec["end_zones_um"] = [zone, None]
+            rec["end_zone_why"] = (f"node a's pad (Cin, to x = {pad_right - E1.right:.2f} um past e1) lies in Te's "
+                                   f"footprint: its keep-out s = {CrossSection().s_um:g} um cuts Te's lower ground "
+                                   f"strip and wall, + the wall's end margin {WallSpec().end_margin_um:g} um")
         self.feeds.append(("in", "down", xc, cin.bottom))
 
         # Tsh: from a to the left, then up; its tip (vb) carries Cvb
@@ -1266,6 +1318,9 @@ class Stage:
         # move the block so that its lower-left corner is (0, 0)
         sh = db.Trans(db.Vector(-R(X0), -R(Y0)))
         g.top.transform(sh)
+        # nofill markers over the whole block: chip-level fill stays out of the lines' fields (lumnet/linerules.py)
+        for layer in NOFILL:
+            g.top.shapes(g.ly.layer(layer, 23)).insert(db.Box(0, 0, R(X1 - X0), R(Y1 - Y0)))
 
         def mv(p):
             return [snap(p[0] - X0), snap(p[1] - Y0)]
@@ -1302,6 +1357,10 @@ class Stage:
             side["fault_at_um"] = mv([b.left, b.bottom]) + mv([b.right, b.top])
         if self.fault == "short":
             side["fault_at_um"] = mv(self.short_at)
+        if self.fault in FAULT_LINE:
+            b = self.fault_at
+            side["fault_at_um"] = mv([b.left, b.bottom]) + mv([b.right, b.top])
+            side["fault_line"] = FAULT_LINE[self.fault]
         # drop scratch / unplaced PCell variants
         for ci in list(g.ly.each_top_cell()):
             if ci != g.top.cell_index():

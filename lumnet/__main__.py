@@ -27,6 +27,8 @@ def _signoff(block: str, mp: int) -> int:
     ds = datasheet.write(rep, png)
     table = spec.load(block)
     print(spec.format_table(rep.figures))
+    if len({f.view for f in rep.figures}) > 1:
+        print(signoff.format_views(rep.figures, table))
     for line in format_mc(rep.mc):
         print(line)
     if table.moonshot:
@@ -35,7 +37,10 @@ def _signoff(block: str, mp: int) -> int:
         print("the bias under drive (gating nothing; the model's vce_max is 1.6 V at DC):")
         print(signoff.format_drive(rep.drives()))
     if rep.level == "layout":
-        print(f"DRC errors: {rep.drc.get('errors')}   LVS match: {rep.lvs.get('match')}")
+        print(f"DRC errors: {rep.drc.get('errors')}   LVS match: {rep.lvs.get('match')}   "
+              f"line rules: {rep.linerules.get('summary')}")
+        for s in rep.viastacks.get("off_record", []):
+            print(f"via stack off the generator's record: {s}")
     for e in rep.estimate.get("errors", []):
         print(f"layout estimate: {e}")
     for f in rep.faults:

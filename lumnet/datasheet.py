@@ -861,15 +861,19 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
              f"{', '.join(table.corners)}. The annotated view is the schematic with its layout estimate "
              f"(circuits/{rep.block}/layout_estimate.toml: the interconnect C of the signed-off layout on the "
              "schematic's nets, in the bench, never in the block; see lumnet/estimate.py).", ""]
+    heads = [v if v in table.gated_views else f"{v} (printed, not gated)" for v in table.views]
     lines += ["## Specification, worst case over corners", "",
-              "| row | what | limit | brief | " + " | ".join(table.views) + " | pass |",
+              "Pass: every corner of every gated view (" + ", ".join(table.gated_views) + "); the differences "
+              "between the views: `python -m lumnet signoff " + rep.block + "` prints them side by side.", "",
+              "| row | what | limit | brief | " + " | ".join(heads) + " | pass |",
               "|---|---|---|---|" + "---|" * len(table.views) + "---|"]
     for r in table.rows + table.mc_rows:
         worst = {}
         for view in table.views:
             vals = [f.value for f in rep.figures if f.row.id == r.id and f.view == view and f.value is not None]
             worst[view] = (min(vals) if r.op.startswith(">") else max(vals)) if vals else None
-        ok = all(f.ok for f in rep.figures if f.row.id == r.id) and any(f.row.id == r.id for f in rep.figures)
+        gated = [f for f in rep.figures if f.row.id == r.id and f.view in table.gated_views]
+        ok = bool(gated) and all(f.ok for f in gated)
         lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | "
                      + " | ".join(_fmt(worst.get(v)) for v in table.views) + f" | {'yes' if ok else 'NO'} |")
     lines += ["", "## Monte Carlo (kit mismatch sections, fixed seed)", ""]

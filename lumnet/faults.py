@@ -1,7 +1,9 @@
 """Planted faults: variants built by the flow, each of which a named check must catch.
 
 Schematic-side faults edit the DUT netlist and must make the spec table miss at one of its corners; layout-side
-faults are drawn by layout/stage.py (-rd fault=...) and must make LVS mismatch or DRC report the rule.
+faults are drawn by layout/stage.py (-rd fault=...) and must make LVS mismatch or DRC report the rule; a layout
+fault checked on the `extracted` view is an edit of the drawn GDS (a via stack thinned: lumnet/viacount.py) that
+the table must catch after extraction (R and L of the stacks as counted in the GDS).
 """
 from __future__ import annotations
 
@@ -17,10 +19,12 @@ from . import benches, drc, layout, lvs, signoff, spec, xschem
 class Fault:
     name: str
     what: str
-    check: str                  # "spec", "lvs" or "drc"
-    device: str = ""            # schematic instance it edits (spec faults)
+    check: str                  # "spec", "lvs", "drc", "rules" (lumnet/linerules.py) or "extracted"
+    device: str = ""            # schematic instance it edits (spec faults); the stack it thins (extracted faults)
     scale: dict | None = None   # parameter -> factor (spec faults)
-    rule: str = ""              # DRC rule that must fire (drc faults)
+    rule: str = ""              # DRC rule (drc faults) or line rule (rules faults) that must fire
+    redraw: str = ""            # lvs faults: the layout drawn from the netlist with these sizes (`Q1:nx=4`) ...
+    expect: str = ""            # ... and the message the check must give first (it names what differs)
 
 
 FAULTS = (
@@ -31,6 +35,15 @@ FAULTS = (
     Fault("choke_cut", "supply choke line Tl1 cut in the layout", "lvs"),
     Fault("tm2_space", "TopMetal2 spacing cut to 1.0 um", "drc", rule="TM2.b"),
     Fault("short", "two nets shorted in the layout", "lvs"),
+    Fault("q1e_thin", "Q1's emitter via stack thinned to one via per level in the GDS", "extracted",
+          device="Q1.E"),
+    Fault("q1_nx_drawn", "Q1 drawn at Nx=4 against the schematic's 5: LVS names the parameter", "lvs",
+          redraw="Q1:nx=4", expect="device Q1: Nx 4 (layout) vs 5 (schematic)"),
+    Fault("gap_narrow", "line Tsh's gap narrowed from 8 to 5 um over 64 um of its length", "rules",
+          rule="LN.xsection"),
+    Fault("wall_cut", "every wall via of line Tl1 removed, at every level, both walls", "rules", rule="LN.walls"),
+    Fault("marker_split", "line Tl2 drawn 25 % long, its marker split so that LVS reads the schematic's L", "rules",
+          rule="LN.marker"),
 )
 
 # The LNA's schematic faults (issue 7), each to be caught by its table: a device path goes through the hierarchy
@@ -116,14 +129,50 @@ def spec_caught(block: str, sch: benches.View, f: Fault, folder: Path) -> tuple[
                                 f"{x.row.limit:g})" for x in bad) or "every row still met at every corner"
 
 
+def extracted_caught(block: str, sch: benches.View, f: Fault, folder: Path, mp: int) -> tuple[bool, str]:
+    """The layout with the fault's edit of the drawn GDS, checked and extracted as the sign-off does; caught when
+    the table's S-parameter and DC rows miss on the extracted view at some corner."""
+    from . import viacount
+    folder = Path(folder)
+    lay = signoff.layout_signoff(block, folder, sch, mp, gds_edit=lambda gds, side: viacount.thin(
+        gds, folder / "thin" / Path(gds).name, block, side, f.device))
+    if "extracted_view" not in lay:
+        return False, f"no extracted view (DRC {lay['drc'].summary()}; {lay['lvs'].summary()})"
+    figs, _ = signoff.measure_view(block, lay["extracted_view"], spec.load(block).corners, folder / "sim",
+                                   bench_names=("sp", "op"))
+    bad = [x for x in figs if x.row.binding and not x.ok]
+    drawn = "; ".join(lay.get("viastacks_off_record", [])) or "no stack off the generator's record"
+    misses = ", ".join(f"{x.row.id}={x.value:.2f} {x.row.unit} at {x.corner} (limit {x.row.op} {x.row.limit:g})"
+                       for x in bad)
+    return bool(bad), f"[{drawn}] " + (misses or "every row still met at every corner")
+
+
 def layout_caught(block: str, sch: benches.View, f: Fault, folder: Path, mp: int) -> tuple[bool, str]:
-    gds, _ = layout.build(sch.dut, folder / "layout", fault=f.name)
+    if f.check == "extracted":
+        return extracted_caught(block, sch, f, folder, mp)
+    if f.redraw:
+        from . import estimate
+        dut = Path(folder) / "redrawn" / "dut.spice"
+        dut.parent.mkdir(parents=True, exist_ok=True)
+        dut.write_text(estimate.redrawn(sch.dut.read_text(), estimate.parse_draw(f.redraw)))
+        gds, side = layout.build(dut, folder / "layout")
+    else:
+        gds, side = layout.build(sch.dut, folder / "layout", fault=f.name)
     if f.check == "drc":
         d = drc.run(gds, block, mp=mp, run_dir=folder / "drc")
         hit = d.errors.get(f.rule, 0)
         return hit > 0, d.summary()
+    if f.check == "rules":
+        from . import linerules
+        r = linerules.check(gds, block, side)
+        hit = [m for m in r.messages if m.startswith(f.rule)]
+        return r.errors.get(f.rule, 0) > 0, "; ".join(hit[:3]) or r.summary()
     lvs_sch = xschem.lvs_netlist(signoff.CIRCUITS / block / f"{block}.sch", folder / "lvs_sch")
     v = lvs.run(gds, block, lvs_sch, run_dir=folder / "lvs")
+    if f.expect:
+        first = v.mismatches[0] if v.mismatches else ""
+        return (not v.match) and f.expect in first, v.summary() + ("" if f.expect in first else
+                                                                  f" [the first message does not say '{f.expect}']")
     return not v.match, v.summary()
 
 

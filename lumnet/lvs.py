@@ -2,7 +2,8 @@
 
     res = lvs.run("build/x.gds", "tline_bend", "tests/cases/tline_bend.spice")
     res.match            True only when the log says the netlists match AND the .lvsdb cross-reference agrees
-    res.mismatches       short list: unmatched nets / devices / pins / circuits, device parameter mismatches
+    res.mismatches       short list: devices drawn at another size first ('stage: device Q1: Nx 4 (layout) vs
+                         5 (schematic)'), then unmatched nets / devices / pins / circuits
     res.extracted        the extracted layout netlist (res_topmetal2 with L and W, to re-model the lines)
     res.devices          [(name, model, {param: value})] of the extracted top circuit
 
@@ -45,12 +46,16 @@ def nm(o):
         return None
     n = o.expanded_name() if hasattr(o, "expanded_name") else o.name
     return n
+def truth(x):
+    return x() if callable(x) else bool(x)
 def dev(d):
     if d is None:
         return None
     dc = d.device_class()
     return {"name": d.expanded_name(), "model": dc.name,
-            "params": {p.name: d.parameter(p.id()) for p in dc.parameter_definitions()}}
+            "params": {p.name: d.parameter(p.id()) for p in dc.parameter_definitions()},
+            "primary": [p.name for p in dc.parameter_definitions() if truth(p.is_primary)],
+            "nets": {t.name: nm(d.net_for_terminal(t.id())) for t in dc.terminal_definitions()}}
 out = {"circuits": [], "top_devices": []}
 for cp in xref.each_circuit_pair():
     c = {"layout": nm(cp.first()), "schematic": nm(cp.second()), "status": st(cp.status()),
@@ -104,6 +109,155 @@ def _params(d):
     return " ".join(f"{k}={v:.6g}" for k, v in sorted(d["params"].items()) if v)
 
 
+# ------------------------------------------------------------------------------ device parameters that differ
+# KLayout's comparer (EqualDeviceParameters) checks the primary parameters of the layout device's class, plus any
+# parameter given a tolerance; a parameter without one must agree to 1e-6 of the mean of the two magnitudes.
+DEFAULT_REL = 1e-6
+
+
+def tolerance(model: str, param: str, tol_rel: float = TOL_REL) -> tuple[float, float]:
+    """(absolute, relative) compare tolerance on `param` of device class `model` in our LVS run: signoff/lumnet.lvs
+    gives res_topmetal2 L and W `tol_rel`; the kit deck gives its inductors (ind*) w, s, d 5 % and its antenna
+    diodes A, P 1 %; any other parameter has KLayout's default (0, 1e-6)."""
+    m = model.lower()
+    if m == "res_topmetal2" and param in ("L", "W"):
+        return 0.0, tol_rel
+    if m.startswith("ind") and param in ("w", "s", "d"):
+        return 0.0, 0.05
+    if m in ("dantenna", "dpantenna") and param in ("A", "P"):
+        return 0.0, 0.01
+    return 0.0, DEFAULT_REL
+
+
+def differs(a: float, b: float, absolute: float = 0.0, relative: float = DEFAULT_REL) -> bool:
+    """True when a and b differ by more than absolute + relative * (|a| + |b|) / 2 (KLayout's rule)."""
+    band = absolute + relative * 0.5 * (abs(a) + abs(b))
+    return abs(a - b) > band + 1e-10 * (abs(a) + band)
+
+
+def parameter_differences(lay: dict, sch: dict, tol_rel: float = TOL_REL) -> list[tuple[str, float, float, float]]:
+    """(parameter, layout value, schematic value, relative tolerance) of each parameter the comparer checks on this
+    pair of devices (cross-reference dicts) that differs beyond its tolerance, in the class's order. A device dict
+    without its class's primary list (an older cross-reference): the parameters nonzero on both sides."""
+    model = lay["model"]
+    sp = {k.lower(): v for k, v in sch["params"].items()}
+    primary = lay.get("primary")
+    if primary is None:
+        names = [k for k, v in lay["params"].items() if v and sp.get(k.lower())]
+    else:
+        names = list(primary) + [k for k in lay["params"]
+                                 if k not in primary and tolerance(model, k, tol_rel) != (0.0, DEFAULT_REL)]
+    out = []
+    for k in names:
+        if k not in lay["params"] or k.lower() not in sp:
+            continue
+        a, r = tolerance(model, k, tol_rel)
+        lv, sv = lay["params"][k], sp[k.lower()]
+        if differs(lv, sv, a, r):
+            out.append((k, lv, sv, r))
+    return out
+
+
+def format_difference(param: str, lay: float, sch: float, rel: float = DEFAULT_REL) -> str:
+    """'Nx 4 (layout) vs 5 (schematic)'; with a tolerance wider than the default, the relative difference and the
+    tolerance after it: 'L 95.15 (layout) vs 86.5 (schematic), +10.0 % (tolerance 1 %)'."""
+    s = f"{param} {lay:.6g} (layout) vs {sch:.6g} (schematic)"
+    if rel > DEFAULT_REL and sch:
+        s += f", {(lay - sch) / abs(sch) * 100:+.1f} % (tolerance {rel * 100:g} %)"
+    return s
+
+
+def _net_map(circuit: dict) -> dict[str, str]:
+    """Layout net -> schematic net: every net pair of the cross-reference (matched or not), and a named (labelled)
+    layout net the comparer left unpaired whose name, case aside, is that of exactly one unpaired schematic net."""
+    nets = circuit["nets"]
+    m = {lay: sch for lay, sch, _ in nets if lay is not None and sch is not None}
+    lay_only = [lay for lay, sch, _ in nets if sch is None and lay is not None and not lay.startswith("$")]
+    sch_only = [sch for lay, sch, _ in nets if lay is None and sch is not None]
+    for n in lay_only:
+        hits = [x for x in sch_only if x.upper() == n.upper()]
+        if len(hits) == 1 and [x.upper() for x in lay_only].count(n.upper()) == 1:
+            m[n] = hits[0]
+    return m
+
+
+def _net_key(dev: dict, net_map: dict | None = None) -> tuple | None:
+    """The device's terminal nets as a sorted tuple (in schematic names when `net_map` is given); None when a
+    terminal is open or its net has no schematic partner, or the cross-reference has no terminals."""
+    nets = list((dev.get("nets") or {}).values())
+    if net_map is not None:
+        nets = [net_map.get(n) if n is not None else None for n in nets]
+    if not nets or any(n is None for n in nets):
+        return None
+    return tuple(sorted(n.upper() for n in nets))
+
+
+def pair_leftovers(circuit: dict) -> list[tuple[dict, dict, str]]:
+    """(layout device, schematic device, 'name' or 'terminal nets') for devices the comparer left unpaired in one
+    circuit of the cross-reference that belong together: the same class and either the same name or the same
+    terminal nets (layout nets through the cross-reference's net pairs, see _net_map; compared as a sorted list,
+    since a resistor or capacitor may be drawn either way round). Names first, then nets; a pair is made only
+    when each is the other's one candidate: leftovers that stay ambiguous stay unpaired."""
+    lay_only = [lay for lay, sch, _ in circuit["devices"] if sch is None and lay is not None]
+    sch_only = [sch for lay, sch, _ in circuit["devices"] if lay is None and sch is not None]
+    net_map = _net_map(circuit)
+    keys = (("name", lambda d: d["name"].upper(), lambda d: d["name"].upper()),
+            ("terminal nets", lambda d: _net_key(d, net_map), _net_key))
+    pairs, used_l, used_s = [], set(), set()
+    for how, key_l, key_s in keys:
+        for i, lay in enumerate(lay_only):
+            k = None if i in used_l else key_l(lay)
+            if k is None:
+                continue
+            model = lay["model"].lower()
+            cand = [j for j, sch in enumerate(sch_only)
+                    if j not in used_s and sch["model"].lower() == model and key_s(sch) == k]
+            rivals = [x for x, other in enumerate(lay_only)
+                      if x not in used_l and other["model"].lower() == model and key_l(other) == k]
+            if len(cand) == 1 and rivals == [i]:
+                pairs.append((lay, sch_only[cand[0]], how))
+                used_l.add(i)
+                used_s.add(cand[0])
+    return pairs
+
+
+def schematic_names(text: str) -> dict[str, str]:
+    """KLayout's name for each device of a SPICE netlist (the instance name less its prefix letter, upper case:
+    RTla -> TLA) -> the name as the schematic writes it (Tla); names two instances would share are left out."""
+    seen: dict[str, set[str]] = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or len(t[0]) < 2 or t[0][0] in "*.+$":
+            continue
+        seen.setdefault(t[0][1:].upper(), set()).add(t[0][1:])
+    return {k: next(iter(v)) for k, v in seen.items() if len(v) == 1}
+
+
+def parameter_messages(xref: dict, tol_rel: float = TOL_REL, names: dict[str, str] | None = None) -> list[str]:
+    """One message per device drawn at another size (or class) than the schematic's, naming the device and each
+    parameter that differs beyond the comparer's tolerance with both values, e.g.
+    'stage: device Q1: Nx 4 (layout) vs 5 (schematic)'. Devices the comparer paired and flagged come first, in
+    its order, then leftovers paired by pair_leftovers. `names`: schematic_names, to print Tla rather than TLA."""
+    names = names or {}
+    out = []
+    for c in xref["circuits"]:
+        cname = c["layout"] or c["schematic"]
+        found = [(lay, sch, "") for lay, sch, s in c["devices"]
+                 if lay is not None and sch is not None and s in ("warning", "mismatch")]
+        for lay, sch, how in found + pair_leftovers(c):
+            if lay["model"].lower() != sch["model"].lower():
+                diffs = [f"class {lay['model']} (layout) vs {sch['model']} (schematic)"]
+            else:
+                diffs = [format_difference(*d) for d in parameter_differences(lay, sch, tol_rel)]
+            if not diffs:
+                continue
+            msg = f"{cname}: device {names.get(sch['name'].upper(), sch['name'])}: " + ", ".join(diffs)
+            if how:
+                msg += f" [layout device {lay['name']}: the comparer left both unpaired; paired by {how}]"
+            out.append(msg)
+    return out
+
+
 _LOG = re.compile(r"M\((E|W)\s+B\('((?:[^'\\]|\\.)*)'\)")
 
 
@@ -113,8 +267,10 @@ def _log_entries(lvsdb: Path) -> list[str]:
     return [("" if sev == "E" else "warning: ") + msg.replace("\\'", "'") for sev, msg in _LOG.findall(text)]
 
 
-def _mismatches(xref: dict, cell: str) -> list[str]:
-    out = []
+def _mismatches(xref: dict, cell: str, tol_rel: float = TOL_REL, names: dict[str, str] | None = None) -> list[str]:
+    """Every item the cross-reference flags; devices at another size first (parameter_messages), then nets, the
+    devices otherwise flagged, pins and subcircuits."""
+    out = parameter_messages(xref, tol_rel, names)
     if not xref["circuits"]:
         out.append(f"layout cell {cell}: nothing compared - the extracted circuit is empty (no device between "
                    f"its pins, e.g. a cut line) and the schematic top was flattened away")
@@ -132,13 +288,18 @@ def _mismatches(xref: dict, cell: str) -> list[str]:
                 else:
                     out.append(f"{cname}: net {lay} / {sch}: {s}")
         for lay, sch, s in c["devices"]:
-            if s in ("match", "warning", "skipped"):
+            # a device pair 'warning' is a pair at other parameters or of another class (a mismatch to KLayout)
+            if s in ("match", "skipped"):
                 continue
             if lay is None:
                 out.append(f"{cname}: device {sch['name']} {sch['model']} {_params(sch)} missing in layout")
             elif sch is None:
                 out.append(f"{cname}: device {lay['name']} {lay['model']} {_params(lay)} extra in layout")
-            else:
+            elif s == "mismatch":
+                out.append(f"{cname}: device {lay['name']}/{sch['name']} {lay['model']} {_params(lay)} "
+                           f"connected otherwise than in the schematic ({s})")
+            elif lay["model"].lower() == sch["model"].lower() and not parameter_differences(lay, sch, tol_rel):
+                # flagged by the comparer at a tolerance we do not know of: say what each side has
                 out.append(f"{cname}: device {lay['name']}/{sch['name']} {lay['model']} parameters "
                            f"layout {_params(lay)} vs schematic {_params(sch)} ({s})")
         for lay, sch, s in c["pins"]:
@@ -163,10 +324,13 @@ def log_verdict(out: str) -> bool | None:
     return None if says_match == says_nomatch else says_match
 
 
-def verdict(says_match: bool, xref: dict, entries: list[str], cell: str) -> tuple[bool, list[str]]:
+def verdict(says_match: bool, xref: dict, entries: list[str], cell: str, *, tol_rel: float = TOL_REL,
+            names: dict[str, str] | None = None) -> tuple[bool, list[str]]:
     """The LVS gate: (match, mismatches). A match only when the log says so (log_verdict) AND neither the
-    .lvsdb cross-reference (the _XREF reader's JSON) nor the comparer's error messages (_log_entries) flag anything."""
-    mism = _mismatches(xref, cell) + [m for m in entries if not m.startswith("warning")]
+    .lvsdb cross-reference (the _XREF reader's JSON) nor the comparer's error messages (_log_entries) flag anything.
+    The mismatches lead with the devices drawn at another size (parameter_messages, at the run's `tol_rel`;
+    `names`: schematic_names of the schematic netlist)."""
+    mism = _mismatches(xref, cell, tol_rel, names) + [m for m in entries if not m.startswith("warning")]
     if not says_match and not mism:
         mism = ["netlists don't match (see the .lvsdb; no single item flagged)"]
     return says_match and not mism, mism
@@ -229,7 +393,8 @@ def run(gds: str | Path, cell: str, schematic: str | Path, *, run_dir: str | Pat
     xref = read_xref(x.stdout) if x.returncode == 0 else None
     if xref is None:
         raise LvsError(f"could not read {lvsdb}: {x.stderr.strip()[-800:]}")
-    match, mism = verdict(says_match, xref, _log_entries(lvsdb), cell)
+    match, mism = verdict(says_match, xref, _log_entries(lvsdb), cell, tol_rel=tol_rel,
+                          names=schematic_names(schematic.read_text(errors="replace")))
     devices, pairs = [], []
     for c in xref["circuits"]:
         if c["layout"] == cell:

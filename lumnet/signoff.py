@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, ROOT, benches, cpw, drc, estimate, faults, layout, lvs, ngspice, pex, spec, viastack, xschem
+from . import (BUILD, ROOT, benches, cpw, drc, estimate, faults, layout, linerules, lvs, ngspice, pex, spec,
+               viacount, viastack, xschem)
 
 CIRCUITS = ROOT / "circuits"
 def run_floorplan(block: str, view: benches.View, corner: str, folder: Path) -> dict:
@@ -44,6 +45,7 @@ class Report:
     layout: dict = field(default_factory=dict)
     estimate: dict = field(default_factory=dict)        # the committed layout estimate against a fresh extraction
     viastacks: dict = field(default_factory=dict)       # the schematic's via stacks against a fresh layout's
+    linerules: dict = field(default_factory=dict)       # our line and ground rules on the layout (lumnet/linerules)
     friis: dict = field(default_factory=dict)           # view -> corner -> lumnet.friis.compare (multi-stage blocks)
     errors: list = field(default_factory=list)          # other checks of the sign-off that failed (each fails it)
     seconds: dict = field(default_factory=dict)
@@ -55,6 +57,7 @@ class Report:
     def as_dict(self) -> dict:
         return {"block": self.block, "level": self.level, "drc": self.drc, "lvs": self.lvs, "extraction": self.extraction,
                 "layout": self.layout, "estimate": self.estimate, "viastacks": self.viastacks,
+                "linerules": self.linerules,
                 "table": [f.as_dict() for f in self.figures],
                 "drive": self.drives(),
                 "mc": self.mc, "faults": self.faults, "friis": _friis_summary(self.friis), "errors": self.errors,
@@ -205,12 +208,16 @@ def redrawn_extraction(block: str, draw, folder: Path, mp: int = 1):
     return estimate.read(block, lay["estimate_fresh"]), lay
 
 
-def layout_signoff(block: str, folder: Path, sch_view: benches.View, mp: int = 1, lvs_edit=None) -> dict:
+def layout_signoff(block: str, folder: Path, sch_view: benches.View, mp: int = 1, lvs_edit=None,
+                   gds_edit=None) -> dict:
     """Layout from the schematic's sizes, kit DRC, LVS against the schematic, extraction -> the extracted view.
-    `lvs_edit` (text -> text): the same edit on the LVS netlist that the view's DUT carries (a redrawn size)."""
+    `lvs_edit` (text -> text): the same edit on the LVS netlist that the view's DUT carries (a redrawn size).
+    `gds_edit` ((gds, side) -> gds): an edit of the drawn GDS before any check (a planted layout fault)."""
     folder = Path(folder)
     t0 = time.time()
     gds, side = layout.build(sch_view.dut, folder / "layout")
+    if gds_edit is not None:
+        gds = gds_edit(gds, side)
     lvs_sch = xschem.lvs_netlist(CIRCUITS / block / f"{block}.sch", folder / "lvs_sch")
     if lvs_edit is not None:
         lvs_sch.write_text(lvs_edit(lvs_sch.read_text()))
@@ -221,12 +228,21 @@ def layout_signoff(block: str, folder: Path, sch_view: benches.View, mp: int = 1
     t1 = time.time()
     out = {"gds": gds, "sidecar": side, "drc": d, "lvs": v, "lvs_sch": lvs_sch,
            "seconds": {"layout_drc_lvs": round(t1 - t0, 1)}}
-    # the via stacks: the schematic carries the ones the layout draws (counts, footprint), shorted in its LVS netlist
+    # the via stacks: the schematic carries the ones the layout draws (counts, footprint), shorted in its LVS netlist;
+    # what the extracted view gets is each stack as counted in the GDS (lumnet/viacount.py), not the generator's record
     sch_text = sch_view.dut.read_text()
-    stacks = viastack.required(side)
+    recorded = viastack.required(side)
+    stacks = viacount.counted(gds, block, side)
     out["viastacks"] = [st.describe() for st in stacks]
+    out["viastacks_off_record"] = viacount.differences(stacks, recorded)
     out["viastack_errors"] = viastack.compare(sch_text, stacks, str(sch_view.dut)) + \
         viastack.lvs_shorts(sch_text, lvs_sch.read_text(), str(lvs_sch))
+    # our line and ground rules beside the kit's DRC: each line as its model assumes it, its marker one piece of the
+    # length LVS extracts (when LVS paired the lines), walls at every level, nofill over the block
+    lvs_L = {}
+    if v.match:
+        lvs_L = {ln["name"]: float(v.layout_params(ln["name"])["L"]) for ln in side["lines"]}
+    out["linerules"] = linerules.check(gds, block, side, lvs_L_um=lvs_L or None)
     if not v.match:
         return out
     # each line end gets a label of its own (<line>_a, <line>_b); ends on one net merge in the extraction
@@ -314,22 +330,31 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     rep = Report(block)
     t0 = time.time()
     sch = schematic_view(block, folder / "schematic_view")
+    # the views before the layout's: the annotated one (the schematic plus its committed estimate: `sch`) and, where
+    # the table names it, the schematic as drawn
+    views = [sch] + ([schematic_view(block, folder / "plain_view", annotate=False)]
+                     if "schematic" in table.views and sch.name != "schematic" else [])
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the layout flow (DRC, LVS: klayout) runs beside the schematic simulations (ngspice)
         fut = pool.submit(layout_signoff, block, folder, sch, mp)
-        figs, curves = measure_view(block, sch, table.corners, folder / "sim")
-        mfigs, mres = monte_carlo(block, sch, folder / "sim")
+        for view in views:
+            tv = time.time()
+            figs, curves = measure_view(block, view, table.corners, folder / "sim")
+            mfigs, mres = monte_carlo(block, view, folder / "sim")
+            rep.figures += figs + mfigs
+            rep.curves.update(curves)
+            rep.mc[view.name] = _mc_summary(mres)
+            rep.seconds[view.name] = round(time.time() - tv, 1)
         lay = fut.result()
-    rep.figures += figs + mfigs
-    rep.curves.update(curves)
-    rep.mc[sch.name] = _mc_summary(mres)
-    rep.seconds[sch.name] = round(time.time() - t0, 1)
     d, v = lay["drc"], lay["lvs"]
     rep.drc = {"errors": d.total, "by_rule": d.errors, "rules_checked": len(d.categories), "seconds": round(d.seconds, 1)}
     rep.lvs = {"match": v.match, "mismatches": v.mismatches[:40], "seconds": round(v.seconds, 1)}
     rep.layout = {k: lay["sidecar"].get(k) for k in ("bbox_um", "area_mm2")} | {"gds": str(lay["gds"])}
     rep.seconds.update(lay["seconds"])
-    rep.viastacks = {"layout": lay.get("viastacks", []), "errors": lay.get("viastack_errors", [])}
+    rep.viastacks = {"layout": lay.get("viastacks", []), "errors": lay.get("viastack_errors", []),
+                     "off_record": lay.get("viastacks_off_record", [])}
+    lr = lay["linerules"]
+    rep.linerules = {"clean": lr.clean, "errors": lr.errors, "messages": lr.messages[:40], "summary": lr.summary()}
     if "estimate_fresh" in lay:
         rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(lay["estimate_fresh"]),
                         "errors": lay["estimate_errors"]}
@@ -343,8 +368,10 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
         rep.mc["extracted"] = _mc_summary(emres)
         rep.extraction = {"netlist": lay["pex"]["netlist"], "lines": lay["pex"]["lines"],
                           "what": "kpex 2.5D CC: ground and coupling C of the interconnect; kit devices as models; "
-                                  "via stacks as R-L from the layout's counts (lumnet/viastack.py); "
-                                  "lines re-modelled from the LVS-extracted L and W; no R/L of stubs"}
+                                  "via stacks as R-L from the vias counted in the GDS (lumnet/viacount.py); "
+                                  "lines re-modelled from the LVS-extracted L and W; no R of metal straps "
+                                  "(signoff/EXTRACTION.md)",
+                          "viastacks_off_record": lay.get("viastacks_off_record", [])}
         rep.seconds["extracted"] = round(time.time() - t1, 1)
     else:
         rep.extraction = {"error": "LVS did not match: no extracted view"}
@@ -366,6 +393,8 @@ def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
         out += drc.gate(rep.drc.get("errors"), rep.drc.get("rules_checked", 0))
         if not rep.lvs.get("match"):
             out.append("LVS: layout and schematic do not match")
+        if not rep.linerules.get("clean"):
+            out.append(f"line rules: {rep.linerules.get('summary', 'not run')}")
     if not rep.faults:
         out.append("planted faults: none ran")
     out += [f"planted fault {f['fault']} not caught by {f['check']}" for f in rep.faults if not f["caught"]]
@@ -375,6 +404,39 @@ def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
     out += [f"via stacks: {e}" for e in rep.viastacks.get("errors", [])]
     out += list(rep.errors)
     return out
+
+
+def format_views(figures: list[spec.Figure], table: spec.Table) -> str:
+    """Each row on every view the sign-off measured, side by side: typ and the worst corner per view, then what
+    each step between views moved (annotated - schematic: the layout estimate's C; extracted - annotated: the
+    layout as extracted against its estimate: the stacks as counted, the lines' drawn lengths, C afresh), at typ
+    and the largest over the corners. Views not gated (spec gated_views) are marked."""
+    views = [v for v in table.views if any(f.view == v for f in figures)]
+    by = {(f.row.id, f.corner, f.view): f.value for f in figures}
+    steps = [(b, a) for a, b in zip(views, views[1:])]
+    head = f"{'row':<14}" + "".join(f"{v + ('' if v in table.gated_views else '*'):>27}" for v in views) + \
+        "".join(f"{b[:3] + '-' + a[:3] + ' typ / max':>24}" for b, a in steps)
+    lines = ["the views side by side (typ / worst corner; * printed, not gated), and what each step moved:", head]
+    for r in table.rows:
+        cells = []
+        for v in views:
+            vals = [(c, by.get((r.id, c, v))) for c in table.corners]
+            vals = [(c, x) for c, x in vals if x is not None and not math.isnan(x)]
+            if not vals:
+                cells.append(f"{'-':>27}")
+                continue
+            typ = dict(vals).get("typ", vals[0][1])
+            worst = min(vals, key=lambda cx: r.margin(cx[1]))
+            cells.append(f"{typ:>10.2f} / {worst[1]:>7.2f} {worst[0]:<7}")
+        for b, a in steps:
+            d = [(by.get((r.id, c, b)), by.get((r.id, c, a))) for c in table.corners]
+            d = [x - y for x, y in d if x is not None and y is not None and not math.isnan(x) and not math.isnan(y)]
+            dt = by.get((r.id, "typ", b)), by.get((r.id, "typ", a))
+            typ = dt[0] - dt[1] if None not in dt and not any(math.isnan(x) for x in dt) else math.nan
+            big = max(d, key=abs) if d else math.nan
+            cells.append(f"{typ:>+14.2f} / {big:>+7.2f}")
+        lines.append(f"{r.id:<14}" + "".join(cells))
+    return "\n".join(lines)
 
 
 def format_drive(drives: dict) -> str:

@@ -57,10 +57,14 @@ class Table:
     moonshot: dict = field(default_factory=dict)              # row id -> (op, limit): printed, gating nothing
     design: dict = field(default_factory=dict)                # design values behind windows (stage currents)
     milestone: dict = field(default_factory=dict)             # the first milestone: date, rows confirmed / revised
+    gated_views: list[str] = field(default_factory=list)      # the views whose misses fail CI (default: all views);
+                                                              # the others are measured and printed beside them
 
     def __post_init__(self):
         if not self.measured_views:
             self.measured_views = list(self.views)
+        if not self.gated_views:
+            self.gated_views = list(self.views)
 
     def row(self, rid: str) -> Row:
         for r in self.rows + self.mc_rows:
@@ -109,10 +113,11 @@ def load(name: str) -> Table:
             rows[hit[0]] = replace(rows[hit[0]], brief_limit=float(m["brief_limit"]))
     t = Table(name, list(d.get("corners", ["typ"])), list(d.get("views", ["schematic"])), rows, mc_rows,
               dict(d.get("mc", {})), list(d.get("measured_views", [])), moon, dict(d.get("design", {})),
-              dict(d.get("milestone", {})))
-    bad = [v for v in t.measured_views if v not in t.views]
-    if bad:
-        raise SpecError(f"{path}: measured_views {bad} are not among views {t.views}")
+              dict(d.get("milestone", {})), list(d.get("gated_views", [])))
+    for key in ("measured_views", "gated_views"):
+        bad = [v for v in getattr(t, key) if v not in t.views]
+        if bad:
+            raise SpecError(f"{path}: {key} {bad} are not among views {t.views}")
     return t
 
 
@@ -165,7 +170,7 @@ def missed(figures: list[Figure], all_tables: list[Table]) -> set[str]:
     out = set()
     for t in all_tables:
         for r in t.rows + t.mc_rows:
-            for v in t.views:
+            for v in t.gated_views:
                 if r.binding and not seen.get(f"{r.key}@{v}", False):
                     out.add(f"{r.key}@{v}")
     return out
@@ -182,7 +187,8 @@ def is_listed(row: Row, view: str, listed: dict[str, str]) -> bool:
 
 
 def unlisted_misses(figures: list[Figure], view: str, listed: dict[str, str]) -> list[Figure]:
-    """The binding figures of one view that miss and are not on the unmet list for that view."""
+    """The binding figures of one view that miss and are not on the unmet list for that view (ask it of a gated
+    view: an ungated one is printed, not listed)."""
     return [f for f in figures if f.view == view and f.row.binding and not f.ok and not is_listed(f.row, view, listed)]
 
 
@@ -192,7 +198,7 @@ def unmet_errors(figures: list[Figure], all_tables: list[Table], listed: dict[st
     tables. Listed keys of other tables are left to their own sign-off."""
     miss = missed(figures, all_tables)
     names = {t.name for t in all_tables}
-    known = {f"{r.key}@{v}" for t in all_tables for r in t.rows + t.mc_rows for v in t.views}
+    known = {f"{r.key}@{v}" for t in all_tables for r in t.rows + t.mc_rows for v in t.gated_views}
     rows = {r.key for t in all_tables for r in t.rows + t.mc_rows}
     mine = {k: w for k, w in listed.items() if k.split(":")[0] in names}
     errs = [f"{k}: binding row missed and not on {UNMET.name}" for k in sorted(miss)

@@ -285,3 +285,17 @@ def test_stage_datasheet(tmp_path):
         assert (tmp_path / "datasheet-stage" / name).exists()
         assert f"(datasheet-stage/{name})" in text
     assert not (tmp_path / "datasheet").exists()
+
+
+def test_stage_datasheet_passes_on_the_gated_views_only(tmp_path):
+    """The stage's schematic view is printed, not gated: a miss there leaves the row's pass at yes (its column says
+    so); the same miss on the annotated view makes it NO."""
+    table = spec.load("stage")
+    r = table.row("s21_140")
+    for view, want in (("schematic", "yes"), ("annotated", "NO")):
+        rep = stage_report()
+        rep.figures.append(spec.Figure(r, "hbt_wcs", view, r.limit - 1.0))
+        text = datasheet.write(rep, out=tmp_path / view / "datasheet-stage.md").read_text()
+        line = next(ln for ln in text.splitlines() if ln.startswith("| s21_140 |"))
+        assert line.endswith(f"| {want} |"), line
+        assert "| schematic (printed, not gated) | annotated | extracted | pass |" in text

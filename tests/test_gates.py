@@ -395,6 +395,7 @@ def test_committed_unmet_list_against_real_tables():
 def _rep(**kw) -> signoff.Report:
     rep = signoff.Report("stage", drc={"errors": 0, "rules_checked": 862}, lvs={"match": True},
                          estimate={"committed": "layout_estimate.toml", "fresh": "fresh.toml", "errors": []},
+                         linerules={"clean": True, "errors": {}, "messages": [], "summary": "line rules clean"},
                          faults=[{"fault": "nx_half", "check": "spec", "caught": True, "detail": "s21_140 missed"},
                                  {"fault": "tm2_space", "check": "drc", "caught": True, "detail": "TM2.b: 1"}])
     for k, v in kw.items():
@@ -429,6 +430,9 @@ def test_schematic_level_verdict_needs_no_layout_but_its_faults_and_estimate():
     (_rep(estimate={"committed": "c", "fresh": "f", "errors": ["net c2: estimate 4.00 fF, extraction 5.00 fF"]}), [],
      "layout estimate: net c2"),
     (_rep(estimate={}), [], "no fresh extraction"),
+    (_rep(linerules={"clean": False, "errors": {"LN.walls": 1}, "messages": ["LN.walls: line Tl1 ..."],
+                     "summary": "line rule violations: LN.walls: 1"}), [], "line rules: line rule violations: LN.walls"),
+    (_rep(linerules={}), [], "line rules: not run"),
 ])
 def test_signoff_verdict_fails_on_each_gate(rep, errs, why):
     bad = signoff.verdict(rep, errs)
@@ -460,3 +464,28 @@ def test_main_exit_status_is_the_verdict(monkeypatch, capsys):
     state["lvs"] = {"match": False}
     assert cli._signoff("stage", 1) == 1
     capsys.readouterr()
+
+
+# ------------------------------------------------------------------ gated views (issue 8: three views, two gate)
+def test_ungated_view_is_printed_not_gated(tmp_path, monkeypatch):
+    """The stage measures schematic, annotated and extracted and gates the last two: a miss on the schematic view
+    is no unmet-list error, the same miss on the annotated view is one; listing the schematic view is an unknown
+    key; a gated view that is not a view of the table is refused naming the file."""
+    assert STAGE.views == ["schematic", "annotated", "extracted"]
+    assert STAGE.gated_views == ["annotated", "extracted"]
+    figs = [spec.Figure(r, c, v, r.limit) for r in STAGE.rows for c in STAGE.corners for v in STAGE.views]
+    figs += [spec.Figure(r, "mc", v, r.limit) for r in STAGE.mc_rows for v in STAGE.views]
+    r = STAGE.row("s21_140")
+    below = r.limit - _eps(r.limit)
+    sch_miss = figs + [spec.Figure(r, "hbt_wcs", "schematic", below)]
+    assert spec.unmet_errors(sch_miss, [STAGE], {}) == []
+    ann_miss = figs + [spec.Figure(r, "hbt_wcs", "annotated", below)]
+    assert spec.unmet_errors(ann_miss, [STAGE], {}) == ["stage:s21_140@annotated: binding row missed and not on unmet.toml"]
+    assert spec.unmet_errors(figs, [STAGE], {"stage:s21_140@schematic": "w"}) == [
+        "stage:s21_140@schematic: on unmet.toml but no such row in spec/"]
+    text = (ROOT / "spec" / "stage.toml").read_text().replace('gated_views = ["annotated", "extracted"]',
+                                                              'gated_views = ["annotated", "nokit_view"]')
+    (tmp_path / "stage.toml").write_text(text)
+    monkeypatch.setattr(spec, "SPEC", tmp_path)
+    with pytest.raises(spec.SpecError, match=r"stage.toml: gated_views \['nokit_view'\] are not among views"):
+        spec.load("stage")

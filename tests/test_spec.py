@@ -256,7 +256,9 @@ def test_corner_names_and_sections():
     assert benches.CORNERS == CORNERS and benches.LIB_FILES == LIB_FILES
     for t in TABLES.values():
         assert t.corners == list(CORNERS), t.name
-        assert t.views == {"stage": ["annotated", "extracted"], "lna": ["schematic", "annotated", "extracted"]}[t.name], t.name
+        assert t.views == ["schematic", "annotated", "extracted"], t.name
+        assert t.gated_views == {"stage": ["annotated", "extracted"],
+                                 "lna": ["schematic", "annotated", "extracted"]}[t.name], t.name
     for c, secs in CORNERS.items():
         assert benches.libs(c) == list(zip(LIB_FILES, secs))
         assert benches.libs(c, mismatch=True) == [(f, s + "_mismatch") for f, s in zip(LIB_FILES, secs)]

@@ -1,4 +1,4 @@
-"""Sign-off of `stage`: the table on both views at all 7 corners, MC, DRC, LVS, extraction, planted faults.
+"""Sign-off of `stage`: the table on its three views (two gate) at all 7 corners, MC, DRC, LVS, extraction, faults.
 
 The whole flow runs once per session (lumnet.signoff.run); each test reads one part of its report.
 """
@@ -11,6 +11,7 @@ import pytest
 
 from conftest import nokit
 from lumnet import BUILD, drc, kit, spec
+from lumnet.faults import FAULTS
 
 TABLE = spec.load("stage")
 LISTED = spec.unmet()
@@ -38,7 +39,7 @@ def test_every_row_measured_at_every_corner(report, view):
     assert want <= got, f"{view}: not measured: {sorted(want - got)}"
 
 
-@pytest.mark.parametrize("view", TABLE.views)
+@pytest.mark.parametrize("view", TABLE.gated_views)
 def test_table_met_or_listed(report, view):
     bad = spec.unlisted_misses(report.figures, view, LISTED)
     assert not bad, "misses not on spec/unmet.toml:\n" + spec.format_table(bad)
@@ -97,16 +98,30 @@ def test_extracted_view_exists(report):
     assert len(report.extraction["lines"]) > 0
 
 
-@pytest.mark.parametrize("i", range(6))
+@pytest.mark.parametrize("i", range(len(FAULTS)))
 def test_planted_fault_caught(report, i):
     f = report.faults[i]
+    assert (f["fault"], f["check"]) == (FAULTS[i].name, FAULTS[i].check)
     assert f["caught"], f"planted fault {f['fault']} ({f['what']}) not caught by {f['check']}: {f['detail']}"
+
+
+def test_planted_faults_of_issue_8(report):
+    """The layout faults an audit found passing everything before issue 8, each caught by the check named."""
+    by = {(f["fault"], f["check"]): f for f in report.faults}
+    thin = by[("q1e_thin", "extracted")]
+    assert thin["caught"] and "s21_140" in thin["detail"] and "Q1.E" in thin["detail"], thin["detail"]
+    nx = by[("q1_nx_drawn", "lvs")]
+    assert nx["caught"] and nx["detail"].startswith("LVS NO MATCH: stage: device Q1: Nx 4 (layout) vs 5"), nx["detail"]
+    for name, rule in (("gap_narrow", "LN.xsection"), ("wall_cut", "LN.walls"), ("marker_split", "LN.marker")):
+        f = by[(name, "rules")]
+        assert f["caught"] and f["detail"].startswith(rule), f["detail"]
+    assert report.linerules["clean"], report.linerules["summary"]
 
 
 def test_summary_json(report):
     d = json.loads((BUILD / "signoff" / "stage.json").read_text())
     assert d["drc"]["errors"] == report.drc["errors"] and d["lvs"]["match"] == report.lvs["match"]
-    assert {x["fault"] for x in d["faults"]} == {"nx_half", "cs_half", "choke_cut", "tm2_space", "short"}
+    assert [(x["fault"], x["check"]) for x in d["faults"]] == [(f.name, f.check) for f in FAULTS]
     rows = {(x["row"], x["corner"], x["view"]) for x in d["table"]}
     assert len(rows) == len(d["table"])
     assert all(x["value"] is None or not math.isnan(x["value"]) for x in d["table"])

@@ -17,8 +17,9 @@ stands on the unmet list).
 
 ```sh
 make signoff     # fresh machine: makes .venv (Python 3.11) and build/venv-kpex (Python 3.13, klayout-pex),
-                 # then signs off `stage` (table at 7 corners on annotated and extracted views, 20-run MC, DRC, LVS,
-                 # extraction, planted faults: build/signoff/stage.json, build/datasheet-stage.md) and the LNA
+                 # then signs off `stage` (table at 7 corners on three views: schematic printed, annotated and
+                 # extracted gated; 20-run MC, DRC, LVS, our line rules, extraction with the via stacks counted in
+                 # the GDS, planted faults: build/signoff/stage.json, build/datasheet-stage.md) and the LNA
                  # (table at 7 corners on schematic and annotated views, 20-run MC per view, Friis per stage,
                  # planted faults, the moonshot printed: build/signoff/lna.json, build/datasheet.md with its plots
                  # and Touchstone files in build/datasheet/); prints each table and the unmet list

@@ -90,7 +90,15 @@ Cross-section from `lumnet.cpw.CrossSection` (w 4/6/10, s 8, g 12 um): total wid
 
 - `drc.run(gds, cell, mp=1)`: kit `run_drc.py`, full deck, `--no_density`; returns errors per rule.
 - `lvs.run(gds, cell, spice)`: `klayout -b -r signoff/lumnet.lvs` with run_lvs.py's variables; the kit deck
-  is included unchanged, our file wraps `compare` to give `res_topmetal2` a 1 % tolerance on L and W.
+  is included unchanged, our file wraps `compare` to give `res_topmetal2` a 1 % tolerance on L and W. A device
+  drawn at another size leads the mismatches with what differs: `stage: device Q1: Nx 4 (layout) vs 5
+  (schematic)`, `device Tla: L 95.15 (layout) vs 86.5 (schematic), +10.0 % (tolerance 1 %)`.
+- `linerules.check(gds, cell, sidecar, lvs_L_um)`: our line and ground rules, beside the kit's DRC
+  (lumnet/linerules.py: LN.marker one marker piece per line, LN.xsection the model's gap and ground strips,
+  LN.walls wall vias at their pitch at every level and the Metal1 plane, LN.length the marker's length = the
+  sidecar's L = LVS's L = the signal drawn between the stubs, LN.nofill nofill markers over the block). The
+  stage's sign-off fails on a violation. `draw_line`'s fault options (`narrow_gap`, `wall_vias=False`,
+  `marker_gap`) draw what each rule must catch; the defaults draw the line as it should be.
 
 ## Run times measured (8-core machine, others running)
 
@@ -114,7 +122,10 @@ metal, via count and array bounding box per level, metal box per layer, the devi
 npn13G2 C/B/E, cmim c0 top plate / c1 bottom plate, rppd P/M) and what its top meets), from which
 lumnet/viastack.py takes the stacks the schematic must carry and puts them into the extracted netlist
 (circuits/viastack/README.md). Via instances in the netlist are read as shorts (as LVS reads them); recording
-draws nothing (GDS unchanged, XOR-checked). Rules learned on the way to a clean kit DRC:
+draws nothing (GDS unchanged, XOR-checked). Nofill markers (datatype 23 on Activ, GatPoly, Metal1-5, TopMetal1-2)
+cover the block, so that chip-level fill stays out of the lines (LN.nofill). Planted layout faults (`-rd fault=`):
+cs_half, choke_cut, tm2_space, short (kit DRC and LVS catch them) and gap_narrow, wall_cut, marker_split (only our
+line rules see them: DRC clean, LVS matched). Rules learned on the way to a clean kit DRC:
 
 - **Ground vias** from several sources (walls of lines that meet, cap skirts, stacks into the ground) are placed as
   squares no closer than the via space to each other (`spread`), fixed stacks first, and kept only where both

@@ -44,7 +44,7 @@ for the MIM itself. The test cell (`tests/cases/pex_cell.py`: npn13G2 Nx=2, cmim
 `.lib cornerHBT.lib hbt_typ` and `.lib cornerCAP.lib cap_typ`: Ic = 1.20 mA at Vbe = 0.85 V and Vc = 1.2 V.
 
 **What is not extracted.**
-- Resistance of interconnect and vias: CC mode gives C only. `--mode RC` fails on any cell that holds an npn13G2
+- Resistance of interconnect and vias from kpex: CC mode gives C only (the vias of the stacks are counted instead: below). `--mode RC` fails on any cell that holds an npn13G2
   ("tech info can't model ... emwind_drw (33/0)", exit 1). On an interconnect-only cell
   (`tests/cases/pex_rc_cell.py`: 60 um TopMetal2 + 8 TopVia2 + 60 um TopMetal1, ports as pin shapes) RC mode runs
   in 10 s. It gives a DC resistor network (`Rext_*`, internal nodes named like `a|b.$8.TopMetal2`), 0.41 Ω from a
@@ -53,11 +53,35 @@ for the MIM itself. The test cell (`tests/cases/pex_cell.py`: npn13G2 Nx=2, cmim
   the line model, which models `l + 2*stub` (circuits/tline/README.md); their capacitance is then counted twice,
   by kpex and by the model (C' * stub = 0.19-0.24 fF per line end). The inductance of feeds is missing: keep them
   short in the layout.
-- Via stacks are not extracted but **put back** (lumnet/viastack.py, circuits/viastack/README.md): each stack the
-  layout records (sidecar `stacks`) that joins TopMetal2 or a cap plate to a device pin moves that pin of the
-  extracted device (matched to the schematic's by `estimate.match`) to a new node `vs_<device>_<pin>`, with
-  `XV<device><pin> <extracted net> vs_<device>_<pin> via_<bottom>_<top> <counts> w_um= l_um=` between: R from the
-  ITF's per-via resistance and the layout's counts, L from the stack's height and cross-section.
+- Via stacks are not extracted by kpex; they are **counted in the GDS and put back** (lumnet/viacount.py,
+  lumnet/viastack.py, circuits/viastack/README.md). For each stack the schematic carries (a device terminal joined
+  to TopMetal2 or to a cap plate: `viastack.required`), the generator's record gives the box of each level's via
+  array; lumnet/viacount.py counts the via shapes of that level inside that box (shrunk by 1 nm) in the top cell of
+  the GDS, with the kit's klayout.db, and takes the counted array's extent. The extracted view then gets, for each
+  stack, `XV<device><pin> <extracted net> vs_<device>_<pin> via_<bottom>_<top> <counts> w_um= l_um=` between the
+  extracted net and the device pin: R = sum over levels of RPV / n (the ITF's per-via resistance, the counted n),
+  L = the Hoer-Love partial self-inductance of the counted cross-section over the stack's height. A level with no via
+  in its box is an open, refused naming the stack. The sign-off prints each stack whose counts are off the
+  generator's record (`viastacks_off_record`), and the schematic's via instances are held against the counted
+  stacks (viastack.compare). Planted: Q1's emitter stack thinned to one via per level (faults `q1e_thin`):
+  R 0.99 -> 30.3 ohm, L 2.55 -> 5.56 pH; the extracted view's S21(140) falls 7.9 -> 4.7 dB at typ (3.2 dB at
+  hbt_wcs), S11 -8.3 dB, NF 8.5 dB: the table catches it at every corner. DRC and LVS stay clean, as the audit found.
+- **Not extracted: the resistance of metal straps and feeds** between a stack's top (or a device pin) and the line
+  or cap it joins (the Metal2 strap at Q1's collector and Q2's emitter, the TopMetal2 feeds to the lines' stubs).
+  kpex's RC mode refuses a cell with an npn13G2 (above). Bound by hand: the straps are 1-3 squares of Metal2-Metal5
+  (0.088 ohm/sq in the kit ITF, sg13g2_typ.itf) or TopMetal2 (0.011 ohm/sq): at most 0.3 ohm per connection, against the 1-2 ohm of the
+  stacks they feed; the thinned stack's 29 ohm moved S21 by 3.2 dB, so a strap moves it by 0.03 dB at most.
+  Their inductance is in the line stubs' model where they are TopMetal2, and not extracted elsewhere.
+- **Lines from their drawn geometry**: each line is the model at the L and W that LVS extracts from its marker, plus
+  the drawn stubs (`stub=`); lumnet/linerules.py holds the marker to the drawn line (one piece per line, its length
+  equal to LVS's L and to the signal drawn between the stubs) and the cross-section to the model's (gap, ground
+  strips, wall vias at their pitch at every level): a line drawn otherwise fails that deck, not the model.
+
+**The three views** (spec/stage.toml `views`, printed side by side with what each step moved:
+`signoff.format_views`): `schematic`, the xschem netlist as drawn (its via stacks at the schematic's counts, its
+lines at the schematic's lengths); `annotated`, plus the committed layout estimate (the interconnect C of the last
+extraction, on the schematic's nets); `extracted`, from the layout: kpex's C, the via stacks as counted in the GDS
+(R, L), the lines at LVS's L and W. The stage gates the last two.
 
 **How the lines are re-modelled.** Each line is TopMetal2 under the marker TopMetal2.res (134/29). kpex's own LVS
 deck recognises the marker and extracts a `res_topmetal2` device with L and W. Its 2.5D netlist writer then stops
