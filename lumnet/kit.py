@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -58,6 +59,19 @@ def python_exe() -> str:
     if not Path(exe).exists():
         raise NoKit(f"nokit: PYTHON_EXE {exe} not found")
     return exe
+
+
+def run_script(code: str, arg: str, timeout: int = 600) -> tuple[str | None, str]:
+    """Run `code` (a script using klayout.db) in the kit's Python with one argument (a JSON job). The script says
+    `OK <payload>` on success and `ERR <why>` on bad input. Returns (the payload of its OK line, None when there is
+    none or it failed; its ERR text, else the tail of what it printed)."""
+    p = subprocess.run([python_exe(), "-c", code, arg], capture_output=True, text=True, env=env(), timeout=timeout)
+    msg = (p.stdout + p.stderr).strip()
+    ok = [ln[3:] for ln in msg.splitlines() if ln.startswith("OK ")]
+    err = [ln[4:] for ln in msg.splitlines() if ln.startswith("ERR ")]
+    if p.returncode != 0 or not ok:
+        return None, err[0] if err else msg[-400:]
+    return ok[0], ""
 
 
 def env() -> dict[str, str]:

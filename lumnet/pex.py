@@ -145,13 +145,10 @@ def extraction_copy(gds: Path, out: Path, cell: str, ends: list[tuple[float, flo
     out.parent.mkdir(parents=True, exist_ok=True)
     args = {"src": str(gds), "dst": str(out), "cell": cell, "ends": [list(e) for e in ends],
             "tm2": list(TM2), "marker": list(MARKER), "text": list(TM2_TEXT)}
-    p = subprocess.run([kit.python_exe(), "-c", _SURGERY, json.dumps(args)], capture_output=True, text=True,
-                       env=kit.env(), timeout=600)
-    msg = (p.stdout + p.stderr).strip()
-    if p.returncode != 0 or not msg.startswith("OK"):
-        err = [ln[4:] for ln in msg.splitlines() if ln.startswith("ERR ")]
-        raise PexError(f"{gds}: extraction copy failed: {err[0] if err else msg[-400:]}")
-    return float(msg.split("removed_um2=")[1].split()[0])
+    ok, why = kit.run_script(_SURGERY, json.dumps(args))
+    if ok is None:
+        raise PexError(f"{gds}: extraction copy failed: {why}")
+    return float(ok.split("removed_um2=")[1].split()[0])
 
 
 # ---------------------------------------------------------------- 2. kpex

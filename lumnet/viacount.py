@@ -16,7 +16,6 @@ The GDS is read with the kit's Python (klayout.db), as lumnet/pex.py does: this 
 from __future__ import annotations
 
 import json
-import subprocess
 from pathlib import Path
 
 from . import kit, viastack
@@ -69,14 +68,10 @@ def _run(gds: Path, cell: str, recs: list[dict], thin: str = "", out: Path | Non
     args = {"gds": str(gds), "cell": cell, "layers": {k: list(v) for k, v in LAYERS.items()}, "thin": thin,
             "out": str(out) if out else "",
             "stacks": [{"name": r["name"], "boxes": {lv: r["via_box_um"][lv] for lv in r["vias"]}} for r in recs]}
-    p = subprocess.run([kit.python_exe(), "-c", _SCRIPT, json.dumps(args)], capture_output=True, text=True,
-                       env=kit.env(), timeout=600)
-    msg = (p.stdout + p.stderr).strip()
-    ok = [ln for ln in msg.splitlines() if ln.startswith("OK ")]
-    if p.returncode != 0 or not ok:
-        err = [ln[4:] for ln in msg.splitlines() if ln.startswith("ERR ")]
-        raise ViaCountError(f"{gds}: via count failed: {err[0] if err else msg[-400:]}")
-    return json.loads(ok[0][3:])
+    ok, why = kit.run_script(_SCRIPT, json.dumps(args))
+    if ok is None:
+        raise ViaCountError(f"{gds}: via count failed: {why}")
+    return json.loads(ok)
 
 
 def _records(side: dict) -> list[dict]:

@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import nokit
@@ -63,3 +64,42 @@ def test_centre_counts_its_evaluations():
     assert r["evals"] <= 4 and r["worst_best"] >= r["worst_start"] - 1e-9
     assert set(r["faults"]) == {"cs_half", "nx_half"} and all(m < 0 for m in r["faults"].values())
     assert "worst margin" in centre.format_result(r)
+
+
+# ------------------------------------------------------------------ method slp on problems solved by hand
+def _counted(vec):
+    seen = {}
+
+    def vector(x):
+        key = tuple(np.round(x, 9))
+        if key not in seen:
+            seen[key] = vec(np.asarray(x, float))
+        return seen[key]
+    return vector, lambda: len(seen)
+
+
+def test_slp_walks_the_ridge_to_the_max_min():
+    """Two margins that trade against each other, m1 = x0 - x1, m2 = 2 - x0 - x1 (x0 in [0, 3], x1 in [0, 1]):
+    the worst is largest at x1 = 0, x0 = 1, where both are 1 (by hand). From x = (0, 0.5), worst -0.5, the linear
+    programmes reach it within 1 % in a counted budget; a simplex on the soft minimum need not."""
+    vector, used = _counted(lambda x: (np.array([x[0] - x[1], 2 - x[0] - x[1]]), np.array([])))
+    x = centre.slp(vector, [0.0, 0.5], np.array([0.0, 0.0]), np.array([3.0, 1.0]), np.array([0.05, 0.05]), 400, used)
+    m, _ = vector(x)
+    assert m.min() == pytest.approx(1.0, abs=0.01) and x[0] == pytest.approx(1.0, abs=0.02) and x[1] < 0.02
+    assert used() <= 400
+
+
+def test_slp_keeps_a_fault_caught_and_counts_its_budget():
+    """A fault constraint c = 0.5 - x0 (>= 0: the fault still misses enough) caps the ridge at x0 = 0.5: worst
+    margin 0.5 there, never x0 past 0.5 + one step; a budget of 5 evaluations stops it after the first one's
+    differences (the start plus one per size: 3), short of the optimum."""
+    def vec(x):
+        return np.array([x[0] - x[1], 2 - x[0] - x[1]]), np.array([0.5 - x[0]])
+    vector, used = _counted(vec)
+    lo, hi, grid = np.array([0.0, 0.0]), np.array([3.0, 1.0]), np.array([0.05, 0.05])
+    x = centre.slp(vector, [0.0, 0.5], lo, hi, grid, 400, used)
+    m, c = vector(x)
+    assert c.min() >= 0 and m.min() == pytest.approx(0.5, abs=0.01)
+    vector, used = _counted(vec)
+    x = centre.slp(vector, [0.0, 0.5], lo, hi, grid, 5, used)
+    assert used() <= 6 and vector(x)[0].min() < 0.5

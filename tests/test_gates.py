@@ -5,6 +5,7 @@ gate is the function the sign-off itself calls, fed with values or with the comm
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -489,3 +490,20 @@ def test_ungated_view_is_printed_not_gated(tmp_path, monkeypatch):
     monkeypatch.setattr(spec, "SPEC", tmp_path)
     with pytest.raises(spec.SpecError, match=r"stage.toml: gated_views \['nokit_view'\] are not among views"):
         spec.load("stage")
+
+
+def test_views_side_by_side_print_each_step():
+    """signoff.format_views: typ and the worst corner per view, then annotated - schematic and extracted - annotated
+    at typ and the largest over the corners, for figures built by hand; the ungated view marked with *."""
+    r = STAGE.row("s21_140")
+    val = {"schematic": {"typ": 5.0, "hbt_wcs": 4.0}, "annotated": {"typ": 8.0, "hbt_wcs": 6.5},
+           "extracted": {"typ": 7.9, "hbt_wcs": 6.0}}
+    figs = [spec.Figure(r, c, v, x) for v, d in val.items() for c, x in d.items()]
+    text = signoff.format_views(figs, STAGE)
+    head = text.splitlines()[1]
+    assert "schematic*" in head and "annotated*" not in head and "extracted*" not in head
+    line = next(ln for ln in text.splitlines() if ln.startswith("s21_140"))
+    nums = [float(x) for x in re.findall(r"[-+]?\d+\.\d+", line)]
+    # per view typ / worst; then ann-sch typ (+3.0) / max (+3.0 at typ, +2.5 at hbt_wcs); ext-ann typ -0.1 / max -0.5
+    assert nums == [5.0, 4.0, 8.0, 6.5, 7.9, 6.0, 3.0, 3.0, -0.1, -0.5], line
+    assert "hbt_wcs" in line

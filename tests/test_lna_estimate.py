@@ -115,26 +115,27 @@ def test_unowned_stage_cap_and_bad_map_fail(texts):
 
 
 # ============================================================================== per-net totals: the stage's, scaled
-def _cmim(text: str, sub: str, cell: str, dev: str) -> tuple[float, float]:
-    """w, l (m) of cmim `dev` in the subckt that `cell` (an X line in .subckt `sub`, or '' for sub itself) calls."""
+def _device(text: str, sub: str, cell: str, dev: str, model: str) -> dict[str, str]:
+    """Parameters (lower-case keys) of device `dev` (a `model`) in the subckt that `cell` (an X line in .subckt
+    `sub`, or '' for sub itself) calls."""
     body = re.search(rf"^\.subckt {sub}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
     if cell:
         line = re.search(rf"^{cell}\s.*$", body, re.M | re.I).group(0)
-        model = [t for t in line.split() if "=" not in t][-1]
-        body = re.search(rf"^\.subckt {model}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
-    line = re.search(rf"^X{dev}\s.*cap_cmim.*$", body, re.M | re.I).group(0)
-    prm = dict(t.lower().split("=") for t in line.split() if "=" in t)
+        sub = [t for t in line.split() if "=" not in t][-1]
+        body = re.search(rf"^\.subckt {sub}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    line = re.search(rf"^X{dev}\s.*\b{model}\b.*$", body, re.M | re.I).group(0)
+    return dict(t.lower().split("=") for t in line.split() if "=" in t)
+
+
+def _cmim(text: str, sub: str, cell: str, dev: str) -> tuple[float, float]:
+    """w, l (m) of cmim `dev` (see _device)."""
+    prm = _device(text, sub, cell, dev, "cap_cmim")
     return float(prm["w"]), float(prm["l"])
 
 
 def _nx(text: str, sub: str, cell: str, dev: str) -> int:
-    """Nx of HBT `dev` in the subckt that `cell` (an X line in .subckt `sub`, or '' for sub itself) calls."""
-    body = re.search(rf"^\.subckt {sub}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
-    if cell:
-        line = re.search(rf"^{cell}\s.*$", body, re.M | re.I).group(0)
-        model = [t for t in line.split() if "=" not in t][-1]
-        body = re.search(rf"^\.subckt {model}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
-    return int(re.search(rf"^X{dev}\s.*npn13G2\s+Nx=(\d+)", body, re.M | re.I).group(1))
+    """Nx of HBT `dev` (see _device)."""
+    return int(_device(text, sub, cell, dev, "npn13G2")["nx"])
 
 
 def _expected_per_net(lna: str, stage: str) -> dict[str, float]:
