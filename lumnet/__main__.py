@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import BUILD, kit, spec
+from . import BUILD, kit, spec, unmet
 from .centre import CentreError
 from .grade import GradeError
 from .passive import LabError
@@ -45,8 +45,8 @@ def _signoff(block: str, mp: int) -> int:
         print(f"layout estimate: {e}")
     for f in rep.faults:
         print(f"fault {f['fault']:<17} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: {f['detail'][:120]}")
-    print(spec.format_unmet(spec.unmet()))
-    errs = spec.unmet_errors(rep.figures, [table], spec.unmet())
+    print(unmet.text())
+    errs = unmet.signoff_errors(rep.figures, table)
     for e in errs:
         print("UNMET LIST ERROR:", e)
     print(f"datasheet: {ds}\nsummary: {BUILD / 'signoff' / (block + '.json')}\ntimes (s): {rep.seconds}")
@@ -214,8 +214,8 @@ def main(argv: list[str] | None = None) -> int:
     vs = sub.add_parser("viastacks", help="the via stacks a fresh layout draws, against the schematic's")
     vs.add_argument("block", nargs="?", default="stage")
     vs.add_argument("--write", action="store_true", help="write the layout's counts into the schematic's via instances")
-    sub.add_parser("unmet", help="print the unmet list")
-    sub.add_parser("release-check", help="fail while the unmet list holds a row")
+    sub.add_parser("unmet", help="print the unmet list with its count (and check it against the inventory)")
+    sub.add_parser("release-check", help="fail while the unmet list holds a line, or cannot be read")
     c = sub.add_parser("centre", help="centre a block's sizes on its table (Nelder-Mead, counted evaluations)")
     c.add_argument("block", nargs="?", default="stage")
     c.add_argument("--evals", type=int, default=150, help="the evaluation budget (a count, not seconds)")
@@ -259,17 +259,21 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "viastacks":
             return _viastacks(a.block, a.write)
         if a.cmd == "unmet":
-            print(spec.format_unmet(spec.unmet()))
-            return 0
+            lst = unmet.load()
+            print(unmet.format_list(lst))
+            errs = unmet.errors(lst, unmet.inventory(), spec.tables())
+            for e in errs:
+                print("UNMET LIST ERROR:", e)
+            return 1 if errs else 0
         if a.cmd == "release-check":
-            u = spec.unmet()
-            print(spec.format_unmet(u))
-            if u:
-                print(f"release refused: the unmet list holds {len(u)} binding rows")
-                return 1
-            return 0
+            status, text = unmet.release_check()
+            print(text)
+            return status
     except kit.NoKit as e:
         print(e)
+        return 2
+    except (unmet.UnmetError, spec.SpecError) as e:     # a garbled list or table: one line naming the file
+        print(f"error: {e}")
         return 2
     except (GradeError, LabError, CentreError) as e:      # a wrong lab, folder or lab file: one line, never a traceback
         print(f"error: {e}")

@@ -8,8 +8,7 @@ Deterministic: a fixed start (the schematic as drawn), an initial simplex drawn 
 default_rng(seed)) and a budget counted in evaluations, never in seconds.
 
 `method = "slp"` in centre.toml: sequential linear programming on the worst margin itself (max t subject to every
-margin >= t, each margin linearised by one-sided differences of one grid step, every planted .sp fault still missing,
-a box trust region that grows on a step that delivers and halves on one that does not; scipy's linprog). Where two
+margin >= t, each margin linearised by one-sided differences of one grid step, a box trust region that grows on a step that delivers and halves on one that does not; scipy's linprog). Where two
 rows trade against each other (the LNA's upper band edge on one view against its gain on the other) the soft
 minimum's simplex stalls on the ridge; the linear programme walks along it. Sizes move off the grid while it runs and
 are put on the grid at the end (the margins reported are the gridded ones).
@@ -59,6 +58,9 @@ def _param(p: dict) -> Param:
     return Param(inst, p["kind"], float(p["lo"]), float(p["hi"]), float(p.get("grid", 0.5)), cell)
 
 
+REFUSED_KEYS = {"faults", "fault_miss_db", "target"}
+
+
 def load(block: str) -> tuple[list[Param], dict]:
     path = CIRCUITS / block / "centre.toml"
     try:
@@ -68,6 +70,10 @@ def load(block: str) -> tuple[list[Param], dict]:
         raise CentreError(f"{path}: no centring set-up for {block}") from None
     except (KeyError, tomllib.TOMLDecodeError) as e:
         raise CentreError(f"{path}: {e}") from None
+    refused = sorted(set(d) & REFUSED_KEYS)
+    if refused:
+        raise CentreError(f"{path}: {', '.join(refused)}: the optimiser knows no planted fault and no limit but the "
+                          "table's (a design is never held weaker so that a fault gets caught; a limit never changes)")
     return params, d
 
 
@@ -152,7 +158,10 @@ def all_margins(block: str, views: list[benches.View], corners: list[str], folde
 
 
 def _nan_low(m: np.ndarray) -> np.ndarray:
-    return np.where(np.isnan(m), -10.0, m)       # a figure that cannot be measured (an edge off the sweep) is bad
+    """A band edge off the sweep reads NaN (measure.band_edges): the band does not reach, which the optimiser scores
+    as a bad point (-10 aims). A bench that could not run raises instead (lumnet.ngspice): never a number here. The
+    optimiser proposes sizes; it gates nothing (the sign-off holds every figure, and a NaN fails its row there)."""
+    return np.where(np.isnan(m), -10.0, m)
 
 
 def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | None = None) -> dict:
@@ -166,7 +175,7 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     corners = list(cfg.get("corners", ["typ", "hbt_bcs", "hbt_wcs"]))
     aims = dict(cfg.get("aim", {}))
     sweep = dict(cfg["sweep"]) if "sweep" in cfg else None
-    limits = dict(cfg.get("target", {}))      # rows centred on another limit than the table's (a proposed revision)
+    limits: dict = {}                         # every row centred on the table's own limit (a limit never changes)
     folder = BUILD / block / "centre"
     views0 = _views(block, cfg, folder)
     text0 = views0[0].dut.read_text()
@@ -202,43 +211,29 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
             out.append(benches.View(v.name, (d / "dut.spice").resolve(), bench, v.ce, v.hbts))
         return out
 
-    from .faults import FAULTS_OF, apply as fault_apply
-    must_miss = [(f, float(cfg.get("fault_miss_db", 0.3))) for f in FAULTS_OF.get(block, ())
-                 if f.check == "spec" and f.name in cfg.get("faults", [])]
-
-    def fault_views(views: list[benches.View]) -> list[benches.View]:
-        return [benches.View(f"fault_{f.name}", _fault_dut(views[0], f, fault_apply, block), views[0].bench,
-                             views[0].ce, views[0].hbts) for f, _ in must_miss]
-
     method = str(cfg.get("method", "nelder-mead"))
     if method not in ("nelder-mead", "slp"):
         raise CentreError(f"{CIRCUITS / block / 'centre.toml'}: method {method!r}: nelder-mead or slp")
     on_grid = method != "slp"
-    vectors: dict[tuple, tuple[np.ndarray, np.ndarray]] = {}
+    vectors: dict[tuple, np.ndarray] = {}
 
-    def vector(x) -> tuple[np.ndarray, np.ndarray]:
-        """The margins (rows x corners x views, in aims) and, per planted fault, how far it misses beyond
-        fault_miss_db (>= 0: still caught well enough), at the sizes x (on the grid for Nelder-Mead)."""
+    def vector(x) -> np.ndarray:
+        """The margins (rows x corners x views, in aims) at the sizes x (on the grid for Nelder-Mead). No planted
+        fault enters: a design is never held weaker so that a fault gets caught (faults run in the sign-off)."""
         key = tuple((snap(p, v) if on_grid else float(min(p.hi, max(p.lo, round(v, 3))))) for p, v in zip(params, x))
         if key not in vectors:
             count["n"] += 1
-            vs = views_of(key, "eval")
-            allm = all_margins(block, vs + fault_views(vs), corners, folder / "eval", aims, sweep, limits)
-            m = _nan_low(np.array([v for k, v in sorted(allm.items()) if not k[2].startswith("fault_")]))
-            c = np.array([-float(_nan_low(np.array([v for k, v in allm.items() if k[2] == f"fault_{f.name}"])).min())
-                          - by for f, by in must_miss])
-            vectors[key] = (m, c)
+            allm = all_margins(block, views_of(key, "eval"), corners, folder / "eval", aims, sweep, limits)
+            vectors[key] = _nan_low(np.array([v for _, v in sorted(allm.items())]))
             if count["n"] % 25 == 0:
                 print(f"centre {block}: {count['n']} evaluations, best so far "
-                      f"{max(score(a, b) for a, b in vectors.values()):.3f}", flush=True)
+                      f"{max(float(m.min()) for m in vectors.values()):.3f}", flush=True)
         return vectors[key]
 
     def worst(x) -> float:
-        """The soft minimum of the margins over rows, corners and views, less 10 x how far each planted fault falls
-        short of missing a row by fault_miss_db (a fault that the table stops catching is a design that fails)."""
-        m, c = vector(x)
-        soft = float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
-        return -(soft - 10.0 * float(np.sum(np.maximum(0.0, -c))))
+        """Minus the soft minimum of the margins over rows, corners and views."""
+        m = vector(x)
+        return -float(m.min() - tau * np.log(np.sum(np.exp(-(m - m.min()) / tau))))
 
     if method == "slp":
         grid = np.array([p.grid for p in params])
@@ -257,12 +252,8 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
         best = np.array([snap(p, v) for p, v in zip(params, res.x)])
     m0 = all_margins(block, views_of(x0, "start"), corners, folder / "start", aims, limits=limits)
     m1 = all_margins(block, views_of(best, "best"), corners, folder / "best", aims, limits=limits)
-    fm = all_margins(block, fault_views(views_of(best, "best_faults")), corners, folder / "best_faults", aims,
-                     limits=limits)
-    fault_short = {f.name: float(_nan_low(np.array([v for k, v in fm.items() if k[2] == f"fault_{f.name}"])).min())
-                   for f, _ in must_miss}
     out = {"params": [(p.name, p.kind, float(a), float(b)) for p, a, b in zip(params, x0, best)],
-           "faults": fault_short, "aims": aims, "block": block,
+           "aims": aims, "block": block,
            "worst_start": float(np.nanmin(list(m0.values()))), "worst_best": float(np.nanmin(list(m1.values()))),
            "evals": count["n"], "margins": (m0, m1), "corners": corners, "views": [v.name for v in views0]}
     if cfg.get("friis_corners"):
@@ -276,68 +267,45 @@ def centre(block: str, evals: int = 150, write: bool = False, only: list[str] | 
     return out
 
 
-def score(m: np.ndarray, c: np.ndarray) -> float:
-    """The worst margin, or a planted fault's shortfall where one misses by less than asked (c < 0)."""
-    return float(min(m.min(), c.min())) if len(c) and c.min() < 0 else float(m.min())
-
-
 def slp(vector, x0, lo, hi, grid, evals: int, used, say=lambda s: None, grow: float = 1.5,
         start_steps: float = 4.0, max_steps: float = 20.0, min_steps: float = 0.25) -> np.ndarray:
-    """Sequential linear programming on the worst margin: at x, each margin m and fault constraint c (how far a
-    planted fault misses beyond what centre.toml asks) differenced one grid step along each size (J, Jc), then the
-    linear programme max t s.t. m + J d >= t, c_j + Jc_j d >= t for a fault short of its miss (c_j < 0) and >= 0
-    for the others, |d_i| <= D_i, lo <= x + d <= hi (scipy linprog, HiGHS). A step whose score (`score`) rises,
-    with no fault that missed enough falling short, is taken, and D grows by `grow` when it delivered at least half
-    of what the programme predicted; otherwise D halves, down to `min_steps` grid steps, where it stops.
-    `vector(x)` -> (m, c); `used()` counts the evaluations so far: the budget `evals` stops it too. Returns the
-    best x (off the grid)."""
+    """Sequential linear programming on the worst margin: at x, each margin m differenced one grid step along each
+    size (J), then the linear programme max t s.t. m + J d >= t, |d_i| <= D_i, lo <= x + d <= hi (scipy linprog,
+    HiGHS). A step whose worst margin rises is taken, and D grows by `grow` when it delivered at least half of what
+    the programme predicted; otherwise D halves, down to `min_steps` grid steps, where it stops. `vector(x)` -> m;
+    `used()` counts the evaluations so far: the budget `evals` stops it too. Returns the best x (off the grid)."""
     from scipy.optimize import linprog
     x = np.clip(np.asarray(x0, float), lo, hi)
-    m, c = vector(x)
+    m = vector(x)
     delta = start_steps * grid
     n = len(x)
-
-    def ok(cc, before) -> bool:
-        return not len(cc) or bool(np.all(cc[before >= 0] >= 0.0))
     while used() < evals:
         J = np.zeros((len(m), n))
-        Jc = np.zeros((len(c), n))
         for i in range(n):
             xp = x.copy()
             xp[i] = x[i] + grid[i] if x[i] + grid[i] <= hi[i] else x[i] - grid[i]
-            mp, cp = vector(xp)
-            J[:, i] = (mp - m) / (xp[i] - x[i])
-            if len(c):
-                Jc[:, i] = (cp - c) / (xp[i] - x[i])
+            J[:, i] = (vector(xp) - m) / (xp[i] - x[i])
         moved = False
         while used() < evals and np.any(delta > min_steps * grid):
             bounds = [(max(-delta[i], lo[i] - x[i]), min(delta[i], hi[i] - x[i])) for i in range(n)] + [(None, None)]
-            A = np.r_[np.c_[-J, np.ones(len(m))], np.c_[-Jc, (c < 0).astype(float)]]
-            b = np.r_[m, c]
-            r = linprog(np.r_[np.zeros(n), -1.0], A_ub=A, b_ub=b, bounds=bounds, method="highs")
+            r = linprog(np.r_[np.zeros(n), -1.0], A_ub=np.c_[-J, np.ones(len(m))], b_ub=m, bounds=bounds,
+                        method="highs")
             if r.status != 0:
                 delta = delta / 2
                 continue
             xn = np.clip(x + r.x[:n], lo, hi)
-            mn, cn = vector(xn)
-            predicted, gained = r.x[-1] - score(m, c), score(mn, cn) - score(m, c)
-            if gained > 0 and ok(cn, c):
+            mn = vector(xn)
+            predicted, gained = r.x[-1] - m.min(), mn.min() - m.min()
+            if gained > 0:
                 if gained >= 0.5 * predicted:
                     delta = np.minimum(delta * grow, max_steps * grid)
-                x, m, c, moved = xn, mn, cn, True
+                x, m, moved = xn, mn, True
                 break
             delta = delta / 2
-        say(f"{used()} evaluations, score {score(m, c):.3f}: worst margin {m.min():.3f}, faults "
-            f"{', '.join(f'{x:+.3f}' for x in c) or 'none'} (trust region {float(np.max(delta / grid)):.2f} steps)")
+        say(f"{used()} evaluations, worst margin {m.min():.3f} (trust region {float(np.max(delta / grid)):.2f} steps)")
         if not moved:
             break
     return x
-
-
-def _fault_dut(view: benches.View, f, fault_apply, block: str) -> Path:
-    p = view.dut.parent / f"fault_{f.name}.spice"
-    p.write_text(fault_apply(view.dut.read_text(), block, f))
-    return p
 
 
 def write_sch(block: str, params: list[Param], values, sch: Path | None = None) -> list[Path]:
@@ -377,7 +345,5 @@ def format_result(r: dict) -> str:
             lines += ["", f"{r['views'][0]} view at the centred sizes:", friis.format_table(fr["stages"], hand, fr)]
     lines.append(f"\nworst margin {r['worst_start']:.2f} -> {r['worst_best']:.2f} after {r['evals']} evaluations "
                  f"(corners {', '.join(r['corners'])})")
-    for name, m in r.get("faults", {}).items():
-        lines.append(f"planted fault {name} at the centred sizes: worst margin {m:.2f} (must be below 0)")
     return "\n".join(lines)
 

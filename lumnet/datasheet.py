@@ -28,7 +28,7 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from . import BUILD, measure, spec  # noqa: E402
+from . import BUILD, measure, spec, unmet  # noqa: E402
 
 VIEW_STYLE = {"schematic": ":", "annotated": "-", "extracted": "--"}
 STYLE = VIEW_STYLE                                   # the stage's plots use this name
@@ -38,8 +38,8 @@ CORNER_COLOURS = {"typ": "#000000",
                   "res_bcs": "#d62728", "res_wcs": "#ff7f0e"}     # rppd: red, orange
 _SPARE = ("#9467bd", "#8c564b", "#e377c2", "#7f7f7f")
 LIMIT = "#c00000"                                    # every limit drawn in this red
-BAND_HZ = (125e9, 155e9)                             # the brief's band
-F0_HZ = 140e9                                        # the brief's spot frequency
+BAND_HZ = (125e9, 155e9)                             # the statement of work's band
+F0_HZ = 140e9                                        # the statement of work's spot frequency
 Z0 = 50.0
 
 
@@ -424,7 +424,7 @@ def _passes(op: str, limit: float, v: float) -> bool:
 
 def section_summary(rep, table: spec.Table, views: list[str]) -> list[str]:
     lines = ["## Specification, worst corner per view", "",
-             "| row | what | limit | brief | " + " | ".join(f"{v} (corner)" for v in views) + " | pass |",
+             "| row | what | limit | source | " + " | ".join(f"{v} (corner)" for v in views) + " | pass |",
              "|---|---|---|---|" + "---|" * len(views) + "---|"]
     for r in table.rows + table.mc_rows:
         if not r.binding:
@@ -435,7 +435,7 @@ def section_summary(rep, table: spec.Table, views: list[str]) -> list[str]:
             cells.append("n/a" if w is None else f"{w[1]:.2f} ({w[0]})")
         figs = [f for f in rep.figures if f.row.id == r.id]
         ok = bool(figs) and all(f.ok for f in figs)
-        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | " + " | ".join(cells)
+        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.source} | " + " | ".join(cells)
                      + f" | {'yes' if ok else 'NO'} |")
     return lines + [""]
 
@@ -474,7 +474,7 @@ def section_moonshot(rep, table: spec.Table, views: list[str]) -> list[str]:
 
 def section_stretch(rep, table: spec.Table, views: list[str]) -> list[str]:
     lines = ["## Stretch rows (measured and printed, gating nothing)", "",
-             "| row | what | limit | brief | " + " | ".join(f"{v}: worst corner" for v in views) + " | met |",
+             "| row | what | limit | source | " + " | ".join(f"{v}: worst corner" for v in views) + " | met |",
              "|---|---|---|---|" + "---|" * len(views) + "---|"]
     for r in table.rows + table.mc_rows:
         if r.binding:
@@ -484,67 +484,43 @@ def section_stretch(rep, table: spec.Table, views: list[str]) -> list[str]:
             w = _worst(_values(rep, r.id, v), r.op)
             cells.append("not measured" if w is None else f"{w[1]:.3g} ({w[0]})")
             ok = ok and w is not None and r.passes(w[1])
-        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | " + " | ".join(cells)
+        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.source} | " + " | ".join(cells)
                      + f" | {'yes' if ok else 'no'} |")
     return lines + [""]
 
 
 def section_unmet(rep, table: spec.Table) -> list[str]:
-    listed = spec.unmet()
-    mine = [k for k in listed if k.split(":")[0] == table.name]
-    errs = spec.unmet_errors(rep.figures, [table], listed)
+    try:
+        lst = unmet.load()
+    except unmet.UnmetError as e:
+        return ["## Unmet list (spec/unmet.toml)", "", f"**The unmet list cannot be read**: {e}", ""]
+    mine = [f.key for f in lst.figures if f.row.split(":")[0] == table.name]
+    errs = unmet.signoff_errors(rep.figures, table, lst)
     lines = ["## Unmet list (spec/unmet.toml)", "",
-             f"{len(mine)} entries of this table stand on the list"
+             f"{len(mine)} figures of this table stand on the list"
              + (f": {', '.join(k.split(':', 1)[1] for k in mine)}." if mine else "."), "",
-             "```", spec.format_unmet(listed), "```", ""]
+             "```", unmet.format_list(lst), "```", ""]
     if errs:
         lines += ["Against this report the list is not right (CI fails on these):", ""] + [f"- {e}" for e in errs]
         lines.append("")
     return lines
 
 
-def _milestone_entries(table: spec.Table, ms: dict) -> dict[str, dict]:
-    """row id -> {status, brief_limit, why} from the milestone table, in whichever of its shapes: `rows` (id -> a
-    status or a dict), `confirmed` (a list of ids), `revised` (id -> why or a dict), or ids at its top level."""
-    out: dict[str, dict] = {}
-
-    def put(rid, e, status=None):
-        e = {"why": e} if isinstance(e, str) and status == "revised" else {"status": e} if isinstance(e, str) else \
-            dict(e or {})
-        if status:
-            e.setdefault("status", status)
-        out.setdefault(rid, {}).update(e)
-    for rid in ms.get("confirmed", []) if isinstance(ms.get("confirmed"), list) else []:
-        put(rid, None, "confirmed")
-    for rid, e in (ms.get("revised") or {}).items() if isinstance(ms.get("revised"), dict) else []:
-        put(rid, e, "revised")
-    for rid, e in (ms.get("rows") or {}).items() if isinstance(ms.get("rows"), dict) else []:
-        put(rid, e)
-    for rid, e in ms.items():
-        if _row(table, rid) is not None:
-            put(rid, e)
-    return out
-
-
 def section_milestone(table: spec.Table) -> list[str]:
-    """The first milestone: each row confirmed or revised (the brief's figure beside a revised limit)."""
+    """The first milestone: each row's hand analysis, every row confirmed (a limit never changes)."""
     lines = ["## Milestone", ""]
     ms = getattr(table, "milestone", None)
     if not ms:
-        return lines + [f"spec/{table.name}.toml holds no milestone yet: every limit is the brief's.", ""]
+        return lines + [f"spec/{table.name}.toml holds no milestone yet.", ""]
     for k, v in ms.items():
-        if k not in ("rows", "confirmed", "revised") and _row(table, k) is None:
+        if k != "rows":
             lines.append(f"- {k}: {v}")
-    ent = _milestone_entries(table, ms)
-    lines += ["", "| row | limit now | status | the brief's figure | why |", "|---|---|---|---|---|"]
+    rows = ms.get("rows", {})
+    lines += ["", "| row | limit | status | source | hand analysis |", "|---|---|---|---|---|"]
     for r in table.rows + table.mc_rows:
-        e = ent.get(r.id, {})
-        was = e.get("brief_limit", e.get("was", getattr(r, "brief_limit", None)))
-        status = e.get("status") or ("revised" if was is not None and float(was) != r.limit else
-                                     "confirmed" if r.id in ent or not ent else "not stated")
-        why = e.get("why") or e.get("reason") or ""
-        brief = f"{r.op} {float(was):g} {r.unit} ({r.brief})" if was is not None else r.brief
-        lines.append(f"| {r.id} | {r.op} {r.limit:g} {r.unit} | {status} | {brief} | {why} |")
+        e = rows.get(r.id, {})
+        lines.append(f"| {r.id} | {r.op} {r.limit:g} {r.unit} | {e.get('status', 'not stated')} | {r.source} | "
+                     f"{e.get('why', '')} |")
     return lines + [""]
 
 
@@ -865,7 +841,7 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
     lines += ["## Specification, worst case over corners", "",
               "Pass: every corner of every gated view (" + ", ".join(table.gated_views) + "); the differences "
               "between the views: `python -m lumnet signoff " + rep.block + "` prints them side by side.", "",
-              "| row | what | limit | brief | " + " | ".join(heads) + " | pass |",
+              "| row | what | limit | source | " + " | ".join(heads) + " | pass |",
               "|---|---|---|---|" + "---|" * len(table.views) + "---|"]
     for r in table.rows + table.mc_rows:
         worst = {}
@@ -874,7 +850,7 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
             worst[view] = (min(vals) if r.op.startswith(">") else max(vals)) if vals else None
         gated = [f for f in rep.figures if f.row.id == r.id and f.view in table.gated_views]
         ok = bool(gated) and all(f.ok for f in gated)
-        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | "
+        lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.source} | "
                      + " | ".join(_fmt(worst.get(v)) for v in table.views) + f" | {'yes' if ok else 'NO'} |")
     lines += ["", "## Monte Carlo (kit mismatch sections, fixed seed)", ""]
     for view, m in rep.mc.items():
@@ -897,7 +873,7 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
               "![P1dB](PICS/p1db.png)", "", "![Monte Carlo](PICS/mc.png)", ""]
     lines += _layout_picture(png, pics)
     lines += ["## Full table", "", "```", spec.format_table(rep.figures), "```", "",
-              "```", spec.format_unmet(spec.unmet()), "```", ""]
+              "```", unmet.text(), "```", ""]
     out.write_text("\n".join(lines).replace("PICS/", f"{pics.name}/"))
     return out
 

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (BUILD, ROOT, benches, cpw, drc, estimate, faults, layout, linerules, lvs, ngspice, pex, spec,
-               viacount, viastack, xschem)
+               unmet, viacount, viastack, xschem)
 
 CIRCUITS = ROOT / "circuits"
 def run_floorplan(block: str, view: benches.View, corner: str, folder: Path) -> dict:
@@ -510,8 +510,9 @@ def write(rep: Report, out: Path | None = None) -> Path:
     out = Path(out or BUILD / "signoff" / f"{rep.block}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     d = rep.as_dict()
-    d["unmet"] = spec.unmet()
-    d["unmet_errors"] = spec.unmet_errors(rep.figures, [spec.load(rep.block)], spec.unmet())
+    lst = unmet.load()
+    d["unmet"] = lst.figure_keys()
+    d["unmet_errors"] = unmet.signoff_errors(rep.figures, spec.load(rep.block), lst)
     out.write_text(json.dumps(d, indent=1, default=_json_default))
     return out
 

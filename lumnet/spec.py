@@ -1,10 +1,13 @@
-"""The specification tables in spec/*.toml, the one unmet list, and holding measured figures against them."""
+"""The specification tables in spec/*.toml, the one unmet list, and holding measured figures against them.
+
+A limit never changes: a row holds the statement of work's figure (or, for a row of ours, our own), and nothing here
+revises it. What misses stands on the unmet list (spec/unmet.toml, read by lumnet/unmet.py) with its value."""
 from __future__ import annotations
 
 import math
 import operator
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
@@ -26,10 +29,15 @@ class Row:
     unit: str
     op: str
     limit: float
-    brief: str
+    source: str                          # the statement of work's words ("statement of work, use case 2: ...") or
+                                         # "ours: ..." for a row of our own
     binding: bool = True
     bench: str = ""
-    brief_limit: float | None = None     # the brief's figure, where the milestone revised the limit
+
+    @property
+    def ours(self) -> bool:
+        """A row of our own (not a row of the statement of work's table)."""
+        return self.source.startswith("ours")
 
     @property
     def key(self) -> str:
@@ -56,7 +64,7 @@ class Table:
     measured_views: list[str] = field(default_factory=list)   # the views a sign-off measures today (default: all)
     moonshot: dict = field(default_factory=dict)              # row id -> (op, limit): printed, gating nothing
     design: dict = field(default_factory=dict)                # design values behind windows (stage currents)
-    milestone: dict = field(default_factory=dict)             # the first milestone: date, rows confirmed / revised
+    milestone: dict = field(default_factory=dict)             # the first milestone: date, each row confirmed
     gated_views: list[str] = field(default_factory=list)      # the views whose misses fail CI (default: all views);
                                                               # the others are measured and printed beside them
 
@@ -78,7 +86,7 @@ def _row(table: str, d: dict, where: str) -> Row:
         if d["op"] not in _OPS:
             raise SpecError(f"{where}: op '{d['op']}' is not one of {sorted(_OPS)}")
         return Row(table=table, id=d["id"], what=d["what"], unit=d["unit"], op=d["op"], limit=float(d["limit"]),
-                   brief=d["brief"], binding=bool(d.get("binding", True)), bench=d.get("bench", ""))
+                   source=d["source"], binding=bool(d.get("binding", True)), bench=d.get("bench", ""))
     except KeyError as e:
         raise SpecError(f"{where}: row lacks field {e}") from None
     except SpecError:
@@ -102,15 +110,13 @@ def load(name: str) -> Table:
         if not (isinstance(v, list) and len(v) == 2 and v[0] in _OPS):
             raise SpecError(f"{path}: moonshot {rid} must be [op, limit], op one of {sorted(_OPS)}")
         moon[rid] = (v[0], float(v[1]))
-    ms = dict(d.get("milestone", {}))
-    for rid, m in ms.get("rows", {}).items():
-        if not isinstance(m, dict) or m.get("status") not in ("confirmed", "revised"):
-            raise SpecError(f"{path}: milestone row {rid} needs status = \"confirmed\" or \"revised\"")
-        if m["status"] == "revised":
-            hit = [i for i, r in enumerate(rows) if r.id == rid]
-            if not hit or "brief_limit" not in m:
-                raise SpecError(f"{path}: milestone row {rid}: a revised row of the table with its brief_limit")
-            rows[hit[0]] = replace(rows[hit[0]], brief_limit=float(m["brief_limit"]))
+    for rid, m in dict(d.get("milestone", {})).get("rows", {}).items():
+        # a limit never changes: the milestone confirms each row with its hand analysis, and revises none
+        if not isinstance(m, dict) or m.get("status") != "confirmed" or set(m) - {"status", "why"}:
+            raise SpecError(f"{path}: milestone row {rid}: only status = \"confirmed\" with its why (a limit never "
+                            "changes)")
+        if rid not in {r.id for r in rows + mc_rows}:
+            raise SpecError(f"{path}: milestone row {rid}: no such row in the table")
     t = Table(name, list(d.get("corners", ["typ"])), list(d.get("views", ["schematic"])), rows, mc_rows,
               dict(d.get("mc", {})), list(d.get("measured_views", [])), moon, dict(d.get("design", {})),
               dict(d.get("milestone", {})), list(d.get("gated_views", [])))
@@ -121,24 +127,11 @@ def load(name: str) -> Table:
     return t
 
 
-def revision_ok(brief: float, new: float, unit: str, op: str) -> bool:
-    """A milestone revision the brief allows: relaxed, never tightened, in the row's own sense, by a factor of 2 at
-    most (6 dB on a figure in dB, a factor of 2 on a linear one)."""
-    relaxed = new > brief if op.startswith("<") else new < brief
-    step = abs(new - brief)
-    limit = 6.0 if unit.startswith("dB") else abs(brief) / 2 if op.startswith(">") else abs(brief)
-    return relaxed and step <= limit + 1e-9
+NOT_TABLES = {"unmet.toml", "inventory.toml"}     # spec/ files that are not tables (lumnet/unmet.py reads them)
 
 
 def tables() -> list[Table]:
-    return [load(p.stem) for p in sorted(SPEC.glob("*.toml")) if p.name != UNMET.name]
-
-
-def unmet() -> dict[str, str]:
-    """The one list of binding rows not yet met: key -> why. A key is `table:row@view` (one view of the row) or
-    `table:row` (every view of it)."""
-    d = tomllib.loads(UNMET.read_text()) if UNMET.exists() else {}
-    return {u["row"] + (f"@{u['view']}" if u.get("view") else ""): u["why"] for u in d.get("unmet", [])}
+    return [load(p.stem) for p in sorted(SPEC.glob("*.toml")) if p.name not in NOT_TABLES]
 
 
 @dataclass
@@ -211,25 +204,50 @@ def unmet_errors(figures: list[Figure], all_tables: list[Table], listed: dict[st
     return errs
 
 
+VALUE_TOL = 0.1     # a listed figure's value against the fresh one, in the row's unit (the runs are deterministic)
+
+
+def worst(figs: list[Figure]) -> Figure:
+    """The figure with the least margin (NaN or None counts as the worst of all)."""
+    return min(figs, key=lambda f: -math.inf if math.isnan(f.row.margin(f.value)) else f.row.margin(f.value))
+
+
+def listed_figure_errors(figures: list[Figure], all_tables: list[Table], lines) -> list[str]:
+    """Each listed figure line of these tables (lumnet.unmet.FigureLine: row, view, corner, value) against the fresh
+    figures: a line naming a corner must name the worst one of that view, and its value must be the fresh figure
+    there within VALUE_TOL; a line `corner = "all"` with no value stands for a view with no figure of that row."""
+    names = {t.name for t in all_tables}
+    errs = []
+    for ln in lines:
+        if ln.row.split(":")[0] not in names:
+            continue
+        mine = [f for f in figures if f.row.key == ln.row and f.view == ln.view]
+        where = f"{ln.row}@{ln.view}"
+        if ln.value is None:
+            if mine:
+                errs.append(f"{where}: on {UNMET.name} as not measured, but measured now (worst "
+                            f"{worst(mine).value} at {worst(mine).corner}): give its figure")
+            continue
+        if not mine:
+            errs.append(f"{where}: on {UNMET.name} with {ln.value:g} at {ln.corner}, but not measured")
+            continue
+        w = worst(mine)
+        if w.corner != ln.corner:
+            errs.append(f"{where}: on {UNMET.name} at {ln.corner}, but the worst corner is {w.corner} ({w.value})")
+        elif w.value is None or math.isnan(w.value) or abs(w.value - ln.value) > VALUE_TOL:
+            errs.append(f"{where}: on {UNMET.name} with {ln.value:g} at {ln.corner}, but the figure there is "
+                        f"{w.value} (write the fresh figure)")
+    return errs
+
+
 def format_table(figures: list[Figure]) -> str:
     head = f"{'row':<16}{'corner':<9}{'view':<11}{'value':>10}  {'limit':<12}{'margin':>9}  pass"
     lines = [head, "-" * len(head)]
     for f in figures:
         v = "n/a" if f.value is None or math.isnan(f.value) else f"{f.value:.2f}"
         m = f.row.margin(f.value)
-        brief = "" if f.row.brief_limit is None else f"  (revised; the brief: {f.row.brief_limit:g} {f.row.unit})"
         lines.append(f"{f.row.id:<16}{f.corner:<9}{f.view:<11}{v:>10}  {f.row.op + ' ' + format(f.row.limit, 'g') + ' ' + f.row.unit:<12}"
-                     f"{'' if math.isnan(m) else format(m, '.2f'):>9}  {'PASS' if f.ok else 'FAIL'}{brief}")
+                     f"{'' if math.isnan(m) else format(m, '.2f'):>9}  {'PASS' if f.ok else 'FAIL'}")
     return "\n".join(lines)
 
 
-def format_unmet(listed: dict[str, str]) -> str:
-    if not listed:
-        return "unmet list: empty"
-    rows = {r.key: r for t in tables() for r in t.rows + t.mc_rows}
-    out = [f"unmet list ({len(listed)} binding rows not yet met):"]
-    for k, why in listed.items():
-        r = rows.get(k.split("@")[0])
-        lim = f"{r.op} {r.limit:g} {r.unit}" if r else "?"
-        out.append(f"  {k:<26} {lim:<14} {why}")
-    return "\n".join(out)

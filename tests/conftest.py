@@ -8,7 +8,7 @@ import os
 
 import pytest
 
-from lumnet import BUILD, kit, spec
+from lumnet import BUILD, kit, spec, unmet
 
 # CI sets CI=true: there a missing kit or tool must not turn into a green run with no simulation in it.
 CI = os.environ.get("CI", "").strip().lower() in ("true", "1", "yes")
@@ -98,7 +98,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         for ln in passive_grade.comparisons(lab1) + ["printed, gating nothing:"] + ["  " + x for x in lab1.printed]:
             tr.write_line(ln)
     tr.section("unmet list")
-    tr.write_line(spec.format_unmet(spec.unmet()))
+    tr.write_line(unmet.text())
     if CI and tr.stats.get("skipped"):
         tr.section("CI=true allows no skip: this run fails", red=True)
         for r in tr.stats["skipped"]:

@@ -18,10 +18,29 @@ def test_setup_reads_and_bounds_hold_the_drawn_sizes():
     params, cfg = centre.load("stage")
     text = xschem.netlist(SCH, BUILD / "test_centre" / "net").read_text() if shutil.which("xschem") else None
     assert {p.inst for p in params} >= {"Tla", "Tl1", "Ts1", "Ts2", "Tl2", "Tlb", "Cs", "Cin"}
-    assert cfg["faults"] == ["cs_half", "nx_half"] and cfg["fault_miss_db"] == 0.3
+    assert not set(cfg) & centre.REFUSED_KEYS          # no planted fault, no other limit
     if text is not None:
         for p in params:
             assert p.lo <= centre.read_value(text, p) <= p.hi, p.inst
+
+
+@pytest.mark.parametrize("line", ['faults = ["cs_half"]', "fault_miss_db = 0.3", "target = { nf_band = 10.0 }"])
+def test_setup_with_a_fault_or_a_target_is_refused(tmp_path, monkeypatch, line):
+    """The optimiser knows no planted fault (a design is never held weaker so that a fault gets caught) and no limit
+    but the table's: a centre.toml that names one is refused, naming the file and the key."""
+    d = tmp_path / "stage"
+    d.mkdir()
+    (d / "centre.toml").write_text(line + "\n" + (ROOT / "circuits" / "stage" / "centre.toml").read_text())
+    monkeypatch.setattr(centre, "CIRCUITS", tmp_path)
+    key = line.split()[0]
+    with pytest.raises(centre.CentreError, match=rf"stage/centre.toml: {key}: the optimiser knows no planted fault"):
+        centre.load("stage")
+
+
+def test_the_optimiser_imports_no_fault():
+    text = (ROOT / "lumnet" / "centre.py").read_text()
+    assert "faults" not in [ln.split()[1] for ln in text.splitlines() if ln.startswith(("from .", "import "))]
+    assert "from .faults" not in text and "FAULTS" not in text
 
 
 def test_missing_setup_is_named():
@@ -62,7 +81,7 @@ def test_centre_counts_its_evaluations():
     nokit(kit.SPICEINIT, kit.XSCHEMRC, tools=("ngspice", "xschem"))
     r = centre.centre("stage", evals=3)
     assert r["evals"] <= 4 and r["worst_best"] >= r["worst_start"] - 1e-9
-    assert set(r["faults"]) == {"cs_half", "nx_half"} and all(m < 0 for m in r["faults"].values())
+    assert "faults" not in r
     assert "worst margin" in centre.format_result(r)
 
 
@@ -82,24 +101,17 @@ def test_slp_walks_the_ridge_to_the_max_min():
     """Two margins that trade against each other, m1 = x0 - x1, m2 = 2 - x0 - x1 (x0 in [0, 3], x1 in [0, 1]):
     the worst is largest at x1 = 0, x0 = 1, where both are 1 (by hand). From x = (0, 0.5), worst -0.5, the linear
     programmes reach it within 1 % in a counted budget; a simplex on the soft minimum need not."""
-    vector, used = _counted(lambda x: (np.array([x[0] - x[1], 2 - x[0] - x[1]]), np.array([])))
+    vector, used = _counted(lambda x: np.array([x[0] - x[1], 2 - x[0] - x[1]]))
     x = centre.slp(vector, [0.0, 0.5], np.array([0.0, 0.0]), np.array([3.0, 1.0]), np.array([0.05, 0.05]), 400, used)
-    m, _ = vector(x)
+    m = vector(x)
     assert m.min() == pytest.approx(1.0, abs=0.01) and x[0] == pytest.approx(1.0, abs=0.02) and x[1] < 0.02
     assert used() <= 400
 
 
-def test_slp_keeps_a_fault_caught_and_counts_its_budget():
-    """A fault constraint c = 0.5 - x0 (>= 0: the fault still misses enough) caps the ridge at x0 = 0.5: worst
-    margin 0.5 there, never x0 past 0.5 + one step; a budget of 5 evaluations stops it after the first one's
-    differences (the start plus one per size: 3), short of the optimum."""
-    def vec(x):
-        return np.array([x[0] - x[1], 2 - x[0] - x[1]]), np.array([0.5 - x[0]])
-    vector, used = _counted(vec)
+def test_slp_counts_its_budget():
+    """A budget of 5 evaluations stops it after the first one's differences (the start plus one per size: 3),
+    short of the optimum (worst margin 1.0 at x = (1, 0) by hand)."""
+    vector, used = _counted(lambda x: np.array([x[0] - x[1], 2 - x[0] - x[1]]))
     lo, hi, grid = np.array([0.0, 0.0]), np.array([3.0, 1.0]), np.array([0.05, 0.05])
-    x = centre.slp(vector, [0.0, 0.5], lo, hi, grid, 400, used)
-    m, c = vector(x)
-    assert c.min() >= 0 and m.min() == pytest.approx(0.5, abs=0.01)
-    vector, used = _counted(vec)
     x = centre.slp(vector, [0.0, 0.5], lo, hi, grid, 5, used)
-    assert used() <= 6 and vector(x)[0].min() < 0.5
+    assert used() <= 6 and vector(x).min() < 1.0 - 0.01
