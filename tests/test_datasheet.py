@@ -8,7 +8,7 @@ import matplotlib.colors
 import numpy as np
 import pytest
 
-from lumnet import BUILD, datasheet, measure, signoff, spec
+from lumnet import BUILD, datasheet, measure, signoff, spec, unmet
 
 CORNERS = ["typ", "hbt_bcs", "hbt_wcs", "cap_bcs", "cap_wcs", "res_bcs", "res_wcs"]
 VIEWS = ["schematic", "annotated"]
@@ -188,7 +188,7 @@ def test_moonshot_and_stretch_rows_printed(written, lna_table):
 def test_unmet_list_and_tables_printed(written):
     rep, md, _ = written
     text = md.read_text()
-    for line in spec.format_unmet(spec.unmet()).splitlines():
+    for line in unmet.format_list(unmet.load()).splitlines():
         assert line in text
     tab = text.split("## Specification table, every row at every corner and view")[1]
     assert "annotated - schematic" in tab
@@ -233,13 +233,12 @@ def test_one_colour_per_corner_in_every_plot(lna_table, tmp_path):
     assert datasheet.corner_colour("ss_new") == datasheet.corner_colour("ss_new")
 
 
-def test_milestone_revised_row_shows_the_brief(lna_table):
+def test_milestone_shows_each_rows_hand_analysis(lna_table):
     t = spec.load("lna")
-    t.milestone = {"date": "first milestone", "rows": {"s21_140": {"status": "revised", "brief_limit": 18.0,
-                                                                   "why": "hand analysis"}}}
+    t.milestone = {"date": "first milestone", "rows": {"s21_140": {"status": "confirmed", "why": "hand analysis"}}}
     text = "\n".join(datasheet.section_milestone(t))
-    assert "| s21_140 |" in text and "revised" in text and ">= 18 dB" in text and "hand analysis" in text
-    assert "- date: first milestone" in text
+    assert "| s21_140 | >= 18 dB | confirmed |" in text and "hand analysis" in text
+    assert "- date: first milestone" in text and "| pdc | <= 60 mW | not stated |" in text
 
 
 def test_layout_picture_copied(tmp_path):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from lumnet import ROOT, benches, drc, estimate, lvs, signoff, spec
+from lumnet import ROOT, benches, drc, estimate, lvs, signoff, spec, unmet
 
 CASES = ROOT / "tests" / "cases"
 NAN = float("nan")
@@ -25,7 +25,7 @@ def _eps(limit: float) -> float:
 
 # --------------------------------------------------------------------------------------------- spec rows
 def _row(op: str, limit: float) -> spec.Row:
-    return spec.Row("x", "r", "r", "dB", op, limit, "brief")
+    return spec.Row("x", "r", "r", "dB", op, limit, "ours: a test row")
 
 
 @pytest.mark.parametrize("op, limit, inside, past, at_limit", [
@@ -59,7 +59,7 @@ def test_every_table_row_just_inside_and_just_past(r):
 
 
 def test_unknown_sense_is_refused(tmp_path, monkeypatch):
-    (tmp_path / "bad.toml").write_text('[[row]]\nid = "x"\nwhat = "x"\nunit = "dB"\nop = "=="\nlimit = 1\nbrief = "b"\n')
+    (tmp_path / "bad.toml").write_text('[[row]]\nid = "x"\nwhat = "x"\nunit = "dB"\nop = "=="\nlimit = 1\nsource = "b"\n')
     monkeypatch.setattr(spec, "SPEC", tmp_path)
     with pytest.raises(spec.SpecError, match=r"bad.toml row 1: op '=='"):
         spec.load("bad")
@@ -284,9 +284,9 @@ def test_mc_rows_independent():
 
 # --------------------------------------------------------------------------------------------- unmet list
 def _ut():
-    a = spec.Row("x", "a", "a", "dB", ">=", 6.0, "brief")
-    b = spec.Row("x", "b", "b", "mW", "<=", 20.0, "brief")
-    s = spec.Row("x", "s", "s", "%", ">=", 30.0, "brief", binding=False)
+    a = spec.Row("x", "a", "a", "dB", ">=", 6.0, "ours: a")
+    b = spec.Row("x", "b", "b", "mW", "<=", 20.0, "ours: b")
+    s = spec.Row("x", "s", "s", "%", ">=", 30.0, "ours: s", binding=False)
     return spec.Table("x", ["typ", "hbt_wcs"], ["schematic"], [a, b, s]), a, b, s
 
 
@@ -370,7 +370,7 @@ def test_committed_unmet_list_against_real_tables():
     """The committed list: each key a binding row of spec/ on one of its table's views; as it stands the LNA's
     extracted view (no LNA layout yet) is missed on every binding row, and nothing of the stage is listed."""
     rows = {r.key: r for r in ALL_ROWS}
-    listed = spec.unmet()
+    listed = unmet.load().figure_keys()
     views = {t.name: t.views for t in TABLES}
     for k in listed:
         row, _, view = k.partition("@")

@@ -1,4 +1,4 @@
-"""Sign-off of `lna` at schematic level (issue 7): the brief's table and our rows on the schematic and annotated views
+"""Sign-off of `lna` at schematic level: the statement of work's table and our rows on the schematic and annotated views
 at all 7 corners, the fixed-seed Monte Carlo on both, the committed layout estimate against a fresh prediction, the
 three planted faults, the milestone.
 
@@ -13,10 +13,11 @@ import math
 import pytest
 
 from conftest import nokit
-from lumnet import BUILD, kit, measure, spec
+from lumnet import BUILD, kit, measure, spec, unmet
 
 TABLE = spec.load("lna")
-LISTED = spec.unmet()
+UNMET = unmet.load()
+LISTED = UNMET.figure_keys()
 
 
 @pytest.fixture(scope="session")
@@ -49,7 +50,8 @@ def test_table_met_or_listed(report, view):
 
 
 def test_unmet_list_says_exactly_what_is_not_met(report):
-    errs = spec.unmet_errors(report.figures, [TABLE], LISTED)
+    """Every miss listed, nothing listed that is met, each listed figure at its worst corner with its fresh value."""
+    errs = unmet.signoff_errors(report.figures, TABLE, UNMET)
     assert not errs, "\n".join(errs)
 
 
@@ -131,7 +133,7 @@ def test_fault_caught_by_the_row_it_should_move(report):
 
 def test_signoff_verdict(report):
     from lumnet import signoff
-    bad = signoff.verdict(report, spec.unmet_errors(report.figures, [TABLE], LISTED))
+    bad = signoff.verdict(report, unmet.signoff_errors(report.figures, TABLE, UNMET))
     assert not bad, bad
 
 
@@ -146,21 +148,16 @@ def test_summary_json(report):
     assert (BUILD / "datasheet.md").exists()
 
 
-def test_milestone_recorded_only_when_met():
-    """The first milestone (issue 7) is recorded in spec/lna.toml when, and only when, no binding row of the
-    schematic or annotated view stands on the unmet list; then each binding row is confirmed or revised once, with
-    the date and the hand analysis behind it, a revised limit with the brief's figure, within a factor of 2."""
-    open_rows = [k for k in LISTED if not k.endswith("@extracted")]
+def test_milestone_confirms_every_row_and_is_not_reached_while_a_row_misses():
+    """spec/lna.toml's [milestone] keeps each binding row's hand analysis, every row confirmed (a limit never
+    changes). The first milestone itself (use cases 1 and 2 at schematic level) is reached only when no binding row
+    of the schematic or annotated view stands on the unmet list and lab 2 is built: until then it stands there too."""
     ms = TABLE.milestone
-    if open_rows:
-        assert not ms, f"a milestone is recorded while {open_rows} are unmet"
-        return
-    assert ms.get("date") and ms.get("hand_analysis"), "no milestone in spec/lna.toml"
-    rows = ms.get("rows", {})
+    assert ms.get("date") and ms.get("hand_analysis"), "no milestone record in spec/lna.toml"
     for r in TABLE.rows + TABLE.mc_rows:
-        if not r.binding:
-            continue
-        m = rows.get(r.id)
-        assert m and m.get("status") in ("confirmed", "revised") and m.get("why"), f"{r.id}: no milestone entry"
-        if m["status"] == "revised":
-            assert spec.revision_ok(float(m["brief_limit"]), r.limit, r.unit, r.op), r.id
+        if r.binding:
+            m = ms["rows"].get(r.id)
+            assert m and m.get("status") == "confirmed" and m.get("why"), f"{r.id}: no confirmed hand analysis"
+    open_rows = [k for k in LISTED if not k.endswith("@extracted")]
+    if open_rows or "lab2.grader" in {x.id for x in UNMET.items}:
+        assert "milestone1" in {x.id for x in UNMET.items}, f"the milestone is not reached ({open_rows}) yet not listed"

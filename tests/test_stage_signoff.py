@@ -10,11 +10,12 @@ import math
 import pytest
 
 from conftest import nokit
-from lumnet import BUILD, drc, kit, spec
+from lumnet import BUILD, drc, kit, spec, unmet
 from lumnet.faults import FAULTS
 
 TABLE = spec.load("stage")
-LISTED = spec.unmet()
+UNMET = unmet.load()
+LISTED = UNMET.figure_keys()
 
 
 @pytest.fixture(scope="session")
@@ -46,7 +47,7 @@ def test_table_met_or_listed(report, view):
 
 
 def test_unmet_list_says_exactly_what_is_not_met(report):
-    errs = spec.unmet_errors(report.figures, [TABLE], LISTED)
+    errs = unmet.signoff_errors(report.figures, TABLE, UNMET)
     assert not errs, "\n".join(errs)
 
 
