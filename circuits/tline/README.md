@@ -101,7 +101,7 @@ The project's model before issue 6 (git 6bb1099), kept as the independent closed
   on the faces, edge crowding cut off by the logarithm, no sidewalls, TopMetal2 only;
 - DC resistance, the internal impedance `sqrt(R_dc² + 2j R_skin²)` and G are LineModel's.
 
-It reproduces the previous model's committed table (below, "Ghione-Naldi + Gupta") to 0.1 % (tested: 0.5 %).
+It reproduces the previous model's committed table (below, "Ghione-Naldi + Gupta") within 0.5 % (the gate tests/test_cpw.py holds, just inside and just past on each side).
 
 `python -m lumnet.cpw` prints the three at 140 GHz and rewrites `cpw.lib` (from THE model only).
 
