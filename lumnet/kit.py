@@ -8,6 +8,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -75,8 +76,12 @@ def run_script(code: str, arg: str, timeout: int = 600) -> tuple[str | None, str
 
 
 def env() -> dict[str, str]:
-    """Environment for every kit tool: PDK set to the IHP kit, one thread, KLayout PCells found."""
+    """Environment for every kit tool: PDK set to the IHP kit, one thread, KLayout PCells found, and a TMPDIR of
+    its own: the kit's PCell library writes and deletes fixed-name files in the temporary folder (e.g.
+    via_stack_code_pre.py) at every KLayout run, so two runs at once that share it collide (a PCell comes back
+    'not found'). Each call gets a fresh, empty folder (left behind: the kit deletes what it writes)."""
     e = dict(os.environ)
+    e["TMPDIR"] = tempfile.mkdtemp(prefix="lumnet-kit-")
     e["PDK_ROOT"] = str(pdk_root())
     e["PDK"] = KIT
     e["OMP_NUM_THREADS"] = "1"
