@@ -250,3 +250,23 @@ def test_fault_lines_of_one_block():
     one = unmet.UnmetList([], [], [unmet.FaultLine("stage", "a", "rules", "w"),
                                    unmet.FaultLine("lna", "b", "spec", "w")], spec.UNMET)
     assert one.fault_misses("stage") == {"a": "w"} and one.fault_misses("lna") == {"b": "w"}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "missing"),
+    ("", "empty"),
+    ("[[item]\n", "does not parse"),
+    ("x = 1\n", "no items"),
+    ('[[item]]\nid = "a"\nuse_case = 1\nwhat = "w"\n', "lacks sow"),
+    ('[[item]]\nid = "a"\nuse_case = 1\nwhat = "w"\nsow = "s"\n[[item]]\nid = "a"\nuse_case = 1\nwhat = "w"\nsow = "s"\n',
+     "id a twice"),
+])
+def test_an_inventory_it_cannot_read_fails(tmp_path, monkeypatch, text, words):
+    p = tmp_path / "inventory.toml"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(unmet.UnmetError, match=re.escape(words)):
+        unmet.inventory(p)
+    monkeypatch.setattr(unmet, "INVENTORY", p)
+    status, out = unmet.release_check(_write(tmp_path, HEAD.format(n=0)))
+    assert status == 1 and words in out

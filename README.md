@@ -8,10 +8,11 @@ template, a hidden reference circuit and a pytest grader (`labs/`).
 Today: lab 1 (`labs/01_passive`, the passive sixth-order network against the doubly-tuned transformer) is graded
 end to end; one block goes through every sign-off step: `stage`, one cascode stage (npn13G2 CE + CB, 2.0 V)
 with the sixth-order output network of the reference paper, every inductor our own coplanar line on TopMetal2; and
-the three-stage LNA, `lna` (circuits/lna: the brief's block, Fig. 7 of the paper), is signed off at schematic level
-(issue 7: the brief's table and our rows on the `schematic` and `annotated` views at 7 corners, the Monte Carlo,
-three planted faults, the first milestone recorded in spec/lna.toml); its layout is next (its `extracted` view
-stands on the unmet list).
+the three-stage LNA, `lna` (circuits/lna: the statement of work's block, Fig. 7 of the D-band LNA paper on
+sixth-order matching networks), is measured at schematic level (the statement of work's table and our rows on the
+`schematic` and `annotated` views at 7 corners, the Monte Carlo, three planted faults). Its NF misses the 8 dB row at
+the slow HBT corner on both views, and its layout, labs 2-4 and the mixer lab are not built: all of it stands on the
+unmet list (`python -m lumnet unmet`), which CI prints whole with its count.
 
 ## The two commands
 
@@ -26,7 +27,8 @@ make signoff     # fresh machine: makes .venv (Python 3.11) and build/venv-kpex 
 make test        # the test suite, both sign-offs included (what CI runs: .ci/run)
 ```
 
-`make release` refuses while the unmet list (`spec/unmet.toml`) holds a row. `make benchmark` runs the LNA's
+`make release` refuses while the unmet list (`spec/unmet.toml`) holds a line, and when it is missing, empty or
+does not parse. `make benchmark` runs the LNA's
 sign-off on two cores (its printed times are issue 7's benchmark).
 
 The LNA on its own: `.venv/bin/python -m lumnet signoff lna`; its centring `.venv/bin/python -m lumnet centre lna
@@ -52,7 +54,7 @@ on one core. `pytest labs/01_passive/grader --submission DIR` runs the same chec
 kit holds `student/` (README with the task, template schematics and benches) and under `selfcheck/` the grader
 (`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`.
 
-Lab 1's staff copy: `labs/01_passive/grader/lab.toml` (the brief's element values, tolerances, ports, sweep; the
+Lab 1's staff copy: `labs/01_passive/grader/lab.toml` (the statement of work's element values, tolerances, ports, sweep; the
 grader reads nothing of that from a submission) and `labs/01_passive/reference/` (both networks complete and
 `REPORT.md`, the figures the grader expects, written by `python -m lumnet lab-report passive`; a test fails when it
 is stale).
@@ -67,14 +69,15 @@ Needs the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45, xs
 (a Python with the klayout module, for the kit's `run_drc.py`), and Debian's `/usr/bin/python3.11` and
 `/usr/bin/python3.13` with their `-venv` packages (`.ci/run` installs these with apt when missing; other
 interpreters: `make PY311=... PYKPEX=...`). A test that cannot find the kit or a tool is skipped with `nokit` and
-the missing path; under `CI=true` (as CI runs) it fails instead, and so does any other skip or xfail.
+the missing path; under `CI=true` (as CI runs: `.ci/run` sets it itself, so a local run of `.ci/run` fails the same
+way) it fails instead, and so does any other skip or xfail.
 
 ## Where things are
 
 | folder | what |
 |---|---|
 | `labs/01_passive/` | lab 1: `student/` (README, template `dtt.sch`, `sixth.sch`, symbols, `.ac` benches), `reference/` (hidden: complete networks, `REPORT.md`), `grader/` (`lab.toml`, the staff's data; pytest files) |
-| `spec/` | the specification tables as data: `stage.toml` (the stage's budget), `lna.toml` (the brief's LNA table, binding and stretch rows, our rows, the MC rows, the moonshot, the milestone), `unmet.toml` (THE list of binding rows not yet met, per row and view) |
+| `spec/` | the specification tables as data: `stage.toml` (the stage's budget, ours), `lna.toml` (the statement of work's LNA table with its own words in `source`, binding and stretch rows, our rows marked "ours", the MC rows, the moonshot, each row's hand analysis: a limit never changes), `inventory.toml` (every item of the statement of work, with the test that exercises it once built), `unmet.toml` (THE list: every binding figure not met, with its view, worst corner and value; every item of the inventory not built; every planted fault not caught) |
 | `circuits/tline/` | our coplanar line: `cpw.lib` (segmented RLGC subcircuits, generated), `cpw.sym`, README with the model and its limits |
 | `circuits/viastack/` | our via stack (TopMetal2 down to a device pin as series R and L): `viastack.lib` (generated), `via.sym` (a short in LVS), README with the model, the stage's stacks and the limits; `python -m lumnet viastacks stage` prints the stacks a fresh layout draws against the schematic's |
 | `circuits/pad/` | our GSG probe pad (TopMetal2 over a Metal1 shield, 50 um pitch): `pad.lib` (generated), `gsg.sym`, README with the model, its numbers and limits; drawn by `layout/pad.py` |
@@ -112,13 +115,14 @@ the missing path; under `CI=true` (as CI runs) it fails instead, and so does any
    TopMetal2 spacing cut; two nets shorted) and records which check caught each (the schematic faults through
    the table's S-parameter and DC rows at all 7 corners).
 5. Holds every figure against its row, prints one table (row, corner, view, value, limit, margin, pass) and
-   the unmet list, and fails if a miss is not on the list or a listed row is met.
+   the unmet list, and fails if a miss is not on the list, a listed row is met, or a listed figure's worst corner or
+   value is not the fresh one.
 
 ngspice runs one thread each, `LUMNET_JOBS` of them at a time (default: the cores), each in its own folder
 under `build/`.
 
 ## Packages
 
-All packages the brief names are served and used: numpy, scipy, sympy, scikit-rf (line model cross-check),
+All packages the statement of work names are served and used: numpy, scipy, sympy, scikit-rf (line model cross-check),
 spicelib, jinja2 (bench decks), pytest, matplotlib (datasheet plots); klayout-pex 0.6.12 runs in its own Python
 3.13 venv (Debian's python3.13: it needs >= 3.12 and does not install on 3.11).
