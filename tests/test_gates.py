@@ -158,8 +158,207 @@ def test_lvs_warning_alone_passes():
     assert _lvs("match.out", "match_xref.out", "warning_lvsdb.txt") == (True, [])
 
 
-def test_lvs_xref_line_missing():
-    assert lvs.read_xref("klayout printed something else\n") is None
+# a match is what the comparer says for every item, never the absence of a complaint (issue 13: "skipped" items
+# were counted as matched, and pins with one side only said 'match')
+def _xref_with(kind: str, status: str, side: str = "both") -> dict:
+    """match_xref.out (tline_bend, every pair matched) with its first `kind` item (nets, devices, pins, circuits)
+    given `status`; side 'layout' / 'schematic' keeps that side only."""
+    x = lvs.read_xref((CASES / "lvs" / "match_xref.out").read_text())
+    c = x["circuits"][0]
+    if kind == "circuits":
+        c["status"] = status
+        return x
+    item = c[kind][0]
+    item[2] = status
+    if side == "layout":
+        item[1] = None
+    elif side == "schematic":
+        item[0] = None
+    return x
+
+
+@pytest.mark.parametrize("kind", ["nets", "devices", "pins"])
+@pytest.mark.parametrize("status, says", [("skipped", "skipped by the comparer"),
+                                          ("undecided", "undecided"),
+                                          ("status 7", "unknown status 'status 7'"),
+                                          ("nomatch", None)])
+def test_lvs_item_not_a_match_fails(kind, status, says):
+    """One item of the cross-reference that is not a match, every other item matched and the log saying match."""
+    match, mism = lvs.verdict(True, _xref_with(kind, status), [], "tline_bend")
+    assert match is False and len(mism) == 1, mism
+    item = {"nets": "net a / A", "devices": "device $1/1", "pins": "pin a / A"}[kind]
+    assert item in mism[0], mism
+    assert says is None or says in mism[0], mism
+
+
+def test_lvs_ambiguous_net_fails():
+    match, mism = lvs.verdict(True, _xref_with("nets", "warning"), [], "tline_bend")
+    assert match is False and mism == ["tline_bend: net a / A: ambiguous (matched with a warning)"]
+
+
+@pytest.mark.parametrize("kind, name", [("nets", "net"), ("pins", "pin"), ("devices", "device")])
+@pytest.mark.parametrize("side", ["layout", "schematic"])
+def test_lvs_one_sided_item_fails_whatever_its_status(kind, name, side):
+    """A pin with one side only came out of KLayout with the status 'match' (length199_xref.out): unmatched."""
+    match, mism = lvs.verdict(True, _xref_with(kind, "match", side), [], "tline_bend")
+    assert match is False
+    if kind == "devices":
+        assert any(("extra in layout" if side == "layout" else "missing in layout") in m for m in mism), mism
+    else:
+        assert any(f"{name} " in m and f"unmatched ({side} only)" in m for m in mism), mism
+
+
+def test_lvs_skipped_subcircuit_and_circuit_fail():
+    x = _xref_with("circuits", "match")
+    x["circuits"][0]["subcircuits"] = [["x1", "X1", "skipped"]]
+    assert lvs.verdict(True, x, [], "tline_bend") == (
+        False, ["tline_bend: subcircuit x1 / X1: skipped by the comparer (not compared)"])
+    match, mism = lvs.verdict(True, _xref_with("circuits", "skipped"), [], "tline_bend")
+    assert match is False
+    assert mism == ["circuit tline_bend: skipped by the comparer (not compared), with no single item flagged"]
+
+
+def test_lvs_nothing_compared_fails():
+    """A top circuit with no device pair, and a cross-reference with no circuit for the top cell."""
+    x = _xref_with("circuits", "match")
+    x["circuits"][0]["devices"] = []
+    match, mism = lvs.verdict(True, x, [], "tline_bend")
+    assert match is False and mism == ["layout cell tline_bend: nothing compared - no device pair in the top circuit"]
+    x = _xref_with("circuits", "match")
+    x["circuits"][0]["layout"] = x["circuits"][0]["schematic"] = "other"
+    match, mism = lvs.verdict(True, x, [], "tline_bend")
+    assert match is False and "no circuit pair for the top cell" in mism[0]
+
+
+def test_lvs_pin_pairs_by_name():
+    """The comparer paired the layout's pin a with the schematic's B (nets swapped to follow two swapped ports):
+    the message names both pins, spelled as the .subckt line spells them."""
+    x = _xref_with("circuits", "match")
+    x["circuits"][0]["pins"] = [["a", "B", "match"], ["b", "A", "match"]]
+    match, mism = lvs.verdict(True, x, [], "tline_bend", sch_ports=["a", "b", "gnd"])
+    assert match is False
+    assert mism == ["tline_bend: pin a (layout) pairs with b (schematic)",
+                    "tline_bend: pin b (layout) pairs with a (schematic)"]
+    # the same names in another case are the same pin, as KLayout compares them
+    x["circuits"][0]["pins"] = [["A", "a", "match"], ["b", "B", "match"]]
+    assert lvs.verdict(True, x, [], "tline_bend") == (True, [])
+
+
+def test_lvs_port_order():
+    sym = ["in", "out", "vcc", "vbo", "gnd"]
+    assert lvs.port_order_messages("stage", sym, "s.spice:2", sym, "the symbol") == []
+    assert lvs.port_order_messages("stage", ["IN", "out", "vcc", "vbo", "gnd"], "s.spice:2", sym, "the symbol") == []
+    swapped = ["out", "in", "vcc", "vbo", "gnd"]
+    assert lvs.port_order_messages("stage", swapped, "s.spice:2", sym, "the symbol") == [
+        "stage: pin in (layout) pairs with out (schematic): port 1 of the .subckt line (s.spice:2) is out, where "
+        "the symbol has in",
+        "stage: pin out (layout) pairs with in (schematic): port 2 of the .subckt line (s.spice:2) is in, where "
+        "the symbol has out"]
+    extra = lvs.port_order_messages("stage", sym + ["x"], "s.spice:2", sym, "the symbol")
+    assert extra == ["stage: port 6 of the .subckt line (s.spice:2) is x, where the symbol has no pin (it has 5)"]
+    short = lvs.port_order_messages("stage", sym[:4], "s.spice:2", sym, "the symbol")
+    assert short == ["stage: pin gnd of the symbol (place 5) is not on the .subckt line (s.spice:2: 4 ports)"]
+    # the order of the port list matters even when the body is unchanged (KLayout never sees it): verdict fails
+    match, mism = lvs.verdict(True, _xref_with("circuits", "match"), [], "tline_bend",
+                              port_order=lvs.port_order_messages("tline_bend", ["b", "a", "gnd"], "t:1",
+                                                                 ["a", "b", "gnd"], "the symbol"))
+    assert match is False and mism[0].startswith("tline_bend: pin a (layout) pairs with b (schematic): port 1")
+
+
+def test_lvs_subckt_ports():
+    text = "* x\n.subckt stage in out\n+ vcc vbo gnd w=1u\nR1 in out 1k\n.ends\n"
+    assert lvs.subckt_ports(text, "stage", "s.spice") == (["in", "out", "vcc", "vbo", "gnd"], 2)
+    assert lvs.subckt_ports(".SUBCKT Stage a b params: w=1\n.ends\n", "stage") == (["a", "b"], 1)
+    with pytest.raises(lvs.LvsError, match=r"s\.spice: no '\.subckt stage'"):
+        lvs.subckt_ports(".subckt other a b\n.ends\n", "stage", "s.spice")
+
+
+def test_lvs_symbol_ports(tmp_path):
+    assert lvs.symbol_ports(ROOT / "circuits" / "stage" / "stage.sym") == ["in", "out", "vcc", "vbo", "gnd"]
+    # sim_pinnumber, not the file's order (circuits/bias/bias.sym writes vcas before vb)
+    assert lvs.symbol_ports(ROOT / "circuits" / "bias" / "bias.sym") == ["vcc", "vb", "vcas", "es", "gnd"]
+    assert lvs.block_ports("stage")[0] == ["in", "out", "vcc", "vbo", "gnd"]
+    order, why = lvs.block_ports("tline_bend")
+    assert order is None and "tline_bend: it is no block of circuits/" in why
+    with pytest.raises(lvs.LvsError, match="none.sym: the block's symbol is missing"):
+        lvs.symbol_ports(tmp_path / "none.sym")
+    (tmp_path / "nopin.sym").write_text("v {xschem version=3.4.5}\nK {type=subcircuit}\n")
+    with pytest.raises(lvs.LvsError, match="nopin.sym: no pin"):
+        lvs.symbol_ports(tmp_path / "nopin.sym")
+    (tmp_path / "half.sym").write_text("B 5 0 0 1 1 {name=a dir=inout sim_pinnumber=1}\nB 5 0 0 1 1 {name=b}\n")
+    with pytest.raises(lvs.LvsError, match="half.sym: some pins have sim_pinnumber and some not"):
+        lvs.symbol_ports(tmp_path / "half.sym")
+    (tmp_path / "twice.sym").write_text("B 5 0 0 1 1 {name=a sim_pinnumber=1}\nB 5 0 0 1 1 {name=b sim_pinnumber=1}\n")
+    with pytest.raises(lvs.LvsError, match="twice.sym: a sim_pinnumber given twice"):
+        lvs.symbol_ports(tmp_path / "twice.sym")
+
+
+def test_lvs_xref_line_missing_or_garbled():
+    with pytest.raises(lvs.LvsError, match="x.lvsdb: no LUMNET_XREF line"):
+        lvs.read_xref("klayout printed something else\n", "x.lvsdb")
+    line = (CASES / "lvs" / "match_xref.out").read_text().strip()
+    with pytest.raises(lvs.LvsError, match="x.lvsdb: the LUMNET_XREF line does not parse"):
+        lvs.read_xref(line[:-40] + "\n", "x.lvsdb")
+    with pytest.raises(lvs.LvsError, match="x.lvsdb: 2 LUMNET_XREF line"):
+        lvs.read_xref(line + "\n" + line + "\n", "x.lvsdb")
+    with pytest.raises(lvs.LvsError, match="x.lvsdb: circuit tline_bend: an item of pins is not"):
+        lvs.read_xref(line.replace('"pins": [["a", "A", "match"]', '"pins": [["a", "A"]'), "x.lvsdb")
+    with pytest.raises(lvs.LvsError, match="x.lvsdb: the .lvsdb holds no cross-reference section"):
+        lvs.read_xref("LUMNET_NO_XREF\n", "x.lvsdb")
+
+
+def _run_folder(tmp_path: Path, out: str = "match.out") -> tuple[Path, Path, Path]:
+    """A run folder as lvs.run leaves it, from the committed cases: (.lvsdb, output, schematic netlist)."""
+    d = tmp_path / "lvs"
+    d.mkdir(parents=True)
+    lvsdb, log = d / "tline_bend.lvsdb", d / "lumnet_lvs.out"
+    lvsdb.write_text("#%lvsdb-klayout\n")
+    (d / "tline_bend_extracted.cir").write_text(".subckt tline_bend a b gnd\n.ends\n")
+    log.write_text((CASES / "lvs" / out).read_text())
+    return lvsdb, log, CASES / "tline_bend.spice"
+
+
+def test_lvs_parse_missing_or_garbled_input(tmp_path):
+    """Each fails naming the file and what is missing, before any reading of the .lvsdb (no kit needed)."""
+    lvsdb, log, sch = _run_folder(tmp_path)
+    lvsdb.unlink()
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{lvsdb}: the LVS report (.lvsdb) is missing")):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+    lvsdb.write_text("")
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{lvsdb}: the LVS report (.lvsdb) is empty")):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+    lvsdb.write_text("#%lvsdb-klayout\n")
+    log.write_text((CASES / "lvs" / "noverdict.out").read_text())
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{log}: no verdict")):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+    log.write_text((CASES / "lvs" / "match.out").read_text().replace("LUMNET: res_topmetal2", "res_topmetal2"))
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{log}: signoff/lumnet.lvs did not say its res_topmetal2")):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+    log.unlink()
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{log}: the LVS output is missing")):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+
+
+def test_lvs_parse_missing_extracted_or_subckt(tmp_path):
+    lvsdb, log, sch = _run_folder(tmp_path)
+    (lvsdb.parent / "tline_bend_extracted.cir").unlink()
+    with pytest.raises(lvs.LvsError, match="tline_bend_extracted.cir: the extracted netlist is missing"):
+        lvs.parse(lvsdb, log, "tline_bend", sch)
+    lvsdb, log, _ = _run_folder(tmp_path / "b")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b gnd\n.ends\n")
+    with pytest.raises(lvs.LvsError, match=re.escape(f"{other}: no '.subckt tline_bend'")):
+        lvs.parse(lvsdb, log, "tline_bend", other)
+
+
+def test_lvs_summary_names_the_report_and_what_was_not_held():
+    r = lvs.LvsResult(gds=Path("x.gds"), cell="c", schematic=Path("x.spice"), run_dir=Path("."), match=False,
+                      mismatches=["c: net a / A: skipped by the comparer (not compared)"], extracted=Path("x.cir"),
+                      lvsdb=Path("run/x.lvsdb"), log=Path("x.log"), notes=["port order of c: why"])
+    assert r.summary() == ("LVS NO MATCH: c: net a / A: skipped by the comparer (not compared) "
+                           "[run/x.lvsdb; not held: port order of c: why]")
+    r.match, r.mismatches = True, []
+    assert r.summary() == "LVS match (0.0 s; not held: port order of c: why)"
 
 
 # --------------------------------------------------------------------------------------------- layout estimate

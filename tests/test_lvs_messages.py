@@ -8,6 +8,7 @@
   pair that differs by Nx alone, pairs that differ by nothing beyond the comparer's tolerance (just inside and just
   past the 1 % on a line's L, both ways), leftovers of two classes (never paired), ambiguous leftovers, and the
   order of the messages.
+- lvs.format_difference: the digits that tell two close values apart, ppm at the default tolerance.
 - tests/cases/lvs_messages_l199_xref.out: the cross-reference (the _XREF reader's line) of a real run in which the
   comparer leaves both devices unpaired: layout/tline.py's tline_bend (line drawn 196 um) against
   tests/cases/tline_bend_l199.spice (199 um).
@@ -41,7 +42,11 @@ def _drawn(name: str, draw) -> lvs.LvsResult:
     if draw:
         view = signoff.schematic_view("stage", folder / "view",
                                       dut_text=estimate.redrawn(view.dut.read_text(), draw))
-    gds, _ = layout.build(view.dut, folder / "layout")
+    tmp = folder / "layout_tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("TMPDIR", str(tmp))          # the kit's PCell code writes fixed names in /tmp: one folder per run
+        gds, _ = layout.build(view.dut, folder / "layout")
     lvs_sch = xschem.lvs_netlist(signoff.CIRCUITS / "stage" / "stage.sch", folder / "lvs_sch")
     return lvs.run(gds, "stage", lvs_sch, run_dir=folder / "lvs")
 
@@ -123,7 +128,7 @@ def test_pair_differing_by_nx_alone():
     assert lvs.parameter_messages(_xref(c)) == ["blk: device Q1: Nx 4 (layout) vs 5 (schematic)"]
     match, mism = lvs.verdict(False, _xref(c), [], "blk")
     assert not match and mism[0] == "blk: device Q1: Nx 4 (layout) vs 5 (schematic)"
-    assert "blk: net $1 / M: mismatch" in mism          # the nets' messages stay, after it
+    assert "blk: net $1 / M: not matched" in mism       # the nets' messages stay, after it
 
 
 def test_leftovers_paired_by_terminal_nets():
@@ -224,11 +229,13 @@ def test_parameter_messages_lead_in_every_circuit_and_the_summary():
     assert mism[:2] == ["sub: device T: L 196 (layout) vs 199 (schematic), -1.5 % (tolerance 1 %)",
                         "blk: device Q1: Nx 4 (layout) vs 5 (schematic)"]
     assert mism[2:] == ["sub: net X unmatched (schematic only)", "sub: net $9 unmatched (layout only)",
-                        "sub: pin - / X mismatch", "blk: net $1 / M: mismatch", "blk: net $2 / B1: mismatch",
-                        "blk: net $3 / E1: mismatch", "Net $9 is not matching any net"]
+                        "sub: pin X unmatched (schematic only)", "blk: net $1 / M: not matched",
+                        "blk: net $2 / B1: not matched", "blk: net $3 / E1: not matched",
+                        "Net $9 is not matching any net"]
     r = lvs.LvsResult(gds=Path("x.gds"), cell="blk", schematic=Path("x.spice"), run_dir=Path("."), match=match,
                       mismatches=mism, extracted=Path("x.cir"), lvsdb=Path("x.lvsdb"), log=Path("x.log"))
     assert r.summary().startswith("LVS NO MATCH: sub: device T: L 196 (layout) vs 199 (schematic)")
+    assert r.summary().endswith("[x.lvsdb]")             # the comparer's report is named
 
 
 def test_real_run_leftovers_paired():
@@ -242,6 +249,16 @@ def test_real_run_leftovers_paired():
     assert any("missing in layout" in m for m in mism[1:])
     # at the run's own tolerance: 2 % would take 199 um in
     assert lvs.parameter_messages(x, tol_rel=0.02) == []
+
+
+def test_format_difference_digits_and_ppm():
+    """Values that print alike at 6 digits get the digits that tell them apart; a difference under 0.1 % at the
+    default tolerance (1e-6) is given in ppm; a wider tolerance in %."""
+    assert lvs.format_difference("Nx", 4, 5) == "Nx 4 (layout) vs 5 (schematic)"
+    assert lvs.format_difference("A", 28.09, 28.09 * (1 + 1.2e-6)) == \
+        "A 28.09 (layout) vs 28.09003 (schematic), -1.2 ppm (tolerance 1 ppm)"
+    assert lvs.format_difference("L", 86.5, 86.5 * 1.015, 0.01) == \
+        "L 86.5 (layout) vs 87.7975 (schematic), -1.5 % (tolerance 1 %)"
 
 
 def test_schematic_names():

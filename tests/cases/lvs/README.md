@@ -13,3 +13,9 @@ What `lumnet/lvs.py` reads after an LVS run, cut from runs of our wrapper on the
 | `cut_xref.out` | the same for a cut line: nothing compared | the cut layout |
 | `length199_lvsdb.txt` | the comparer's messages in the `.lvsdb` (`M(E B('...'))`) | `tline_bend_l199.spice` |
 | `warning_lvsdb.txt` | written by hand: one comparer warning (`M(W ...)`), no error | |
+
+tests/test_gates.py also derives cases from these in the test itself: `match_xref.out` with one net, device, pin,
+subcircuit or circuit given another status (skipped, ambiguous, undecided, unknown) or one side only, its LUMNET_XREF
+line cut or misshapen; a run folder with the `.lvsdb` missing or empty, the output with no verdict or without our
+tolerance line. tests/test_lvs_damage.py garbles copies of a real run of the stage that it makes itself (a `.lvsdb`
+is extraction output and is not committed).
