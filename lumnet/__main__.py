@@ -56,6 +56,13 @@ def _signoff(block: str, mp: int) -> int:
     return 1 if bad else 0
 
 
+def _check_errors() -> tuple[type, ...]:
+    """The errors of a check that could not run (a tool, a file, a report section): each names what is missing."""
+    from . import drc, estimate, layout, linerules, lvs, ngspice, pex, viastack, xschem
+    return (drc.DrcError, estimate.EstimateError, layout.LayoutError, linerules.LineRulesError, lvs.LvsError,
+            ngspice.SimError, pex.PexError, viastack.ViaStackError, xschem.NetlistError)
+
+
 def format_mc(mc: dict) -> list[str]:
     """One line per view of the Monte Carlo: each stage's mirror current (mean, sigma) and the worst figures."""
     out = []
@@ -274,6 +281,9 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except (unmet.UnmetError, spec.SpecError) as e:     # a garbled list or table: one line naming the file
         print(f"error: {e}")
+        return 2
+    except _check_errors() as e:                         # a check that could not run: one line, never a pass
+        print(f"error: {type(e).__name__}: {e}")
         return 2
     except (GradeError, LabError, CentreError) as e:      # a wrong lab, folder or lab file: one line, never a traceback
         print(f"error: {e}")

@@ -87,10 +87,8 @@ class DutError(ValueError):
 
 
 def symbol_pins(block: str) -> list[str]:
-    """The block's pins in the order of its xschem symbol (sim_pinnumber)."""
-    sym = CIRCUITS / block / f"{block}.sym"
-    pins = re.findall(r"^B 5 .*\{name=(\S+).*?sim_pinnumber=(\d+)", sym.read_text(), re.M)
-    return [n for n, _ in sorted(pins, key=lambda p: int(p[1]))]
+    """The block's pins in the order of its xschem symbol (sim_pinnumber): lvs.symbol_ports, one reader for both."""
+    return lvs.symbol_ports(CIRCUITS / block / f"{block}.sym")
 
 
 def check_pins(block: str, dut: Path) -> None:
@@ -348,7 +346,8 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
         lay = fut.result()
     d, v = lay["drc"], lay["lvs"]
     rep.drc = {"errors": d.total, "by_rule": d.errors, "rules_checked": len(d.categories), "seconds": round(d.seconds, 1)}
-    rep.lvs = {"match": v.match, "mismatches": v.mismatches[:40], "seconds": round(v.seconds, 1)}
+    rep.lvs = {"match": v.match, "mismatches": v.mismatches[:40], "seconds": round(v.seconds, 1),
+               "lvsdb": str(v.lvsdb), "notes": list(v.notes)}
     rep.layout = {k: lay["sidecar"].get(k) for k in ("bbox_um", "area_mm2")} | {"gds": str(lay["gds"])}
     rep.seconds.update(lay["seconds"])
     rep.viastacks = {"layout": lay.get("viastacks", []), "errors": lay.get("viastack_errors", []),

@@ -270,3 +270,20 @@ def test_an_inventory_it_cannot_read_fails(tmp_path, monkeypatch, text, words):
     monkeypatch.setattr(unmet, "INVENTORY", p)
     status, out = unmet.release_check(_write(tmp_path, HEAD.format(n=0)))
     assert status == 1 and words in out
+
+
+def test_signoff_of_an_unknown_block_is_one_line(capsys):
+    assert main(["signoff", "nokit_block"]) == 2
+    out = capsys.readouterr().out.strip().splitlines()
+    assert len(out) == 1 and out[0].startswith("error: ") and "nokit_block.toml: no such spec table" in out[0]
+
+
+def test_a_check_that_cannot_run_is_one_line_and_exit_2(monkeypatch, capsys):
+    from lumnet import lvs, signoff
+
+    def boom(*a, **k):
+        raise lvs.LvsError("build/x/stage.lvsdb: missing")
+    monkeypatch.setattr(signoff, "run", boom)
+    assert main(["signoff", "stage"]) == 2
+    out = capsys.readouterr().out.strip().splitlines()
+    assert out == ["error: LvsError: build/x/stage.lvsdb: missing"]
