@@ -1,10 +1,21 @@
-"""Synthetic cases for lumnet/linerules.py: one line drawn with layout/tline.draw_line, then one edit per case, each
-just inside (passes) or just past (fails) a rule's limit. Run in a Python with klayout.db (kit.python_exe()):
+"""Planted cases for lumnet/linerules.py (deliberate test bugs). Each case draws the same clean layout with
+layout/tline.draw_line (no fault option: the product has no fault switch) and then edits the drawn shapes of that
+copy here, in this script: every edit below is a deliberate test bug, just inside (the rules must pass it) or just past
+(they must fail it) one term of one rule, on one line while the other line stays as drawn. Run in a Python with
+klayout.db (kit.python_exe()):
 
-    python tests/cases/linerules_cases.py <out folder>      -> one <case>.gds + <case>.json each, and an index on stdout
+    python tests/cases/linerules_cases.py lines <out folder>
+        -> one <case>.gds + <case>.json per case, and an index on stdout (LINERULES_CASES {...})
+    python tests/cases/linerules_cases.py stage <stage.gds> <stage.json> <out folder>
+        -> edited copies of a drawn stage (LINERULES_STAGE {...}): the three escapes of issue 13 on its short lines
 
-The line: centreline (0,0) -> (150,0) -> (150,100), w = 6 um (s 8, g 12), 2 um stubs: marker L = 246 um. On its first
-run the left ground strip spans y = 11 .. 23 um and the left wall runs at y = 18 um.
+The layout ("line" cell): two lines of w = 6 um (s 8, g 12), 2 um stubs, nofill over the block:
+    T1  long and bent: centreline (0,0) -> (150,0) -> (150,100), marker L = 246 um; on its first run the left
+        (+y) ground strip spans y = 11 .. 23 um and the left wall's drawn rows sit at y = 17.6 / 18.0 / 18.4 um
+        (Via1..Via4 at 18 -+ 0.4, TopVia1 at 18 -+ 0.42, TopVia2 at 18);
+    T2  short and straight: centreline (0,200) -> (13,200), marker L = 9 um (a body under the 21 um that the rules
+        used to leave unchecked: like the stage's Tser 9, Ts1 13, Ts2 16.5, Tlb 4.5 um); walls at y = 200 -+ 18.
+Left and right are taken along the direction of travel (both lines start along +x: left is +y).
 """
 from __future__ import annotations
 
@@ -21,37 +32,61 @@ from layout.tline import LAYERS, WallSpec, draw_line  # noqa: E402
 from lumnet.cpw import CrossSection  # noqa: E402
 
 CELL = "line"
-NAME = "T1"
 W = 6.0
-POINTS = [(0.0, 0.0), (150.0, 0.0), (150.0, 100.0)]
-L = 246.0
+S, G = CrossSection().s_um, CrossSection().g_um
+A = W / 2 + S                       # gap edge from the centreline (11 um)
+R_WALL = 18.0                       # wall centre from the centreline (layout/tline.py: A + 1 + 1 + (12 - 2) / 2)
+LINES = {
+    "T1": {"points": [(0.0, 0.0), (150.0, 0.0), (150.0, 100.0)], "L": 246.0, "y0": 0.0, "span": (40.0, 110.0)},
+    "T2": {"points": [(0.0, 200.0), (13.0, 200.0)], "L": 9.0, "y0": 200.0, "span": (-1.0, 14.0)},
+}
 NOFILL = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
           "TopMetal1": 126, "TopMetal2": 134}
-WALL_Y = 18.0             # left wall of the first run
-GROUND_OUT = 23.0         # outer edge of the left ground strip on the first run
-GAP_EDGE = 11.0           # inner edge of that strip (w/2 + s)
+VIA_LEVELS = ("TopVia2", "TopVia1", "Via4", "Via3", "Via2", "Via1")
+WALL_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+DBU = 0.001
 
 
 def _box(x0, y0, x1, y1) -> db.Region:
-    return db.Region(db.DBox(x0, y0, x1, y1).to_itype(0.001))
+    return db.Region(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).to_itype(DBU))
+
+
+def _level(level: str):
+    """(size, pitch) of a wall level (WallSpec)."""
+    w = WallSpec()
+    if level == "TopVia2":
+        return w.tv2_um, w.tv2_pitch_um
+    if level == "TopVia1":
+        return w.tv1_um, w.tv1_pitch_um
+    return w.via_um, w.via_pitch_um
 
 
 class Case:
-    def __init__(self, points=POINTS, **opts):
-        self.ly = db.Layout()
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(CELL)
-        self.points = [list(p) for p in points]
-        self.res = draw_line(self.top, points, CrossSection(w_um=W), **opts)
-        self.nofill = dict(NOFILL)
-        self.L = L
+    """The clean layout, drawn by draw_line; the edit methods below plant one deliberate test bug each."""
 
+    def __init__(self, ends: dict | None = None):
+        self.ly = db.Layout()
+        self.ly.dbu = DBU
+        self.top = self.ly.create_cell(CELL)
+        self.points, self.L, self.drawn = {}, {}, {}
+        for name, spec in LINES.items():
+            pts = [tuple(p) for p in spec["points"]]
+            if ends and name in ends:                       # a line drawn longer or shorter than its L_um
+                (x, y) = pts[-1]
+                dx, dy = ends[name]
+                pts[-1] = (round(x + dx, 3), round(y + dy, 3))
+            self.points[name] = [list(p) for p in pts]
+            self.L[name] = spec["L"]
+            self.drawn[name] = draw_line(self.top, pts, CrossSection(w_um=W)).res_length_um
+        self.nofill = {k: None for k in NOFILL}             # None: the block's bounding box
+        self.zones = {}
+
+    # ------------------------------------------------------------------ shape access
     def li(self, name):
         return self.ly.layer(*LAYERS[name])
 
     def region(self, name) -> db.Region:
-        r = db.Region(self.top.begin_shapes_rec(self.li(name)))
-        return r
+        return db.Region(self.top.begin_shapes_rec(self.li(name)))
 
     def replace(self, name, reg: db.Region):
         self.top.shapes(self.li(name)).clear()
@@ -63,90 +98,311 @@ class Case:
     def cut(self, name, reg: db.Region):
         self.replace(name, self.region(name).merged() - reg)
 
-    def drop_vias(self, level: str, first: int, count: int):
-        """Remove `count` consecutive via positions (every row) of `level` on the left wall of the first run,
-        starting with the `first`-th position at x >= 60 um."""
-        vias = self.region(level)
-        xs = sorted({round(p.bbox().center().x * 0.001, 3) for p in vias.each()
-                     if abs(p.bbox().center().y * 0.001 - WALL_Y) < 1.0 and p.bbox().center().x * 0.001 >= 60.0})
-        gone = xs[first:first + count]
-        keep = db.Region()
-        for p in vias.each():
+    # ------------------------------------------------------------------ edits (deliberate test bugs)
+    def wall_vias(self, line: str, level: str, side: int = +1):
+        """(x of each via column, the via boxes) of one level on one wall of a line's first run."""
+        y = LINES[line]["y0"] + side * R_WALL
+        x0, x1 = LINES[line]["span"] if line == "T2" else (2.0, 147.5)
+        cols = {}
+        for p in self.region(level).each():
             c = p.bbox().center()
-            if abs(c.y * 0.001 - WALL_Y) < 1.0 and round(c.x * 0.001, 3) in gone:
+            cx, cy = c.x * DBU, c.y * DBU
+            if abs(cy - y) < 1.0 and x0 <= cx <= x1:
+                cols.setdefault(round(cx, 3), []).append(p.bbox())
+        return dict(sorted(cols.items()))
+
+    def stretch(self, line: str, level: str, D: float, side: int = +1, at: float | None = None):
+        """Deliberate test bug: one level of one wall gets a via-free stretch of D um centre to centre (all rows):
+        the via columns after the one at x >= `at` are removed up to D, and one column is put at D."""
+        cols = self.wall_vias(line, level, side)
+        xs = list(cols)
+        at = (LINES[line]["span"][0] + 20.0) if at is None and line == "T1" else at
+        i0 = 0 if at is None else next(i for i, x in enumerate(xs) if x >= at)
+        x0 = xs[i0]
+        size, _ = _level(level)
+        gone = [x for x in xs if x0 < x <= x0 + D + size + 0.1]
+        keep = db.Region()
+        for p in self.region(level).each():
+            c = p.bbox().center()
+            if round(c.x * DBU, 3) in gone and abs(c.y * DBU - (LINES[line]["y0"] + side * R_WALL)) < 1.0:
                 continue
             keep.insert(p)
+        for b in cols[x0]:                                   # the new column at x0 + D (every row of this level)
+            keep.insert(b.moved(round(D / DBU), 0))
         self.replace(level, keep)
-        return gone
+        return x0, x0 + D
+
+    def move_wall(self, line: str, d: float, side: int = +1):
+        """Deliberate test bug: one wall of a line's first run (its vias at every level and its Metal2..TopMetal1
+        strip) moved across by d um: d < 0 towards the signal (inwards), d > 0 away from it (outwards)."""
+        y0 = LINES[line]["y0"] + side * R_WALL
+        xa, xb = LINES[line]["span"]
+        sel = _box(xa, y0 - 1.6, xb, y0 + 1.6)
+        dy = round(side * d / DBU)
+        for name in VIA_LEVELS:
+            keep = db.Region()
+            for p in self.region(name).each():
+                c = p.bbox().center()
+                if xa <= c.x * DBU <= xb and abs(c.y * DBU - y0) < 1.0:
+                    keep.insert(p.moved(0, dy))
+                else:
+                    keep.insert(p)
+            self.replace(name, keep)
+        for name in WALL_METALS:
+            m = self.region(name).merged()
+            self.replace(name, (m - sel) + (m & sel).moved(0, dy))
+
+    def move_vias(self, line: str, d: float, xa: float, xb: float, side: int = +1):
+        """Deliberate test bug: the wall's vias (every level) between x = xa and xb moved across by d um (d < 0:
+        towards the signal), the wall's metal left in place."""
+        y0 = LINES[line]["y0"] + side * R_WALL
+        dy = round(side * d / DBU)
+        for name in VIA_LEVELS:
+            keep = db.Region()
+            for p in self.region(name).each():
+                c = p.bbox().center()
+                hit = xa <= c.x * DBU <= xb and abs(c.y * DBU - y0) < 1.0
+                keep.insert(p.moved(0, dy) if hit else p)
+            self.replace(name, keep)
 
     def write(self, folder: Path, name: str) -> dict:
-        bb = self.top.bbox()
-        for lname, layer in self.nofill.items():
-            self.top.shapes(self.ly.layer(layer, 23)).insert(bb)
+        bb = self.top.bbox().to_dtype(DBU)
+        for lname, layer in NOFILL.items():
+            if lname not in self.nofill:
+                continue
+            short = self.nofill[lname] or 0.0               # a nofill short of the block's right edge by `short`
+            self.top.shapes(self.ly.layer(layer, 23)).insert(
+                db.DBox(bb.left, bb.bottom, bb.right - short, bb.top).to_itype(DBU))
         gds, side = folder / f"{name}.gds", folder / f"{name}.json"
         self.ly.write(str(gds))
-        d = bb.to_dtype(self.ly.dbu)
-        sidecar = {"cell": CELL, "bbox_um": [d.left, d.bottom, d.right, d.top],
-                   "lines": [{"name": NAME, "nets": ["a", "b"], "L_um": self.L, "W_um": W, "points_um": self.points,
-                              "drawn_marker_um": self.res.res_length_um}]}
+        lines = []
+        for n in LINES:
+            rec = {"name": n, "nets": [f"{n}_a", f"{n}_b"], "L_um": self.L[n], "W_um": W, "points_um": self.points[n],
+                   "drawn_marker_um": self.drawn[n]}
+            if n in self.zones:
+                rec["end_zones_um"], rec["end_zone_why"] = self.zones[n], "a test"
+            lines.append(rec)
+        sidecar = {"cell": CELL, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top], "lines": lines}
         side.write_text(json.dumps(sidecar, indent=1))
         return {"gds": str(gds), "sidecar": str(side)}
 
 
+def _span(line: str):
+    """The span of a line's first run that an edit covers: 30 um of T1 away from its ends and bend, T2's whole body."""
+    return (60.0, 90.0) if line == "T1" else (2.0, 11.0)
+
+
 def build(folder: Path) -> dict:
+    """Every case: {name: {"gds", "sidecar"}}. The tests (tests/test_linerules.py, LIMITS) hold what each must give."""
     folder.mkdir(parents=True, exist_ok=True)
     out = {}
-    wall = WallSpec()
 
-    out["ok"] = Case().write(folder, "ok")
+    def done(c: Case, name: str):
+        out[name] = c.write(folder, name)
 
-    # LN.xsection: the gap 0.1 um narrow (a TopMetal2 strip on the ground's inner edge) vs a strip inside the ground
-    out["gap_narrow_0p1"] = Case(narrow_gap=(50.0, 120.0, +1, 0.1)).write(folder, "gap_narrow_0p1")
-    c = Case()
-    c.add("TopMetal2", _box(50.0, GAP_EDGE, 120.0, GAP_EDGE + 0.1))
-    out["gap_exact"] = c.write(folder, "gap_exact")
-    # LN.xsection: the ground strip's outer 2.0 um gone (allowed) vs 2.1 um
-    for tag, loss in (("ground_loss_2p0", 2.0), ("ground_loss_2p1", 2.1)):
+    done(Case(), "ok")
+    tol = 0.04          # linerules.GAP_TOL_UM: the cases sit 0.005 um either side of it
+    for line in LINES:
+        y0 = LINES[line]["y0"]
+        xa, xb = _span(line)
+        for side, sgn in (("left", +1), ("right", -1)):
+            # LN.xsection gap narrowed from the ground side: a TopMetal2 strip on the ground strip's inner edge
+            for tag, w in (("in", tol - 0.005), ("past", tol + 0.005)):
+                c = Case()
+                c.add("TopMetal2", _box(xa, y0 + sgn * A, xb, y0 + sgn * (A - w)))   # deliberate test bug
+                done(c, f"{line}_gap_narrow_{side}_{tag}")
+            # LN.xsection gap widened: the ground strip's inner edge pulled back
+            for tag, w in (("in", tol - 0.005), ("past", tol + 0.005)):
+                c = Case()
+                c.cut("TopMetal2", _box(xa, y0 + sgn * A, xb, y0 + sgn * (A + w)))   # deliberate test bug
+                done(c, f"{line}_gap_wide_{side}_{tag}")
+            # LN.xsection gap narrowed from the signal side: the signal's edge widened
+            for tag, w in (("in", tol - 0.005), ("past", tol + 0.005)):
+                c = Case()
+                c.add("TopMetal2", _box(xa, y0 + sgn * W / 2, xb, y0 + sgn * (W / 2 + w)))   # deliberate test bug
+                done(c, f"{line}_signal_wide_{side}_{tag}")
+        # the issue's escape on Ts2: the gap narrowed from 8 to 5 um over the whole body (T1: over 30 um)
         c = Case()
-        c.cut("TopMetal2", _box(50.0, GROUND_OUT - loss, 120.0, GROUND_OUT + 1.0))
-        out[tag] = c.write(folder, tag)
-    # LN.xsection: a 0.1 um notch in the signal
-    c = Case()
-    c.cut("TopMetal2", _box(60.0, W / 2 - 0.1, 70.0, W / 2))
-    out["signal_notch_0p1"] = c.write(folder, "signal_notch_0p1")
-
-    # LN.walls: one level missing over 3 pitches (2 via positions in a row) vs a single missing via
-    for level in ("TopVia2", "TopVia1", "Via1"):
-        for tag, n in (("gap1", 1), ("gap3", 2)):
+        c.add("TopMetal2", _box(xa, y0 + A - 3.0, xb, y0 + A))                       # deliberate test bug
+        done(c, f"{line}_gap_5um")
+        # LN.xsection: the ground strip's outer 2.0 um gone (allowed) vs 2.1 um
+        for tag, loss in (("in", 2.0), ("past", 2.1)):
             c = Case()
-            c.drop_vias(level, 5, n)
-            out[f"walls_{level}_{tag}"] = c.write(folder, f"walls_{level}_{tag}")
-    # LN.walls: a Metal1 opening under the signal of the slot's size (allowed) vs 0.2 um larger
-    for tag, h in (("plane_hole_1p0", wall.slot_um), ("plane_hole_1p2", wall.slot_um + 0.2)):
+            c.cut("TopMetal2", _box(xa, y0 + A + G - loss, xb, y0 + A + G + 1.0))     # deliberate test bug
+            done(c, f"{line}_ground_loss_{tag}")
+        # LN.xsection: a 0.1 um notch in the signal's edge (past the 0.04 um tolerance)
         c = Case()
-        c.cut("Metal1", _box(80.0, -h / 2, 80.0 + h, h / 2))
-        out[tag] = c.write(folder, tag)
+        c.cut("TopMetal2", _box(xa, y0 + W / 2 - 0.1, xa + 5.0, y0 + W / 2))          # deliberate test bug
+        done(c, f"{line}_signal_notch")
+        # LN.walls stitch, one level of the left wall only, the others whole: a stretch 0.01 um past / inside
+        # WALL_GAP_PITCHES (2.5) pitches, centre to centre
+        for level in VIA_LEVELS:
+            _, pitch = _level(level)
+            for tag, dD in (("in", -0.01), ("past", +0.01)):
+                c = Case()
+                c.stretch(line, level, 2.5 * pitch + dD)                                # deliberate test bug
+                done(c, f"{line}_walls_{level}_{tag}")
+        # the issue's escape on Ts2: no wall via at any level on either wall (T1: over its first run)
+        c = Case()
+        for level in VIA_LEVELS:
+            for sgn in (+1, -1):
+                cols = c.wall_vias(line, level, sgn)
+                gone = db.Region()
+                for bs in cols.values():
+                    for b in bs:
+                        gone.insert(b)
+                c.replace(level, c.region(level) - gone)                                # deliberate test bug
+        done(c, f"{line}_walls_none")
+        # LN.walls place: the left wall moved across (inwards d < 0, outwards d > 0)
+        for tag, d in (("in_0p45", -0.45), ("in_0p55", -0.55), ("in_2", -2.0),
+                       ("out_0p45", 0.45), ("out_0p55", 0.55), ("out_1p25", 1.25), ("out_1p35", 1.35),
+                       ("out_2", 2.0)):
+            c = Case()
+            c.move_wall(line, d)                                                        # deliberate test bug
+            done(c, f"{line}_wall_{tag}")
+        # LN.walls plane: a Metal1 opening under the signal of the slot's size (allowed) vs 0.2 um larger
+        for tag, h in (("in", WallSpec().slot_um), ("past", WallSpec().slot_um + 0.2)):
+            c = Case()
+            xm = (xa + xb) / 2
+            c.cut("Metal1", _box(xm, y0 - h / 2, xm + h, y0 + h / 2))                   # deliberate test bug
+            done(c, f"{line}_plane_hole_{tag}")
+        # LN.marker: the marker split in two by a 1 um gap in the middle of the body
+        c = Case()
+        xm = (xa + xb) / 2
+        c.cut("TopMetal2.res", _box(xm - 0.5, y0 - 10.0, xm + 0.5, y0 + 10.0))         # deliberate test bug
+        done(c, f"{line}_marker_split")
+        # LN.length: the whole line drawn short / long of its L_um (the sidecar records the drawn centreline)
+        for tag, dl in (("short_in", -0.005), ("short_past", -0.02), ("long_in", 0.005), ("long_past", 0.02)):
+            end = (0.0, dl) if line == "T1" else (dl, 0.0)
+            done(Case(ends={line: end}), f"{line}_length_{tag}")                        # deliberate test bug
+        # LN.length (and LN.marker): the marker alone cut short at the line's end
+        for tag, dl in (("in", 0.005), ("past", 0.02)):
+            c = Case()
+            ex, ey = LINES[line]["points"][-1]
+            if line == "T1":        # its end runs +y: the marker ends at y = 100 - 2 (stub)
+                c.cut("TopMetal2.res", _box(ex - 5.0, ey - 2.0 - dl, ex + 5.0, ey))     # deliberate test bug
+            else:
+                c.cut("TopMetal2.res", _box(ex - 2.0 - dl, ey - 5.0, ex, ey + 5.0))     # deliberate test bug
+            done(c, f"{line}_marker_short_{tag}")
+        # the declared end zones: one that leaves body to check, and two that together cover the whole body
+        c = Case()
+        c.zones[line] = [4.0, None]
+        done(c, f"{line}_zone_start_4")
+        c = Case()
+        if line == "T2":        # 4.5 + 5 um of a 9 um body
+            c.zones[line] = [4.5, 5.0]
+            done(c, f"{line}_zones_cover")
+        else:                   # longer than the cross-section's half-width W/2 + s + g = 23 um
+            c.zones[line] = [23.5, None]
+            done(c, f"{line}_zone_over_half")
 
-    # LN.marker: the marker split in two (5 um gap) vs one piece (ok); a marker piece of no line
-    out["marker_split"] = Case(marker_gap=(100.0, 5.0)).write(folder, "marker_split")
+    # the greatest value a message reports, on unequal inputs in both orders: two Via2 stretches on T1's left wall
+    # (2.41 and 3.21 um), and two spans of its wall's vias moved inwards (0.6 and 1.0 um): the message names the
+    # longer stretch and the nearer via whichever comes first along the line
+    for tag, first, second in (("ab", 2.41, 3.21), ("ba", 3.21, 2.41)):
+        c = Case()
+        c.stretch("T1", "Via2", first, at=50.0)                                         # deliberate test bug
+        c.stretch("T1", "Via2", second, at=80.0)                                        # deliberate test bug
+        done(c, f"T1_walls_two_stretches_{tag}")
+    for tag, first, second in (("ab", -0.6, -1.0), ("ba", -1.0, -0.6)):
+        c = Case()
+        c.move_vias("T1", first, 50.0, 60.0)                                            # deliberate test bug
+        c.move_vias("T1", second, 80.0, 90.0)                                           # deliberate test bug
+        done(c, f"T1_wall_two_moves_{tag}")
+
+    # LN.marker: a marker piece of no line
     c = Case()
-    c.add("TopMetal2.res", _box(60.0, 40.0, 70.0, 47.0))
-    out["marker_orphan"] = c.write(folder, "marker_orphan")
-
-    # LN.length: drawn 0.015 um long (past 0.01) vs 0.005 um long, the sidecar's L_um 246 both times
-    for tag, dl in (("length_long_0p015", 0.015), ("length_long_0p005", 0.005)):
-        c = Case(points=[(0.0, 0.0), (150.0, 0.0), (150.0, 100.0 + dl)])
-        out[tag] = c.write(folder, tag)
-
-    # LN.nofill: Metal3's nofill missing vs all present (ok)
+    c.add("TopMetal2.res", _box(60.0, 40.0, 70.0, 47.0))                                # deliberate test bug
+    done(c, "marker_orphan")
+    # LN.nofill: one layer's nofill short of the block by 0.01 um while the others cover; one layer's missing
     c = Case()
-    del c.nofill["Metal3"]
-    out["nofill_no_metal3"] = c.write(folder, "nofill_no_metal3")
+    c.nofill["Metal3"] = 0.01                                                           # deliberate test bug
+    done(c, "nofill_metal3_short")
+    c = Case()
+    c.nofill["TopMetal1"] = 0.01                                                        # deliberate test bug
+    done(c, "nofill_topmetal1_short")
+    c = Case()
+    del c.nofill["Metal3"]                                                              # deliberate test bug
+    done(c, "nofill_no_metal3")
+    # input that the rules cannot read: a layer they need gone from the cell
+    c = Case()
+    c.replace("Via3", db.Region())                                                      # deliberate test bug
+    done(c, "no_via3_layer")
+    return out
+
+
+# ============================================================================================ stage copies
+def _stage_line(side: dict, name: str) -> dict:
+    return next(ln for ln in side["lines"] if ln["name"] == name)
+
+
+def _body_box(ln: dict, lo: float, hi: float, sign: int, stub: float = 2.0) -> db.DBox:
+    """The box between offsets lo and hi (um from the centreline) on one side of a straight horizontal line's body."""
+    (x0, y), (x1, _) = ln["points_um"][0], ln["points_um"][-1]
+    xa, xb = min(x0, x1) + stub, max(x0, x1) - stub
+    s = sign if x1 > x0 else -sign                      # left of +x travel is +y
+    return db.DBox(xa, y + s * lo, xb, y + s * hi)
+
+
+def stage(gds: Path, sidef: Path, folder: Path) -> dict:
+    """Edited copies of a drawn stage (deliberate test bugs), the escapes of issue 13 on its short lines:
+    Ts2 with no wall via at any level on either wall, Ts2's left gap narrowed from 8 to 5 um over its body, Tlb's
+    right wall (its only one: its left side lies in Tl2's gaps) moved 2 um towards the signal."""
+    folder.mkdir(parents=True, exist_ok=True)
+    side = json.loads(Path(sidef).read_text())
+    out = {}
+    for name in ("ts2_no_wall_vias", "ts2_gap_5um", "tlb_wall_in_2"):
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell(side["cell"])
+        top.flatten(True)
+
+        def li(n):
+            return ly.layer(*LAYERS[n])
+
+        if name == "ts2_no_wall_vias":
+            ln = _stage_line(side, "Ts2")
+            for sign in (+1, -1):
+                box = db.Region(_body_box(ln, R_WALL - 1.5, R_WALL + 1.5, sign, stub=0.0).to_itype(ly.dbu))
+                for level in VIA_LEVELS:
+                    r = db.Region(top.shapes(li(level)))
+                    top.shapes(li(level)).clear()
+                    top.shapes(li(level)).insert(r.not_interacting(box))                   # deliberate test bug
+            at = _body_box(ln, R_WALL - 1.5, R_WALL + 1.5, +1, stub=0.0)
+        elif name == "ts2_gap_5um":
+            ln = _stage_line(side, "Ts2")
+            at = _body_box(ln, A - 3.0, A, -1)      # right of +x travel: below; Ts2's other side meets Tl2's gaps
+            top.shapes(li("TopMetal2")).insert(at.to_itype(ly.dbu))                          # deliberate test bug
+        else:
+            ln = _stage_line(side, "Tlb")
+            sel = _body_box(ln, R_WALL - 1.6, R_WALL + 1.6, -1, stub=0.0)
+            box = db.Region(sel.to_itype(ly.dbu))
+            (x0, _), (x1, _) = ln["points_um"][0], ln["points_um"][-1]
+            dy = round((2.0 if x1 > x0 else -2.0) / ly.dbu)        # the right (-y) wall 2 um towards the signal
+            for level in VIA_LEVELS + WALL_METALS:
+                r = db.Region(top.shapes(li(level)))
+                if level in VIA_LEVELS:
+                    moved = r.inside(box)
+                    rest = r - moved
+                else:
+                    moved = r & box
+                    rest = r - box
+                top.shapes(li(level)).clear()
+                top.shapes(li(level)).insert(rest)
+                top.shapes(li(level)).insert(moved.moved(0, dy))                          # deliberate test bug
+            at = sel
+        path = folder / f"{name}.gds"
+        ly.write(str(path))
+        out[name] = {"gds": str(path), "line": ln["name"], "at_um": [at.left, at.bottom, at.right, at.top]}
     return out
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: linerules_cases.py <out folder>", file=sys.stderr)
+    if len(sys.argv) == 3 and sys.argv[1] == "lines":
+        print("LINERULES_CASES " + json.dumps(build(Path(sys.argv[2]))))
+    elif len(sys.argv) == 5 and sys.argv[1] == "stage":
+        print("LINERULES_STAGE " + json.dumps(stage(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
+    else:
+        print("usage: linerules_cases.py lines <out folder> | stage <stage.gds> <stage.json> <out folder>",
+              file=sys.stderr)
         sys.exit(2)
-    print("LINERULES_CASES " + json.dumps(build(Path(sys.argv[1]))))
