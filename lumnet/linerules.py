@@ -17,9 +17,12 @@ W_um, L_um, points_um = the centreline, stubs included):
                  ground  TopMetal2 from W/2 + s + GAP_TOL_UM out to W/2 + s + g - GROUND_LOSS_MAX_UM.
     LN.walls     on each side, at every level (TopVia2, TopVia1, Via4 .. Via1), over the whole body:
                  stitch     no stretch of the wall with no via longer than WALL_GAP_PITCHES of that level's pitch
-                            (centre to centre; layout/tline.py WallSpec), counting only the vias at the wall's place;
-                 place      every via of the level between the signal edge and the ground strip's outer edge lies
-                            where the model's wall is (WALL_POS_TOL_UM, below), or on another line's wall;
+                            (centre to centre; layout/tline.py WallSpec), counting only the vias at the wall's place:
+                            centres within WALL_POS_TOL_UM of one of the level's drawn rows (a via of another line's
+                            wall crossing ours counts where it lies in our wall's 3 um strip);
+                 place      no via of the level nearer the signal than WALL_POS_TOL_UM inside its drawn inner row:
+                            none under the gap, none between the gap edge and the wall (unless on another line's
+                            wall crossing ours);
                  plane      the Metal1 plane under the cross-section, with no opening larger than the slot width
                             (WallSpec.slot_um) besides the lines' own slots.
     LN.length    the marker's length (area / width of each piece, the centreline of a Manhattan path) is the sidecar's
@@ -44,20 +47,26 @@ Result.notes and Result.coverage says, per line and side, how many um of each te
 Limits and why:
 - GAP_TOL_UM 0.04 um (8 steps of the 5 nm grid): a gap off by 0.04 um on both sides moves Z0 by 0.16-0.18 % at
   140 GHz (lumnet.cpw, w = 10 / 6 / 4 um), less than LVS's own 1 % tolerance on W moves it (0.21-0.34 %); one side
-  only moves it by half that. The signal edges take the same tolerance (W within 0.08 um: inside LVS's 1 %).
+  only moves it by half that. The signal's edges take the same tolerance, as the gap's inner edges; W itself is held
+  by LVS (1 %, signoff/lumnet.lvs).
 - GROUND_LOSS_MAX_UM 2 um: the outer 2 um of a ground strip may be missing (a strip shared with a line beside ours is
   narrower, 10.27 um in the stage). g 12 -> 10 um raises Z0 by 0.23 % (w = 6) / 0.28 % (w = 10) at 140 GHz.
 - WALL_GAP_PITCHES 2.5: the wall is drawn at one pitch; one via position missing leaves 2 pitches (passes), two in a
   row 3 pitches (fails): 2.0 um at Via1..Via4 (pitch 0.8), 2.5 um at TopVia1 (1.0), 5.0 um at TopVia2 (2.0).
 - WALL_POS_TOL_UM 0.5 um: the model takes the lower region closed by the walls, their inner faces 5.5 um behind the
-  gap edge (layout/tline.py: wall centred 7 um behind the gap edge, 3 um wide; circuits/tline/README.md, Limits,
-  walls): the field there has fallen to exp(-pi 5.5/9.73) = 0.17 of its aperture value and the faces' energy is
-  exp(-2 pi 5.5/9.73) = 0.03 of that region's share, which is why the walls are left out of the closed form. A wall
-  0.5 um closer raises that energy by exp(2 pi 0.5/9.73) = 1.38 (0.03 -> 0.04: the README's "well below 1 % of C"
-  still holds), 1 um closer by 1.9. Outwards the same 0.5 um keeps the wall's outer face (8.5 + 0.5 um behind the
-  gap edge) under the part of the ground strip that is always there (g - GROUND_LOSS_MAX_UM = 10 um). Each level's
-  vias must have their centres within 0.5 um of that level's drawn rows (Via1..Via4 at 7 +- 0.4 um behind the gap
-  edge, TopVia1 at 7 +- 0.42, TopVia2 at 7), so a wall moved more than 0.5 um either way fails at every level.
+  gap edge (layout/tline.py: the wall centred 7 um behind the gap edge, 3 um wide, its via rows 7 -+ 0.4 um at
+  Via1..Via4, 7 -+ 0.42 at TopVia1, 7 at TopVia2; circuits/tline/README.md, Limits, walls): the field there has
+  fallen to exp(-pi 5.5/9.73) = 0.17 of its aperture value and the faces' energy is exp(-2 pi 5.5/9.73) = 0.03 of
+  that region's share, which is why the walls are left out of the closed form. Inwards, a via 0.5 um nearer the
+  signal than its level's inner row raises that energy by exp(2 pi 0.5/9.73) = 1.38 (0.03 -> 0.04: the README's
+  "well below 1 % of C" still holds); 1 um by 1.9: a wall moved inwards by more than 0.5 um fails at every level.
+  Outwards nothing in the model changes until the wall leaves the part of the ground strip that is always there
+  (g - GROUND_LOSS_MAX_UM = 10 um; the outer face is at 8.5 um: 1.5 um of room); the stitch term counts only vias
+  within 0.5 um of a drawn row, so a level fails once none of its vias is left there: a wall moved outwards past
+  0.5 um at TopVia2 (one row), past 1.3 um at Via1..Via4 and 1.34 um at TopVia1 (two rows 0.8 / 0.84 um apart), each
+  before the 1.5 um. Vias farther out than the wall (a cap's ground ring beside a line) are no fault: the wall closes
+  the region before them. Either row of a two-row level counts (the stage keeps one TopVia1 row where its via
+  spacing wants it).
 - LENGTH_TOL_UM 0.01 um: two steps of the 5 nm grid (a marker end each); 1e-4 of a 100 um line's phase.
 - LN.nofill: no tolerance (the block is covered or not).
 
@@ -158,11 +167,12 @@ class Result:
 
 
 # ============================================================================================ input
-def read_sidecar(path: str | Path) -> dict:
-    """The layout's JSON sidecar; LineRulesError naming the file (and line) when it is missing or not JSON."""
+def read_sidecar(path: str | Path, what: str = "sidecar") -> dict:
+    """The layout's JSON sidecar (or another JSON input, `what`); LineRulesError naming the file (and line) when it
+    is missing or not JSON."""
     path = Path(path)
     if not path.is_file():
-        raise LineRulesError(f"{path}: sidecar not found")
+        raise LineRulesError(f"{path}: {what} not found")
     try:
         text = path.read_text()
         return json.loads(text)
@@ -612,6 +622,9 @@ def rule_xsection(res: Result, lay: Layers, lines: list[Line]) -> None:
         cov = ln.coverage
         core = ln.lay.path(ln.body, ln.W - 2 * tol)
         cov["signal_um"] = _band_len(lay, core, ln.W - 2 * tol)
+        if core.is_empty():
+            res.add("LN.xsection", f"line {ln.name}: its signal cannot be checked: W = {ln.W:g} um leaves no band "
+                                   f"inside the {tol:g} um tolerance at each edge ({ln.where_in_sidecar})")
         for p in (core - tm2).each():
             across, along = ln.across_along(p.bbox())
             res.add("LN.xsection", f"line {ln.name}: signal TopMetal2 missing over {along:.2f} um at "
@@ -621,6 +634,8 @@ def rule_xsection(res: Result, lay: Layers, lines: list[Line]) -> None:
         for side, sign in SIDES:
             gap = ln.side_band(ln.W / 2 + tol, ln.a - tol, sign)
             cov["gap_um"][side] = _band_len(lay, gap, ln.s - 2 * tol)
+            if gap.is_empty():
+                res.add("LN.xsection", f"line {ln.name}: its {side} gap cannot be checked (no probe along its body)")
             for p in (gap & tm2).each():
                 near, far = ln.offsets(p.bbox())
                 _, along = ln.across_along(p.bbox())
@@ -828,7 +843,7 @@ def main(argv=None) -> int:
                     help="JSON file {line name: L um} that LVS extracted (optional)")
     args = ap.parse_args(argv)
     try:
-        lvs_L = read_sidecar(args.lvs_L) if args.lvs_L else None
+        lvs_L = read_sidecar(args.lvs_L, "LVS lengths") if args.lvs_L else None
         res = check(args.gds, args.cell, args.sidecar, lvs_L)
     except LineRulesError as exc:
         print(f"linerules: error: {exc}", file=sys.stderr)

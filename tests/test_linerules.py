@@ -1,14 +1,16 @@
-"""Our line and ground rules (lumnet/linerules.py, issue 8): the clean stage passes every rule with the kit DRC still
-clean; each line-rule fault the stage generator plants (gap_narrow, wall_cut, marker_split) keeps the kit DRC clean and
-LVS matching, and is caught by its rule; and per rule a synthetic line (tests/cases/linerules_cases.py) just past its
-limit fails and just inside passes. The command line exits 0 / 1 / 2 with one message on bad input."""
+"""Our line and ground rules (lumnet/linerules.py, issues 8 and 13) on the stage: the clean stage passes every rule
+with every one of its 9 lines checked over its whole body (the short ones too: Tser, Ts1, Ts2, Tlb), the kit DRC
+still clean; each line-rule fault variant of the stage (gap_narrow, wall_cut, marker_split) keeps the kit DRC clean
+and LVS matching and is caught by its rule on its line; and the three escapes that issue 13 found on the short lines
+(every wall via of Ts2 gone, Ts2's gap narrowed from 8 to 5 um, Tlb's wall moved 2 um inwards), planted as edits of a
+copy of the drawn stage (tests/cases/linerules_cases.py stage), are caught. The single items at each limit, the
+garbled inputs and the command line: tests/test_linerules_edges.py."""
 from __future__ import annotations
 
 import json
+import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
@@ -20,6 +22,8 @@ CASES = ROOT / "tests" / "cases"
 # each planted fault and the rules that must catch it (and no other rule)
 FAULT_RULES = {"gap_narrow": {"LN.xsection"}, "wall_cut": {"LN.walls"}, "marker_split": {"LN.marker", "LN.length"}}
 VARIANTS = ("clean",) + tuple(FAULT_RULES)
+STAGE_LINES = ("Te", "Tser", "Tsh", "Tla", "Ts1", "Ts2", "Tlb", "Tl1", "Tl2")
+SHORT = ("Tser", "Ts1", "Ts2", "Tlb")         # bodies of 9, 13, 16.5, 4.5 um: the rules used to leave them out
 
 
 # ============================================================================================ the stage
@@ -48,10 +52,52 @@ def _stage_check(stage, variant, lvs_L=None):
     return linerules.check(gds, "stage", side, lvs_L)
 
 
-def test_clean_stage_passes_every_rule(stage):
-    res = _stage_check(stage, "clean")
-    assert res.clean, "\n".join(res.messages)
-    assert set(res.lines) == {ln["name"] for ln in stage["clean"][1]["lines"]}
+@pytest.fixture(scope="module")
+def clean(stage):
+    return _stage_check(stage, "clean")
+
+
+def _new(res, clean):
+    """The messages of a planted copy that the clean stage does not give (word for word)."""
+    return [m for m in res.messages if m not in set(clean.messages)]
+
+
+def _kind(m: str) -> str:
+    """A message with its numbers taken out: what fails where (rule, line, side, term, level), not by how much."""
+    return re.sub(r"-?\d+(\.\d+)?", "#", m)
+
+
+def _new_kinds(res, clean):
+    """The messages of a planted copy of a kind the clean stage does not give (a fault variant redraws the stage:
+    the clean stage's own findings may move or change their numbers, they are not new)."""
+    kinds = {_kind(m) for m in clean.messages}
+    return [m for m in res.messages if _kind(m) not in kinds]
+
+
+def test_clean_stage_passes_every_rule(clean, stage):
+    assert set(clean.lines) == {ln["name"] for ln in stage["clean"][1]["lines"]} == set(STAGE_LINES)
+    assert clean.clean, "\n".join(clean.messages)
+
+
+def test_clean_stage_every_line_checked_over_its_body(clean, stage):
+    """No line is skipped: the signal and both gaps of each line are checked over its whole body; its ground strips and
+    walls over the body less what a neighbour's band or a declared zone takes (each said in a note), and a side left
+    out over the whole body is a violation naming the line (never a silent skip)."""
+    for ln in stage["clean"][1]["lines"]:
+        name, body = ln["name"], ln["L_um"]
+        cov = clean.coverage[name]
+        assert cov["body_um"] == pytest.approx(body) and cov["signal_um"] == pytest.approx(body, abs=1e-3), cov
+        for side in ("left", "right"):
+            assert cov["gap_um"][side] > 0, (name, cov)
+            if cov["ground_um"][side] == 0:
+                assert any(m.startswith(f"LN.xsection: line {name}: its {side} ground strip cannot be checked")
+                           for m in clean.messages), (name, side, clean.messages)
+            if any(v == 0 for v in cov["walls_um"][side].values()):
+                assert any(m.startswith(f"LN.walls: line {name} {side} wall:") and "cannot be checked" in m
+                           for m in clean.messages), (name, side, clean.messages)
+    for name in SHORT:
+        assert not any(f"line {name} not checked" in n for n in clean.notes), clean.notes
+        assert sum(clean.coverage[name]["ground_um"].values()) > 0, clean.coverage[name]
 
 
 def test_kit_drc_clean_with_nofill_and_every_fault(stage_drc):
@@ -60,29 +106,33 @@ def test_kit_drc_clean_with_nofill_and_every_fault(stage_drc):
 
 
 @pytest.mark.parametrize("fault", list(FAULT_RULES))
-def test_fault_caught_by_its_rule(stage, fault):
+def test_fault_caught_by_its_rule(stage, clean, fault):
     gds, side = stage[fault]
     res = _stage_check(stage, fault)
-    assert set(res.errors) == FAULT_RULES[fault], "\n".join(res.messages)
     line = side["fault_line"]
-    assert all(f"line {line}" in m for m in res.messages), res.messages
+    new = _new(res, clean)
+    for rule in FAULT_RULES[fault]:
+        assert any(m.startswith(rule) and f"line {line}" in m for m in new), (rule, new)
+    kinds = _new_kinds(res, clean)
+    assert {m.split(":")[0] for m in kinds} == FAULT_RULES[fault], kinds
+    assert all(f"line {line}" in m for m in kinds), kinds
     x0, y0, x1, y1 = side["fault_at_um"]
     assert x1 > x0 and y1 > y0
 
 
-def test_gap_narrow_measures_the_gap(stage):
-    res = _stage_check(stage, "gap_narrow")
-    assert "gap 5.00 um, wanted gap s = 8 um" in res.messages[0], res.messages
+def test_gap_narrow_measures_the_gap(stage, clean):
+    new = _new(_stage_check(stage, "gap_narrow"), clean)
+    assert any("gap 5.000 um, wanted s = 8 um +- 0.04" in m for m in new), new
 
 
-def test_wall_cut_misses_every_level_on_both_walls(stage):
-    res = _stage_check(stage, "wall_cut")
+def test_wall_cut_misses_every_level_on_both_walls(stage, clean):
+    new = _new(_stage_check(stage, "wall_cut"), clean)
     for side in ("left", "right"):
         for level in linerules.WALL_LEVELS:
-            assert any(f"{side} wall" in m and f"no {level} " in m for m in res.messages), (side, level)
+            assert any(f"{side} wall" in m and f"no {level} at the wall's place" in m for m in new), (side, level)
 
 
-def test_marker_split_fools_lvs_not_the_rules(stage):
+def test_marker_split_fools_lvs_not_the_rules(stage, clean):
     """LVS joins the two marker pieces in series and extracts the schematic's L: it matches. The rules see the
     signal drawn 25 % longer than the marker, also with the LVS L given."""
     nokit(kit.LVS_DECK, tools=("klayout", "xschem"), python=True)
@@ -100,102 +150,47 @@ def test_marker_split_fools_lvs_not_the_rules(stage):
         res.messages
 
 
-# ============================================================================================ synthetic cases
+# ============================================================================================ issue 13's escapes
 @pytest.fixture(scope="module")
-def cases():
-    nokit(python=True)
-    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), str(OUT / "cases")], cwd=ROOT,
-                       env=kit.env(), capture_output=True, text=True, timeout=300)
+def escapes(stage):
+    """Edited copies of the clean stage (deliberate test bugs, tests/cases/linerules_cases.py stage)."""
+    gds, _ = stage["clean"]
+    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), "stage", str(gds),
+                        str(gds.with_suffix(".json")), str(OUT / "escapes")], cwd=ROOT, env=kit.env(),
+                       capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stderr
-    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("LINERULES_CASES "))
-    return json.loads(line[len("LINERULES_CASES "):])
+    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("LINERULES_STAGE "))
+    return json.loads(line[len("LINERULES_STAGE "):])
 
 
-def _check(cases, name, lvs_L=None):
-    c = cases[name]
-    return linerules.check(c["gds"], "line", json.loads(Path(c["sidecar"]).read_text()), lvs_L)
+def _escape(stage, clean, escapes, name, also=()):
+    """The new messages of an edited copy: each names the edited line (or one of `also`)."""
+    e = escapes[name]
+    res = linerules.check(e["gds"], "stage", stage["clean"][1])
+    new = _new(res, clean)
+    assert new, f"{name}: caught by no rule"
+    assert all(any(f"line {n}" in m for n in (e["line"],) + also) for m in new), new
+    return new
 
 
-def test_synthetic_line_passes(cases):
-    res = _check(cases, "ok")
-    assert res.clean, res.messages
-    assert not res.notes
+def test_escape_ts2_wall_vias_removed_at_every_level(stage, clean, escapes):
+    # Tl2's left wall crosses Ts2's left wall strip at x = 176.35 um: the edit takes its vias there too
+    new = _escape(stage, clean, escapes, "ts2_no_wall_vias", also=("Tl2",))
+    for side in ("left", "right"):
+        for level in linerules.WALL_LEVELS:
+            assert any(m.startswith(f"LN.walls: line Ts2 {side} wall: no {level} at the wall's place") for m in new), \
+                (side, level, new)
 
 
-# (case, the rule that must fire or None for a pass)
-LIMITS = [
-    ("gap_narrow_0p1", "LN.xsection"), ("gap_exact", None),
-    ("ground_loss_2p1", "LN.xsection"), ("ground_loss_2p0", None),
-    ("signal_notch_0p1", "LN.xsection"),
-    ("walls_TopVia2_gap3", "LN.walls"), ("walls_TopVia2_gap1", None),
-    ("walls_TopVia1_gap3", "LN.walls"), ("walls_TopVia1_gap1", None),
-    ("walls_Via1_gap3", "LN.walls"), ("walls_Via1_gap1", None),
-    ("plane_hole_1p2", "LN.walls"), ("plane_hole_1p0", None),
-    ("marker_split", "LN.marker"), ("marker_orphan", "LN.marker"),
-    ("length_long_0p015", "LN.length"), ("length_long_0p005", None),
-    ("nofill_no_metal3", "LN.nofill"),
-]
+def test_escape_ts2_gap_narrowed_to_5um(stage, clean, escapes):
+    new = _escape(stage, clean, escapes, "ts2_gap_5um")
+    assert len(new) == 1 and new[0].startswith("LN.xsection: line Ts2: TopMetal2 in the right gap") and \
+        "gap 5.000 um, wanted s = 8 um +- 0.04" in new[0], new
 
 
-@pytest.mark.parametrize("name,rule", LIMITS)
-def test_limit(cases, name, rule):
-    res = _check(cases, name)
-    if rule is None:
-        assert res.clean, res.messages
-    else:
-        assert rule in res.errors, res.messages
-        assert set(res.errors) <= {rule, "LN.length"}, res.messages   # a split marker is short too
-
-
-def test_messages_name_rule_line_place_and_values(cases):
-    m = _check(cases, "gap_narrow_0p1").messages
-    assert m == ["LN.xsection: line T1: TopMetal2 in the gap over 70.00 um at (50.00, 10.90)-(120.00, 11.00) um: "
-                 "gap 7.90 um, wanted gap s = 8 um (W = 6 um)"]
-    m = _check(cases, "walls_TopVia2_gap3").messages
-    assert len(m) == 1 and "a 6.00 um stretch with no TopVia2" in m[0] and "wanted at most 5 um" in m[0], m
-
-
-def test_lvs_length_within_tolerance(cases):
-    L = 246.0
-    assert _check(cases, "ok", {"T1": L + 0.005}).clean
-    res = _check(cases, "ok", {"T1": L + 0.015})
-    assert set(res.errors) == {"LN.length"} and "LVS extracted L = 246.015 um" in res.messages[0], res.messages
-    assert set(_check(cases, "ok", {}).errors) == {"LN.length"}     # LVS gave no L for the line
-
-
-def test_declared_end_zone_capped_at_half_width(cases):
-    c = cases["ok"]
-    side = json.loads(Path(c["sidecar"]).read_text())
-    side["lines"][0]["end_zones_um"] = [20.0, None]
-    side["lines"][0]["end_zone_why"] = "a test"
-    res = linerules.check(c["gds"], "line", side)
-    assert res.clean and any("start zone 20 um (declared by the layout: a test)" in n for n in res.notes)
-    side["lines"][0]["end_zones_um"] = [23.5, None]      # W/2 + s + g = 23 um
-    res = linerules.check(c["gds"], "line", side)
-    assert set(res.errors) == {"LN.xsection"} and "longer than the cross-section's half-width" in res.messages[0]
-
-
-# ============================================================================================ command line
-def _cli(*args):
-    return subprocess.run([sys.executable, "-m", "lumnet.linerules", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-
-
-def test_cli_exit_codes(cases, tmp_path):
-    ok, bad = cases["ok"], cases["walls_Via1_gap3"]
-    p = _cli(ok["gds"], ok["sidecar"], "--cell", "line")
-    assert p.returncode == 0 and "line rules clean" in p.stdout, p.stdout + p.stderr
-    p = _cli(bad["gds"], bad["sidecar"], "--cell", "line")
-    assert p.returncode == 1 and "LN.walls: line T1 left wall" in p.stdout, p.stdout + p.stderr
-    broken = tmp_path / "broken.json"
-    broken.write_text('{\n "lines": [\n  {"name": "T1",,}\n ]\n}\n')
-    nojson = tmp_path / "nolines.json"
-    nojson.write_text('{"lines": [{"name": "T1", "W_um": 6, "L_um": 246}]}')
-    for args, says in (((tmp_path / "none.gds", ok["sidecar"]), "none.gds: GDS not found"),
-                       ((ok["gds"], tmp_path / "none.json"), "none.json: sidecar not found"),
-                       ((ok["gds"], broken), "broken.json:3:17: not valid JSON"),
-                       ((ok["gds"], nojson), "nolines.json: lines[0] (T1): 'points_um' needs at least 2 points"),
-                       ((ok["gds"], ok["sidecar"], "--cell", "stage"), "no cell 'stage' (top cells: line)")):
-        p = _cli(*args)
-        assert p.returncode == 2, (args, p.stdout, p.stderr)
-        assert says in p.stderr and "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
+def test_escape_tlb_wall_moved_2um_inwards(stage, clean, escapes):
+    new = _escape(stage, clean, escapes, "tlb_wall_in_2")
+    for level in linerules.WALL_LEVELS:
+        assert any(m.startswith(f"LN.walls: line Tlb right wall:") and f" {level} closer to the signal" in m
+                   for m in new), (level, new)
+    assert any("TopVia2 closer" in m and "centres 5.00 .. 5.00 um behind the gap edge" in m for m in new), new

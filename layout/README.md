@@ -141,3 +141,38 @@ line rules see them: DRC clean, LVS matched). Rules learned on the way to a clea
   grid missed, at the nearest allowed corner.
 - **HBT stacks** at b1 and c2 are as wide as their line, not as the device's strips, and start clear of the
   emitter plates: their plates are parasitic C on the most sensitive nodes (see circuits/stage/README.md).
+
+## Our line rules (lumnet/linerules.py): each term, its limit and why
+
+`linerules.check(gds, cell, sidecar, lvs_L_um)` holds every line of the sidecar to the line model over its **whole
+body** (the centreline between its stubs), short lines included (the stage's Tser 9, Ts1 13, Ts2 16.5, Tlb 4.5 um),
+on each side of the signal (left / right of the direction of travel):
+
+- **LN.xsection** signal TopMetal2 over the W band; gap free of TopMetal2 from the signal edge to s = 8 um, both
+  edges to **0.04 um** (a gap 0.04 um off on both sides moves Z0 by 0.16-0.18 % at 140 GHz, less than LVS's 1 % on W
+  moves it, 0.21-0.34 %); ground strip TopMetal2 from the gap edge out to g - 2 um (the outer **2 um** may be missing:
+  a shared strip, g 12 -> 10 um moves Z0 by 0.23-0.28 %).
+- **LN.walls** at every level (TopVia2, TopVia1, Via4 .. Via1), both walls: no via-free stretch longer than
+  **2.5 pitches** centre to centre (5.0 / 2.5 / 2.0 um: one via position missing passes, two in a row fail),
+  counting only the vias within **0.5 um** of the level's drawn rows (7 um behind the gap edge; -+0.4 at Via1..4,
+  -+0.42 at TopVia1); no via nearer the signal than 0.5 um inside the inner row (none under the gap). The model takes
+  the walls' inner faces 5.5 um behind the gap edge, where their energy is exp(-2 pi 5.5/9.73) = 0.03 of the
+  parallel-plate region's share; 0.5 um nearer raises it 1.38 times (1 um: 1.9). A wall moved inwards by more than
+  0.5 um fails at every level; outwards a level fails once none of its vias is within 0.5 um of a drawn row (past
+  0.5 um at TopVia2, 1.3 / 1.34 um at the two-row levels), before the wall leaves the 10 um of ground that is always
+  there (1.5 um). The Metal1 plane under the cross-section has no opening larger than the 1 um slot besides the
+  lines' own slots.
+- **LN.marker** one 134/29 piece per line, in the W + 1 um band, covering the body (all but 0.01 um).
+- **LN.length** marker length = L_um (= LVS's L when given) = the signal drawn between the stubs, to **0.01 um**
+  (two 5 nm grid steps).
+- **LN.nofill** nofill (datatype 23 on the nine filled layers) over the block's bounding box, no tolerance.
+
+Left out of the ground and wall terms only (never the signal, gap or marker): where another line's signal and gaps
+(its W + 2s band) cross our cross-section within 10.5 um (s + the wall's 2.5 um end margin) of our marker end (a tee),
+our walls 2.5 um further; and a zone that the layout declares at a line end (`end_zones_um`, `end_zone_why`: a pad
+at the end; at most W/2 + s + g). Each is printed as a note; `Result.coverage` gives the um checked per line, side and
+term. A side left out over the whole body, or declared zones covering the body, is a violation ("cannot be
+checked"), and the rules refuse to run (LineRulesError, CLI exit 2, naming the file and line) on an empty set of
+lines, a sidecar without lines or with a line they cannot read, a missing GDS, cell or layer they read. Planted cases:
+tests/cases/linerules_cases.py (edits of a clean `draw_line` copy), tests/test_linerules_edges.py and
+tests/test_linerules.py.
