@@ -317,3 +317,45 @@ def test_cli_exit_codes(cases, tmp_path):
         p = _cli(*args, *(() if "--cell" in args else ("--cell", "line")))
         assert p.returncode == 2, (args, p.stdout, p.stderr)
         assert says in p.stderr and "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
+
+
+# ============================================================================================ junctions (a tee)
+def test_tee_clean_and_what_it_leaves_out(cases):
+    """Three lines joined at a tee (tests/cases/linerules_cases.py tee): the side line's gaps cross the through
+    lines' upper ground strips near their ends, and theirs cross the side line's start: left out there, and said."""
+    res = _check(cases, "tee_ok")
+    assert res.clean, res.messages
+    assert any(n.startswith("line A: line C's signal and gaps cross the cross-section at (89.00, 3.00)-(96.50, 24.00)")
+               for n in res.notes), res.notes
+    cov = res.coverage["A"]
+    assert cov["gap_um"]["left"] == pytest.approx(94.5, abs=1e-3)       # the gap: never left out
+    assert cov["ground_um"]["left"] == pytest.approx(94.5 - 7.5, abs=1e-3)
+    assert cov["walls_um"]["left"]["TopVia2"] == pytest.approx(94.5 - 10.0, abs=1e-3)
+
+
+def test_tee_walls_left_out_only_near_the_band(cases):
+    assert _check(cases, "tee_A_walls_in").clean
+    m = _check(cases, "tee_A_walls_past").messages
+    assert _stitch([x for x in m if x.startswith("LN.walls: line A left wall")]) == set(LEVELS), m
+
+
+def test_tee_gap_checked_in_the_end_window(cases):
+    m = _check(cases, "tee_A_gap_in_window").messages
+    assert m == ["LN.xsection: line A: TopMetal2 in the left gap over 2.00 um at (86.50, 10.95)-(88.50, 10.96) um: "
+                 "gap 7.950 um, wanted s = 8 um +- 0.04 (W = 6 um)"], m
+
+
+def test_tee_ground_left_out_only_inside_the_band(cases):
+    m = _check(cases, "tee_A_ground_outside_band").messages
+    assert any(x.startswith("LN.xsection: line A: left ground strip not TopMetal2 over 2.00 um at (86.50, 11.04)")
+               and "gap 10.000 um there" in x for x in m), m
+
+
+def test_band_crossing_mid_body_is_not_left_out(cases):
+    """A line whose band crosses another in the middle of its body (farther than END_UM from its ends): the ground
+    strip and wall there fail; nothing is left out and no note says so."""
+    res = _check(cases, "tee_with_d")
+    assert any(m.startswith("LN.xsection: line A: left ground strip not TopMetal2 over 8.00 um at (39.00, 11.04)")
+               for m in res.messages), res.messages
+    assert _stitch([m for m in res.messages if m.startswith("LN.walls: line A left wall")]) == set(LEVELS)
+    assert not any(n.startswith("line A: line D's") for n in res.notes), res.notes

@@ -5,7 +5,8 @@ copy here, in this script: every edit below is a deliberate test bug, just insid
 klayout.db (kit.python_exe()):
 
     python tests/cases/linerules_cases.py lines <out folder>
-        -> one <case>.gds + <case>.json per case, and an index on stdout (LINERULES_CASES {...})
+        -> one <case>.gds + <case>.json per case (the two-line layout's and the tee's), and an index on stdout
+           (LINERULES_CASES {...})
     python tests/cases/linerules_cases.py stage <stage.gds> <stage.json> <out folder>
         -> edited copies of a drawn stage (LINERULES_STAGE {...}): the three escapes of issue 13 on its short lines
 
@@ -16,6 +17,11 @@ The layout ("line" cell): two lines of w = 6 um (s 8, g 12), 2 um stubs, nofill 
     T2  short and straight: centreline (0,200) -> (13,200), marker L = 9 um (a body under the 21 um that the rules
         used to leave unchecked: like the stage's Tser 9, Ts1 13, Ts2 16.5, Tlb 4.5 um); walls at y = 200 -+ 18.
 Left and right are taken along the direction of travel (both lines start along +x: left is +y).
+
+The tee ("line" cell too): through lines A (0,0) -> (98.5,0) and B (101.5,0) -> (160,0), side line C (100,3) ->
+(100,80), joined as layout/stage.py joins lines (signals and the junction patch kept, grounds merged and kept s from
+every signal, wall vias under the ground less 1 um); its cases edit the joined shapes at the edge of what the rules
+leave out at a junction.
 """
 from __future__ import annotations
 
@@ -331,6 +337,87 @@ def build(folder: Path) -> dict:
     return out
 
 
+# ============================================================================================ a tee
+TEE = {"A": [(0.0, 0.0), (98.5, 0.0)],            # through line, stops 1.5 um short of the tee at x = 100
+       "B": [(101.5, 0.0), (160.0, 0.0)],         # through line on the other side
+       "C": [(100.0, 3.0), (100.0, 80.0)]}        # side line, from A's and B's signal edge up
+TEE_D = [(50.0, 3.0), (50.0, 60.0)]               # a line whose band crosses A in the middle of A's body
+
+
+def tee(folder: Path, name: str, with_d: bool = False, edit=None) -> dict:
+    """A tee of three lines joined as a block joins them (layout/stage.py): each drawn by draw_line, the signals
+    (and the 3 um junction patch between A and B) kept, the ground strips merged and kept s = 8 um from every
+    signal, the wall vias kept under that ground less 1 um, the Metal1 planes merged. `edit(layers)` then plants
+    a deliberate test bug in the joined shapes ({layer name: Region})."""
+    ly = db.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(CELL)
+    lines = dict(TEE, **({"D": TEE_D} if with_d else {}))
+    raw = {n: db.Region() for n in LAYERS}
+    sig = _box(98.5, -W / 2, 101.5, W / 2)
+    recs = []
+    for n, pts in lines.items():
+        sc = ly.create_cell(f"_{n}")
+        r = draw_line(sc, pts, CrossSection(w_um=W))
+        for lname in LAYERS:
+            raw[lname].insert(sc.begin_shapes_rec(ly.layer(*LAYERS[lname])))
+        sig += db.Region(db.DPath([db.DPoint(*p) for p in pts], W).to_itype(DBU).polygon())
+        recs.append({"name": n, "nets": [f"{n}_a", f"{n}_b"], "L_um": r.res_length_um, "W_um": W,
+                     "points_um": [list(p) for p in pts]})
+        ly.delete_cell(sc.cell_index())
+    sig.merge()
+    ground = (raw["TopMetal2"] - sig.sized(round(S / DBU))).merged()
+    under = ground.sized(round(-1.0 / DBU))
+    out = {"TopMetal2": (sig + ground).merged(), "TopMetal2.res": raw["TopMetal2.res"].merged(),
+           "Metal1": raw["Metal1"].merged()}
+    for m in WALL_METALS:
+        out[m] = (raw[m] & ground).merged()
+    for v in VIA_LEVELS:
+        out[v] = raw[v].inside(under)
+    if edit is not None:
+        edit(out)
+    for lname, reg in out.items():
+        top.shapes(ly.layer(*LAYERS[lname])).insert(reg)
+    bb = top.bbox()
+    for layer in NOFILL.values():
+        top.shapes(ly.layer(layer, 23)).insert(bb)
+    gds, side = folder / f"{name}.gds", folder / f"{name}.json"
+    ly.write(str(gds))
+    side.write_text(json.dumps({"cell": CELL, "lines": recs}, indent=1))
+    return {"gds": str(gds), "sidecar": str(side)}
+
+
+def _drop_vias(out: dict, box: db.Region):
+    """Deliberate test bug: every wall via (all levels) inside `box` removed."""
+    for v in VIA_LEVELS:
+        out[v] = out[v].outside(box)
+
+
+def tees(folder: Path) -> dict:
+    """The tee clean, and each with one deliberate test bug at the edge of what the rules leave out at a junction:
+    A's end window is its last END_UM = 10.5 um of body (x 86 .. 96.5), C's band (signal and gaps) spans x 89 .. 111,
+    A's upper wall runs at y = 18 and is left out from x = 86.5 on (C's band + 2.5 um)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    return {
+        "tee_ok": tee(folder, "tee_ok"),
+        # walls: A's upper wall vias gone from x = 87 (inside what is left out) / from x = 80 (past it)
+        "tee_A_walls_in": tee(folder, "tee_A_walls_in", edit=lambda o: _drop_vias(o, _box(87.0, 15.0, 97.0, 21.0))),
+        "tee_A_walls_past": tee(folder, "tee_A_walls_past",
+                                edit=lambda o: _drop_vias(o, _box(80.0, 15.0, 97.0, 21.0))),
+        # gap: never left out, in A's end window either: a 0.05 um TopMetal2 strip on A's upper gap edge at x 86.5-88.5
+        "tee_A_gap_in_window": tee(folder, "tee_A_gap_in_window",
+                                   edit=lambda o: o.update({"TopMetal2": (o["TopMetal2"] + _box(
+                                       86.5, A - 0.05, 88.5, A)).merged()})),
+        # ground: left out only inside C's band: A's upper ground cut at x 86.5 .. 88.5 (in its end window, outside
+        # C's band) fails
+        "tee_A_ground_outside_band": tee(folder, "tee_A_ground_outside_band",
+                                         edit=lambda o: o.update({"TopMetal2": o["TopMetal2"] - _box(
+                                             86.5, A, 88.5, A + 2.0)})),
+        # a line D whose band crosses A in the middle of A's body (x 39 .. 61): nothing is left out there
+        "tee_with_d": tee(folder, "tee_with_d", with_d=True),
+    }
+
+
 # ============================================================================================ stage copies
 def _stage_line(side: dict, name: str) -> dict:
     return next(ln for ln in side["lines"] if ln["name"] == name)
@@ -399,7 +486,7 @@ def stage(gds: Path, sidef: Path, folder: Path) -> dict:
 
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "lines":
-        print("LINERULES_CASES " + json.dumps(build(Path(sys.argv[2]))))
+        print("LINERULES_CASES " + json.dumps(dict(build(Path(sys.argv[2])), **tees(Path(sys.argv[2])))))
     elif len(sys.argv) == 5 and sys.argv[1] == "stage":
         print("LINERULES_STAGE " + json.dumps(stage(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
     else:
