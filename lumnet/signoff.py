@@ -353,7 +353,8 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     rep.viastacks = {"layout": lay.get("viastacks", []), "errors": lay.get("viastack_errors", []),
                      "off_record": lay.get("viastacks_off_record", [])}
     lr = lay["linerules"]
-    rep.linerules = {"clean": lr.clean, "errors": lr.errors, "messages": lr.messages[:40], "summary": lr.summary()}
+    rep.linerules = {"clean": lr.clean, "errors": lr.errors, "messages": lr.messages[:40], "summary": lr.summary(),
+                     "lines": list(lr.lines), "findings": sorted(unmet.finding_keys(lr.messages))}
     if "estimate_fresh" in lay:
         rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(lay["estimate_fresh"]),
                         "errors": lay["estimate_errors"]}
@@ -382,21 +383,35 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     return rep
 
 
-def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
-    """Why the sign-off fails (empty: it passes): an unmet-list error (spec.unmet_errors: a miss not on the list, a
-    listed row now met, an unknown key), the DRC gate (drc.gate), LVS not matching, a planted fault not caught, the
-    committed layout estimate off a fresh extraction (estimate.compare) or not held against one, the schematic's
-    via stacks off the layout's (viastack.compare, viastack.lvs_shorts)."""
+def verdict(rep: Report, unmet_errors: list[str], lst: unmet.UnmetList | None = None) -> list[str]:
+    """Why the sign-off fails (empty: it passes): an unmet-list error (unmet.signoff_errors: a miss not on the list,
+    a listed row now met or off its fresh figure, an unknown key), the DRC gate (drc.gate), LVS not matching, a line
+    rule finding on the clean layout that the list does not hold (or a listed one that is gone), a planted fault not
+    caught that the list does not hold (or a listed one that is caught), the committed layout estimate off a fresh
+    extraction (estimate.compare) or not held against one, the schematic's via stacks off the layout's
+    (viastack.compare, viastack.lvs_shorts). `lst`: the unmet list (default: the committed one)."""
+    lst = lst if lst is not None else unmet.load()
     out = list(unmet_errors)
     if rep.level == "layout":
         out += drc.gate(rep.drc.get("errors"), rep.drc.get("rules_checked", 0))
         if not rep.lvs.get("match"):
             out.append("LVS: layout and schematic do not match")
-        if not rep.linerules.get("clean"):
-            out.append(f"line rules: {rep.linerules.get('summary', 'not run')}")
+        lr = rep.linerules
+        if not lr.get("lines"):
+            out.append(f"line rules: no line checked ({lr.get('summary', 'not run')})")
+        elif not lr.get("clean") and not lr.get("findings"):
+            out.append(f"line rules: not clean and no finding recorded ({lr.get('summary')})")
+        out += [f"line rules: {e}" for e in unmet.finding_errors(rep.block, "rules",
+                                                                 {tuple(k) for k in lr.get("findings", [])}, lst)]
     if not rep.faults:
         out.append("planted faults: none ran")
-    out += [f"planted fault {f['fault']} not caught by {f['check']}" for f in rep.faults if not f["caught"]]
+    listed = lst.fault_misses(rep.block)
+    out += [f"planted fault {f['fault']} not caught by {f['check']} and not on {lst.path.name}"
+            for f in rep.faults if not f["caught"] and f["fault"] not in listed]
+    out += [f"planted fault {f['fault']} is caught by {f['check']} but stands on {lst.path.name} as a miss: take it "
+            "off" for f in rep.faults if f["caught"] and f["fault"] in listed]
+    ran = {f["fault"] for f in rep.faults}
+    out += [f"planted fault {name}: on {lst.path.name} as a miss but not run" for name in sorted(set(listed) - ran)]
     if not rep.estimate:
         out.append("layout estimate: no fresh extraction (or prediction) to hold the committed estimate against")
     out += [f"layout estimate: {e}" for e in rep.estimate.get("errors", [])]

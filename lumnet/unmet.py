@@ -5,6 +5,9 @@ The list holds two kinds of line, and nothing else is skipped anywhere in the pr
   corner, or "all" when the view is not measured at all), `value` (the figure, in the row's unit, or "not measured")
   and `why`. The sign-off holds each against its fresh figures (spec.unmet_errors).
 - `[[item]]`: an item of the statement of work not yet built: `id` (a key of spec/inventory.toml) and `why`.
+- `[[finding]]`: a check of a block's layout that finds the clean layout off what it holds, not yet mended: `block`,
+  `check` ("rules": our line rules), `rule` (LN.walls), `line` (the line it names) and `why`. The sign-off fails on a
+  finding not listed, and on a listed one that is gone.
 - `[[fault]]`: a planted fault (faults/<block>/) that its check does not catch today: `block`, `name`, `check`, `why`.
   It stays in the fault list and runs on every sign-off; listed, its miss does not fail CI, and a listed fault that
   is caught fails it (take it off).
@@ -22,8 +25,9 @@ item leaves the unmet list only when its check exists (tests/test_unmet.py holds
 from __future__ import annotations
 
 import math
+import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec
@@ -31,6 +35,7 @@ from . import spec
 UNMET = spec.UNMET
 INVENTORY = spec.SPEC / "inventory.toml"
 NOT_MEASURED = "not measured"
+FINDING_CHECKS = {"rules"}          # the checks whose findings on a clean layout the list may hold
 
 
 class UnmetError(ValueError):
@@ -65,6 +70,19 @@ class FaultLine:
 
 
 @dataclass(frozen=True)
+class FindingLine:
+    block: str
+    check: str
+    rule: str
+    line: str
+    why: str
+
+    @property
+    def key(self) -> tuple[str, str]:
+        return self.rule, self.line
+
+
+@dataclass(frozen=True)
 class Item:
     id: str
     use_case: str
@@ -79,9 +97,14 @@ class UnmetList:
     items: list[ItemLine]
     faults: list[FaultLine]
     path: Path
+    findings: list[FindingLine] = field(default_factory=list)
 
     def __len__(self) -> int:
-        return len(self.figures) + len(self.items) + len(self.faults)
+        return len(self.figures) + len(self.items) + len(self.faults) + len(self.findings)
+
+    def findings_of(self, block: str, check: str) -> dict[tuple[str, str], str]:
+        """The listed findings of one check on one block: (rule, line) -> why."""
+        return {f.key: f.why for f in self.findings if f.block == block and f.check == check}
 
     def fault_misses(self, block: str) -> dict[str, str]:
         """The planted faults of one block listed as not caught: name -> why."""
@@ -116,9 +139,9 @@ def load(path: Path | None = None) -> UnmetList:
     """The list as committed, checked for form (not against figures: spec.unmet_errors does that)."""
     path = Path(path or UNMET)
     d = _read(path)
-    extra = set(d) - {"list", "figure", "item", "fault"}
+    extra = set(d) - {"list", "figure", "item", "fault", "finding"}
     if extra:
-        raise UnmetError(f"{path}: unknown section(s) {sorted(extra)} (list, figure, item and fault only)")
+        raise UnmetError(f"{path}: unknown section(s) {sorted(extra)} (list, figure, item, finding and fault only)")
     head = d.get("list")
     if not isinstance(head, dict) or not isinstance(head.get("count"), int):
         raise UnmetError(f"{path}: no `[list] count = N` (how many lines the list holds)")
@@ -148,11 +171,16 @@ def load(path: Path | None = None) -> UnmetList:
     for i, f in enumerate(d.get("fault", []), 1):
         _fields(f, ("block", "name", "check", "why"), f"{path} fault {i}")
         faults.append(FaultLine(f["block"], f["name"], f["check"], f["why"]))
-    keys = [f.key for f in figs] + [x.id for x in items] + [f"{f.block}/{f.name}" for f in faults]
+    finds = []
+    for i, f in enumerate(d.get("finding", []), 1):
+        _fields(f, ("block", "check", "rule", "line", "why"), f"{path} finding {i}")
+        finds.append(FindingLine(f["block"], f["check"], f["rule"], f["line"], f["why"]))
+    keys = [f.key for f in figs] + [x.id for x in items] + [f"{f.block}/{f.name}" for f in faults] + \
+        [f"{f.block}/{f.check}/{f.rule}/{f.line}" for f in finds]
     dup = sorted({k for k in keys if keys.count(k) > 1})
     if dup:
         raise UnmetError(f"{path}: listed twice: {', '.join(dup)}")
-    out = UnmetList(figs, items, faults, path)
+    out = UnmetList(figs, items, faults, path, finds)
     if head["count"] != len(out):
         raise UnmetError(f"{path}: [list] count = {head['count']} but the list holds {len(out)} lines")
     return out
@@ -188,6 +216,13 @@ def errors(lst: UnmetList, inv: dict[str, Item], tables: list[spec.Table]) -> li
     for it in inv.values():
         if not it.check and it.id not in listed:
             out.append(f"{INVENTORY}: item {it.id} has no check and is not on {lst.path.name}")
+    blocks = {t.name for t in tables}
+    for f in lst.findings + lst.faults:
+        what = f"finding {f.block} {f.rule} {f.line}" if isinstance(f, FindingLine) else f"fault {f.block}/{f.name}"
+        if f.block not in blocks:
+            out.append(f"{lst.path}: {what}: no block {f.block} in spec/")
+        if isinstance(f, FindingLine) and f.check not in FINDING_CHECKS:
+            out.append(f"{lst.path}: {what}: check {f.check!r} is not one of {sorted(FINDING_CHECKS)}")
     rows = {r.key: (t, r) for t in tables for r in t.rows + t.mc_rows}
     for f in lst.figures:
         if f.row not in rows:
@@ -209,7 +244,8 @@ def format_list(lst: UnmetList) -> str:
         return f"unmet list: empty ({lst.path.name} says count = 0)"
     rows = {r.key: r for t in spec.tables() for r in t.rows + t.mc_rows}
     out = [f"unmet list: {len(lst)} lines ({len(lst.figures)} binding figures not met, {len(lst.items)} items of "
-           f"the statement of work not built, {len(lst.faults)} planted faults not caught):"]
+           f"the statement of work not built, {len(lst.findings)} findings of a check on a clean layout, "
+           f"{len(lst.faults)} planted faults not caught):"]
     for f in lst.figures:
         r = rows.get(f.row)
         lim = f"{r.op} {r.limit:g} {r.unit}" if r else "?"
@@ -217,6 +253,8 @@ def format_list(lst: UnmetList) -> str:
         out.append(f"  figure {f.key:<34} {f.corner:<8} {val:<14} limit {lim:<12} {f.why}")
     for x in lst.items:
         out.append(f"  item   {x.id:<34} {x.why}")
+    for f in lst.findings:
+        out.append(f"  finding {f.block + ' ' + f.rule + ' ' + f.line:<33} {f.check:<8} {f.why}")
     for f in lst.faults:
         out.append(f"  fault  {f.block + '/' + f.name:<34} {f.check:<8} {f.why}")
     return "\n".join(out)
@@ -251,3 +289,28 @@ def text() -> str:
         return format_list(load())
     except UnmetError as e:
         return f"UNMET LIST CANNOT BE READ: {e}"
+
+
+LINE_FINDING = re.compile(r"^(LN\.\w+): line (\S+?)[: ]")
+
+
+def finding_keys(messages: list[str]) -> set[tuple[str, str]]:
+    """(rule, line) of each line-rule message ('LN.walls: line Tl1 left wall: ...'); a message that names no line
+    keys on (rule, '')."""
+    out = set()
+    for m in messages:
+        hit = LINE_FINDING.match(m)
+        out.add((hit.group(1), hit.group(2)) if hit else (m.split(":")[0], ""))
+    return out
+
+
+def finding_errors(block: str, check: str, keys: set[tuple[str, str]], lst: UnmetList | None = None) -> list[str]:
+    """A check's findings on a block's clean layout against the listed ones: a finding not listed fails, and so does
+    a listed one that the check no longer gives (take it off)."""
+    lst = lst or load()
+    listed = lst.findings_of(block, check)
+    errs = [f"{check}: {rule} on line {line or '(none named)'}: not on {lst.path.name}"
+            for rule, line in sorted(keys - set(listed))]
+    errs += [f"{check}: {rule} on line {line}: on {lst.path.name} but no longer found: take it off the list"
+             for rule, line in sorted(set(listed) - keys)]
+    return errs

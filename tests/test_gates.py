@@ -592,10 +592,14 @@ def test_committed_unmet_list_against_real_tables():
 
 
 # --------------------------------------------------------------------------------------------- the exit status
+EMPTY = unmet.UnmetList([], [], [], spec.UNMET)     # an unmet list that holds nothing
+
+
 def _rep(**kw) -> signoff.Report:
     rep = signoff.Report("stage", drc={"errors": 0, "rules_checked": 862}, lvs={"match": True},
                          estimate={"committed": "layout_estimate.toml", "fresh": "fresh.toml", "errors": []},
-                         linerules={"clean": True, "errors": {}, "messages": [], "summary": "line rules clean"},
+                         linerules={"clean": True, "errors": {}, "messages": [], "summary": "line rules clean",
+                                    "lines": ["Te", "Tl1"], "findings": []},
                          faults=[{"fault": "nx_half", "check": "spec", "caught": True, "detail": "s21_140 missed"},
                                  {"fault": "tm2_space", "check": "drc", "caught": True, "detail": "TM2.b: 1"}])
     for k, v in kw.items():
@@ -604,17 +608,18 @@ def _rep(**kw) -> signoff.Report:
 
 
 def test_signoff_verdict_passes_when_every_gate_passes():
-    assert signoff.verdict(_rep(), []) == []
+    assert signoff.verdict(_rep(), [], EMPTY) == []
 
 
 def test_schematic_level_verdict_needs_no_layout_but_its_faults_and_estimate():
     """A block signed off at schematic level (the LNA before its layout): no DRC or LVS to hold, but its planted
     faults and its layout estimate (a prediction) are."""
     rep = _rep(level="schematic", drc={}, lvs={})
-    assert signoff.verdict(rep, []) == []
+    assert signoff.verdict(rep, [], EMPTY) == []
     assert "planted fault" in " ".join(signoff.verdict(_rep(level="schematic", drc={}, lvs={}, faults=[
-        {"fault": "cs_half_mn3", "check": "spec", "caught": False, "detail": "met"}]), []))
-    assert "layout estimate" in " ".join(signoff.verdict(_rep(level="schematic", drc={}, lvs={}, estimate={}), []))
+        {"fault": "cs_half_mn3", "check": "spec", "caught": False, "detail": "met"}]), [], EMPTY))
+    assert "layout estimate" in " ".join(signoff.verdict(_rep(level="schematic", drc={}, lvs={}, estimate={}), [],
+                                                         EMPTY))
 
 
 @pytest.mark.parametrize("rep, errs, why", [
@@ -631,12 +636,67 @@ def test_schematic_level_verdict_needs_no_layout_but_its_faults_and_estimate():
      "layout estimate: net c2"),
     (_rep(estimate={}), [], "no fresh extraction"),
     (_rep(linerules={"clean": False, "errors": {"LN.walls": 1}, "messages": ["LN.walls: line Tl1 ..."],
-                     "summary": "line rule violations: LN.walls: 1"}), [], "line rules: line rule violations: LN.walls"),
-    (_rep(linerules={}), [], "line rules: not run"),
+                     "summary": "line rule violations: LN.walls: 1", "lines": ["Tl1"],
+                     "findings": [["LN.walls", "Tl1"]]}), [], "line rules: rules: LN.walls on line Tl1: not on unmet.toml"),
+    (_rep(linerules={"clean": False, "errors": {"LN.walls": 1}, "messages": ["LN.walls: line Tl1 ..."],
+                     "summary": "line rule violations: LN.walls: 1", "lines": ["Tl1"]}), [],
+     "line rules: not clean and no finding recorded"),
+    (_rep(linerules={}), [], "line rules: no line checked (not run)"),
+    (_rep(linerules={"clean": False, "lines": [], "summary": "line rules: no line checked"}), [], "no line checked"),
 ])
 def test_signoff_verdict_fails_on_each_gate(rep, errs, why):
-    bad = signoff.verdict(rep, errs)
+    bad = signoff.verdict(rep, errs, EMPTY)
     assert bad and why in " ".join(bad)
+
+
+def _listed(findings=(), faults=()):
+    return unmet.UnmetList([], [], [unmet.FaultLine("stage", n, "rules", "w") for n in faults], spec.UNMET,
+                           [unmet.FindingLine("stage", "rules", r, ln, "w") for r, ln in findings])
+
+
+def _lr(*findings):
+    return {"clean": not findings, "lines": ["Tl1", "Tser"], "summary": "s", "findings": [list(f) for f in findings]}
+
+
+def test_verdict_line_rule_findings_against_the_list():
+    """A finding of the rules on the clean layout passes only when listed, (rule, line) for (rule, line); one of two
+    listed findings gone fails; a finding of another line or rule than the listed one fails."""
+    two = _listed([("LN.walls", "Tser"), ("LN.xsection", "Tser")])
+    assert signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"), ("LN.xsection", "Tser"))), [], two) == []
+    bad = signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"))), [], two)
+    assert bad == ["line rules: rules: LN.xsection on line Tser: on unmet.toml but no longer found: take it off the "
+                   "list"]
+    bad = signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"), ("LN.walls", "Tl1"))), [],
+                          _listed([("LN.walls", "Tser")]))
+    assert bad == ["line rules: rules: LN.walls on line Tl1: not on unmet.toml"]
+    bad = signoff.verdict(_rep(linerules=_lr(("LN.xsection", "Tser"))), [], _listed([("LN.walls", "Tser")]))
+    assert len(bad) == 2
+    bad = signoff.verdict(_rep(linerules=_lr()), [], _listed([("LN.walls", "Tser")]))
+    assert bad and "no longer found" in bad[0]
+    lst = _listed([("LN.walls", "Tser")])
+    other = signoff.Report("lna", level="layout", drc=_rep().drc, lvs=_rep().lvs, estimate=_rep().estimate,
+                           faults=_rep().faults, linerules=_lr())
+    assert signoff.verdict(other, [], lst) == []          # the stage's findings are the stage's
+
+
+def test_finding_keys_of_line_rule_messages():
+    msgs = ["LN.walls: line Tl2 right wall: a 8.90 um stretch", "LN.xsection: line Tser: its left gap ...",
+            "LN.marker: marker piece at (1, 2) belongs to no line", "LN.walls: line Tl2 left wall: 39 Via1"]
+    assert unmet.finding_keys(msgs) == {("LN.walls", "Tl2"), ("LN.xsection", "Tser"), ("LN.marker", "")}
+    assert unmet.finding_keys([]) == set()
+
+
+def test_verdict_fault_misses_against_the_list():
+    caught = {"fault": "gap_narrow_ts2", "check": "rules", "caught": True, "detail": "LN.xsection"}
+    missed = dict(caught, caught=False)
+    base = _rep().faults
+    assert signoff.verdict(_rep(faults=base + [missed]), [], _listed(faults=["gap_narrow_ts2"])) == []
+    bad = signoff.verdict(_rep(faults=base + [missed]), [], EMPTY)
+    assert bad == ["planted fault gap_narrow_ts2 not caught by rules and not on unmet.toml"]
+    bad = signoff.verdict(_rep(faults=base + [caught]), [], _listed(faults=["gap_narrow_ts2"]))
+    assert bad and "stands on unmet.toml as a miss: take it off" in bad[0]
+    bad = signoff.verdict(_rep(), [], _listed(faults=["gap_narrow_ts2"]))
+    assert bad == ["planted fault gap_narrow_ts2: on unmet.toml as a miss but not run"]
 
 
 def test_main_exit_status_is_the_verdict(monkeypatch, capsys):
@@ -655,6 +715,7 @@ def test_main_exit_status_is_the_verdict(monkeypatch, capsys):
         rep.figures, rep.mc, rep.layout = list(figs), {"schematic": mc}, {"gds": "none.gds"}
         return rep
     monkeypatch.setattr(signoff, "run", fake_run)
+    monkeypatch.setattr(unmet, "load", lambda path=None: EMPTY)
     monkeypatch.setattr(layout, "render_png", lambda *a, **k: None)
     monkeypatch.setattr(datasheet, "write", lambda *a, **k: Path("datasheet.md"))
     assert cli._signoff("stage", 1) == 0

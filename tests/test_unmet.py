@@ -287,3 +287,17 @@ def test_a_check_that_cannot_run_is_one_line_and_exit_2(monkeypatch, capsys):
     assert main(["signoff", "stage"]) == 2
     out = capsys.readouterr().out.strip().splitlines()
     assert out == ["error: LvsError: build/x/stage.lvsdb: missing"]
+
+
+def test_a_listed_finding_or_fault_must_name_a_block_and_a_check():
+    lst = unmet.UnmetList([], [], [unmet.FaultLine("nokit_block", "a", "rules", "w")], spec.UNMET,
+                          [unmet.FindingLine("stage", "nokit_check", "LN.walls", "Tser", "w")])
+    errs = unmet.errors(lst, {}, TABLES)
+    assert any("no block nokit_block" in e for e in errs) and any("check 'nokit_check'" in e for e in errs)
+
+
+def test_findings_of_one_block_and_check():
+    lst = unmet.load()
+    got = lst.findings_of("stage", "rules")
+    assert ("LN.walls", "Tser") in got and ("LN.walls", "Tlb") in got
+    assert lst.findings_of("lna", "rules") == {}
