@@ -6,6 +6,13 @@ from a divider, every bias node decoupled by a cmim, no ideal element. The stage
 (its own MC, 20 runs, seed 20261216; 9.7 % over 200 runs). This cell spreads 3.6 % at that seed in its bench
 (2.3-3.6 % at ten other seeds, 3.4 % over 200 runs; hand analysis 3.2 %), 3.2 % in the stage's own MC.
 
+**Where the figures come from.** Unless a paragraph names another run, every simulated figure of this README is from
+a run at commit ec5ff48 (LUMNET_JOBS=2): the cell `bias.sch` and the mirror as drawn from `python -m lumnet.bias`,
+`bias_gain.sch` from `python -m lumnet.bias --cell bias_gain`, the stage's own figures and the RF cost from
+`python -m lumnet.bias --rf` (and the variant of it named in that section). Resistor values are the rppd formula
+below (lumnet.bias.rppd_ohm), cmim values by hand from the kit's cmim model at typical (1.5 fF/um2 of area plus
+0.04 fF/um of perimeter). Figures of earlier design rounds say so, with their commit.
+
 | file | what |
 |---|---|
 | `bias_gain.sch` | the same drawing sized for the LNA's gain stages (below) |
@@ -15,8 +22,8 @@ from a divider, every bias node decoupled by a cmim, no ideal element. The stage
 | `../../lumnet/bias.py` | the bench view, the runs, THE hand analysis (`hand`, `selfheating_shift`, `res_corner_exponent`, `emitter_line_shift`), the bench with its lines as ideal DC shorts (`lines_shorted`), the stage with the cell adopted (`adopt`), the report and the RF cost (`report`, `rf_cost`) |
 | `../../tests/test_bias.py` | the gate and the hand analysis against the simulator (below) |
 
-    .venv/bin/python -m lumnet.bias          # every figure of this README but the RF cost again (30 s)
-    LUMNET_JOBS=2 .venv/bin/python -m lumnet.bias --rf   # and the RF cost table (6 min more at 2 runs at a time)
+    .venv/bin/python -m lumnet.bias          # the cell's figures again (24 s at commit ec5ff48)
+    LUMNET_JOBS=2 .venv/bin/python -m lumnet.bias --rf   # and the RF cost (3 min more at 2 runs at a time, ec5ff48)
     .venv/bin/python -m pytest -q -p no:cacheprovider tests/test_bias.py
 
 ## The cell
@@ -35,21 +42,22 @@ emitter returns through Te to `es`, where `Re1` (DC degeneration) goes to ground
 | Re1 | rppd 20 x 1.5 um | 23.0 ohm | Q1's emitter degeneration, 130 mV at 5.66 mA; 0.28 mA/um (kit Imax 1.2 mA/um) |
 | Ce | cmim 15 x 15 um | 0.34 pF | RF bypass of Re1 at the end of Te (3.3 ohm at 140 GHz) |
 | Rt / Rbo | rppd 0.5 x 3.62 um / 0.5 x 60 um | 1975 / 30.6 k ohm | vcas = 1.86 V (raised by Re1's drop, so Q1 keeps Vce 0.82 V) |
-| Cvb, Ccas | cmim 16 x 16, 30 x 30 um | 0.39, 1.37 pF | the AC grounds of Q1's base feed (the end of Tsh or of an interstage L2) and of the CB base. The stage's 10 x 10 and 12 x 12 um (150, 216 fF) left -j5.3 ohm in the CB base at 140 GHz, which its beta carries into the cascode: the LNA's centring (circuits/lna/README.md) grew them, +1.2-1.6 dB of S21 at hbt_wcs. The RF-cost table below was measured with the stage's sizes |
+| Cvb, Ccas | cmim 16 x 16, 30 x 30 um | 0.39, 1.35 pF | the AC grounds of Q1's base feed (the end of Tsh or of an interstage L2) and of the CB base. The stage's 10 x 10 and 12 x 12 um (152, 218 fF) left -j5.2 ohm in the CB base at 140 GHz, which its beta carries into the cascode: the LNA's centring (circuits/lna/README.md) grew them, +1.2-1.6 dB of S21 at hbt_wcs. The RF cost below is measured both ways |
 | VRe1, VCet, VCeb, VCvbc0, VRboM | our via stacks | | Re1's head up to TopMetal2 (es); Ce's top plate to es (49 TopVia2), its bottom plate down a Metal5-Metal1 ring to the ground plane; Cvb and Rbo as in the stage. Counts are this README's estimate: no layout of the cell exists yet |
 
-Operating point at typical (bench): Ic1 5.645 mA, Icr 0.400 mA, Vce(Q1) 0.820 V, Vce(Q2) 1.026 V, Vce(Qr) 0.840 V,
+Operating point at typical (bench; `python -m lumnet.bias`): Ic1 5.645 mA, Icr 0.400 mA, Vce(Q1) 0.820 V, Vce(Q2) 1.026 V, Vce(Qr) 0.840 V,
 DC power 12.23 mW for the bench (0.96 mW of it the cell: reference, divider, base currents), against 15.4 mW
-for the stage as drawn (which runs 6.34 mA, below). No ideal element: npn13G2, rppd, cap_cmim and our via stacks
+for the stage as drawn (which runs 6.34 mA, below; `python -m lumnet.bias --rf`). No ideal element: npn13G2, rppd, cap_cmim and our via stacks
 only (tested).
 
 Nothing but Q1's base current leaves `vb`: our line model (circuits/tline) has no DC path to ground (its
 dielectric loss is a resistor with a blocking capacitance of its own in every segment). With Tsh and Tser replaced by ideal DC
 shorts Ic1 moves by +0.0014 % (tested within 0.1 %), and a dielectric 100 times lossier moves nothing (tested to
 1e-6). The one DC element of the lines in Q1's loop is Te's metal, 0.10 ohm: shorted too, Ic1 rises 0.267 %
-(hand I_E R_Te / D1: 0.274 %). So the cell's current does not depend on the bias lines' dielectric model, and a
-model that conducted at DC would show: planted in the test (the dielectric's 140 GHz conductance as a resistor to
-ground, 23 uA from vb through Tsh and Tser), Ic1 falls 10 %.
+(hand I_E R_Te / D1: 0.274 %; tested within 10 % of the hand figure). So the cell's current does not depend on the
+bias lines' dielectric model, and a model that conducted at DC would show: planted in the test (the dielectric's
+140 GHz conductance as a resistor to ground, 23 uA from vb through Tsh and Tser), Ic1 falls 10.2 % (the test's
+planted model run at commit ec5ff48 from Python; tests/test_bias.py holds it below -5 %).
 
 ## Hand analysis
 
@@ -58,7 +66,8 @@ ground, 23 uA from vb through Tsh and Tser), Ic1 falls 10 %.
 capacitance and the thermal resistance of the VBIC model together, so at fixed terminal voltages Ic scales by
 exactly the area: `alter` of the area by 1 % moves Ic by 1.000 % at fixed Vbe (checked, self-heating on). What
 matters in a circuit is the device's terminal `V' = Ic dVbe/dIc`: `V' = nf V_T + Ic re(Nx)` (nf 1.018,
-re = 7.13 x 4/Nx ohm, the kit's own card), measured on a single device at fixed Vce with self-heating on:
+re = 7.13 x 4/Nx ohm, the kit's own card), measured on a single device at fixed Vce with self-heating on (a sweep at
+commit 057fab9, run not recorded; tests/test_bias.py holds the hand formula at two of these points within 3 %):
 
 | J (mA per Nx) | 0.3 | 0.6 | 1.0 | 1.14 | 1.66 | 2.0 |
 |---|---|---|---|---|---|---|
@@ -87,14 +96,17 @@ and a large Zr/Rref; a larger reference device does not help under this kit (10 
 area ratio can.
 
 **The resistors.** rppd (r3_cmc, `resistors_mod_mismatch.lib`): `smm_rsh` 1.5 % for 1 um^2, `smm_w`, `smm_l`
-0.01 um. Its one sigma is, measured against 400-run MCs of each size within 4 %,
+0.01 um. Its one sigma is, measured against 400-run MCs of each size within 4 % (commit 057fab9, run not recorded;
+tests/test_bias.py holds it within 20 % of an MC of each resistor),
 `sigma_R^2 = (1.5 % f_body)^2/(w l) + (0.01/w)^2/l + (0.01 f_body/l)^2/w` (w, l in um; f_body the share of the body
 in R = 260 l/(w + 0.012) + 70/(w + 0.012) ohm, itself within 0.2 % of the model). Kit quirk, recorded: the
 section writes each `nsmm_*` as `gauss(1, 1, ...)`, i.e. 1 + N(0,1) standard deviations, so every rppd's MC mean sits
-+0.1 to +1.2 sigma above its nominal value (400 runs; Re1: +0.33 %, 1.2 sigma); part of why the MC mean of Ic1
-(5.629 mA over 200 runs) sits 0.3 % below the nominal 5.645 mA.
++0.1 to +1.2 sigma above its nominal value (400 runs, commit 057fab9, run not recorded; Re1: +0.33 %, 1.2 sigma);
+part of why the MC mean of Ic1 (5.629 mA over 200 runs, seed 20261216, run at commit ec5ff48) sits 0.3 % below the
+nominal 5.645 mA.
 
-**The numbers** (hand from the op point's currents and voltages, `alter` in the simulator):
+**The numbers** (hand from the op point's currents and voltages, `alter` in the simulator; both printed by
+`python -m lumnet.bias` at commit ec5ff48, the stage's 6.34 mA by `python -m lumnet.bias --rf`):
 
 | | stage mirror as drawn | this cell |
 |---|---|---|
@@ -119,20 +131,22 @@ emitter stack too (6.34 mA, 10.3 % at the seed in its own MC). The test holds th
 Q1's density, V'r/V'1 = 0.64 and the reference term adds only 27 % to Q1's variance: S_Q1 = 0.28 gives 3.2 %, leaving
 a 20-run sample of the fixed seed below 5 % with margin (chi-square, 19 degrees: P(s > 5 %) < 1e-3 at 3.2 %).
 S_Q1 = 0.28 needs D1 = 3.5 V'1 = 207 mV: Re1 drops 130 mV, the stacks and Te 14 mV. At the same sigma a
-reference at Q1's density (V'r = V'1) needs D1 = 250 mV (Re1 30 ohm; tried at the first centring: 2.9 %, Q2's Vce
-0.99 V, 1.4 mW more, and its emitter resistor made the stage potentially unstable, below) and splitting Qr into M
+reference at Q1's density (V'r = V'1) needs D1 = 250 mV (Re1 30 ohm; tried at the first centring, an earlier round
+at commit 057fab9, run not recorded: 2.9 %, Q2's Vce 0.99 V, 1.4 mW more, and its emitter resistor made the stage
+potentially unstable, below) and splitting Qr into M
 instances helps the reference term only (M = 4: about 13 mV of D1 less). Ic1 is centred by Rer (S_Rer = +0.74):
 481 ohm puts it at 5.645 mA. The bias current is set by resistors, and the res corners change rsh only
 (cornerRES.lib: 234 / 286 against 260 ohm/sq) while the heads stay: Ic1 ~ rsh^x with x = sum S_R f_body = -0.74
 (f_body each resistor's body share: Rref 0.985, Rer 0.93, Re1 0.85): +8.1 / -6.8 % by hand, +8.0 / -6.8 %
-simulated.
+simulated (`python -m lumnet.bias`).
 
 **Self-heating.** Rth = 3.26 kK/W (4/Nx)^0.9: Q1 (4.6 mW) runs 12.3 K above ambient, Qr (0.34 mW) 3.8 K. At fixed
 current dVbe/dT = (Vj(1 + tnf T) - xis V_T - ea)/T + Ic re xre/T = -0.80 mV/K (Q1), -0.86 mV/K (Qr), so Q1's Vbe
 sits 9.8 mV lower, Qr's 3.3 mV: the ratio Ic1/Icr rises by 6.6 mV/D1 = 3.2 % (simulated with and without the kit's
-`selft`: 2.8 %). A mirror at equal densities would cancel this; here it is a fixed offset taken up by Rer; over the
-corners Q1's Vce moves by +-17 mV (+-0.25 K: 0.1 % of Ic1). Self-heating also lowers V'1: S_Q1 is 0.281 with it and
-0.311 without (alter).
+`selft`: 2.8 %, `python -m lumnet.bias`). A mirror at equal densities would cancel this; here it is a fixed offset
+taken up by Rer; over the corners Q1's Vce moves by +-17 mV (+-0.25 K: 0.1 % of Ic1). Self-heating also lowers V'1:
+S_Q1 is 0.281 with it and 0.311 without (alter; `bias.run_sens` on the bench with and without `selft`, run at
+commit ec5ff48 from Python).
 
 **Headroom.** 2.0 V = Vce(Q2) 1.03 + Vce(Q1) 0.82 + Q1's emitter 0.144 (Re1 0.130 + Te + stacks). Q1 keeps the
 stage's 0.82 V (its Vcb is already -0.06 V), so the divider raises vcas from 1.72 to 1.86 V and Q2 gives up
@@ -142,22 +156,25 @@ Vr = 2 Vbe + 0.14 V = 1.9 V and leave 0.1 V for Rref: not on 2.0 V.
 **The base ballast.** Rb Ib1 is a degeneration of Rb/beta that costs no collector headroom and would work in the
 MC (the mismatch leaves beta alone), but the HBT corners move beta by x1.9 / x0.56, so the ballast is kept small
 and matched: Rb 500 ohm (Ib1 Rb 4.7 mV) against Rbr 8 k (Ibr Rbr 4.3 mV), so beta's corners move both bases alike
-(hbt corners +5.3 / -5.6 %); at 10-20 GHz Rb damps Q1's base (below), and it isolates vb (Cvb: 7.6 ohm at 140 GHz)
-from the mirror.
+(hbt corners +5.3 / -5.6 %); at 10-20 GHz Rb damps Q1's base (below), and it isolates vb (Cvb 16 x 16 um: 2.9 ohm
+at 140 GHz, by hand) from the mirror.
 
 **The bypass and stability.** Re1 || Ce is capacitive between f_beta (0.5 GHz) and the Te-Ce resonance; the
 device's current gain (fT/f) turns a capacitive emitter impedance into a negative resistance at the base, which
 peaks near 1/(2 pi Re1 Ce) at about (fT/f) Re1/2, i.e. omega_T Re1^2 Ce/2: it grows with Re1^2 Ce. At 140 GHz Ce
-must be small against Te's reactance (17.5 ohm: 20 pH). Simulated on the stage at the first centring (Rb = 2 k):
+must be small against Te's reactance (17.5 ohm: 20 pH). Simulated on the stage at the first centring (an earlier
+round, commit 057fab9, runs not recorded; Rb = 2 k):
 Ce 30 x 30 um (1.35 pF) made |S11| > 1 at 10-12 GHz at hbt_bcs (mu < 0); 20 x 20 um left 1 - |S11| = 0.005;
-15 x 15 um 0.012. With Rb = 500 ohm and Ce 15 x 15 um the input keeps 1 - |S11| >= 0.032 at every corner (at
-15-17 GHz; 0.036-0.044 as drawn, at 1 GHz), and mu over 1-300 GHz stays >= 1.0001, as in the stage as drawn (set
-at 1 GHz by the nearly lossless output, |S22|). Ce's 3.3 ohm cancel a fifth of Te's reactance; a Te longer by
-1/(omega^2 Ce L') = 12 um (74.5 um) gives it back (the S11 rows below).
+15 x 15 um 0.012. With Rb = 500 ohm and Ce 15 x 15 um the input kept 1 - |S11| >= 0.032 at every corner (at
+15-17 GHz; 0.036-0.044 as drawn, at 1 GHz; the same round). mu over 1-300 GHz stays >= 1: 1.0032 at its lowest
+(cap_bcs), as in the stage as drawn (`python -m lumnet.bias --rf` at commit ec5ff48; set at 1 GHz by the nearly
+lossless output, |S22|). Ce's 3.3 ohm cancel a fifth of Te's reactance; a Te longer by
+1/(omega^2 Ce L') = 12 um (74.5 um) gives it back (the S11 rows below; by hand).
 
 ## Results (bench, kit sections, one thread per run)
 
-Monte Carlo, 20 runs of the `_mismatch` sections, `setseed` then `mc_source` every run:
+Monte Carlo, 20 runs of the `_mismatch` sections, `setseed` then `mc_source` every run (`python -m lumnet.bias` at
+commit ec5ff48):
 
 | seed | 20261216 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 200 runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -165,11 +182,13 @@ Monte Carlo, 20 runs of the `_mismatch` sections, `setseed` then `mc_source` eve
 | sigma(Ic1), mirror as drawn | 10.58 % | 9.63 | 10.46 | 10.36 | 7.76 | 9.32 | 6.29 | 10.47 | 12.21 | 6.16 | 10.43 | 9.64 % |
 
 At the fixed seed: mean Ic1 5.621 mA, bench power 12.18 +- 0.40 mW (max 12.82): mean + 3 sigma 13.40 mW against
-20 mW. In the stage's own MC bench with the cell adopted (below): 3.17 % (200 runs 3.18 %), PDC max 12.81 mW
-(as drawn 18.42), mean + 3 sigma 13.31 mW (19.41), S21(140) min 8.09 dB (7.90).
+20 mW. In the stage's own MC bench with the cell adopted (below; the cell with the stage's Cvb and Ccas):
+3.17 % (200 runs 3.18 %), PDC max 12.81 mW (as drawn 18.42), mean + 3 sigma 13.31 mW (19.41), S21(140) min 8.09 dB
+(7.90); with the cell as drawn today (the LNA's Cvb and Ccas, `python -m lumnet.bias --rf`) the same but S21(140)
+min 8.53 dB.
 
-Corners (bench): window stated and tested: Ic1 at typical 5.65 mA +- 2 %, every corner within +-12 %, the res
-corners within 1 % of (rsh/260)^x.
+Corners (bench, `python -m lumnet.bias` at commit ec5ff48): window stated and tested (tests/test_bias.py): Ic1 at
+typical 5.65 mA +- 2 %, every corner within +-12 %, the res corners within 1 % of (rsh/260)^x.
 
 | corner | typ | hbt_bcs | hbt_wcs | cap_bcs | cap_wcs | res_bcs | res_wcs |
 |---|---|---|---|---|---|---|---|
@@ -181,18 +200,21 @@ corners within 1 % of (rsh/260)^x.
 
 The LNA runs its first stage at the noise current above (5.65 mA, Q1 Nx=5: 1.13 mA per emitter) and its gain stages
 2 and 3 nearer the density of peak fT (kit facts: 2.3-2.6 mA per Nx at Vce 1 V): Q1 at Nx=4 and 7.65 mA, 1.9 mA per
-emitter. `bias_gain.sch` is `bias.sch` as drawn, resized: Rref 2 x 10.2 um (1354 ohm), Rer 2 x 3.0 um (423 ohm),
-Re1 19.6 x 1.5 um (23.5 ohm), Rt 0.5 x 1.81 um (1055 ohm); the rest as bias.sch. Placed as BIAS2 and BIAS3 with
+emitter. `bias_gain.sch` is `bias.sch` as drawn, resized: Rref 2 x 10.2 um (1353 ohm), Rer 2 x 3.0 um (423 ohm),
+Re1 19.6 x 1.5 um (23.5 ohm), Rt 0.5 x 1.81 um (1056 ohm); the rest as bias.sch. Placed as BIAS2 and BIAS3 with
 `schematic=bias/bias_gain.sch` (one symbol, two sizings, as the LNA's networks); `python -m lumnet.bias --cell
 bias_gain` measures it in this bench with the bench's Q1 at Nx=4.
 
 **Why these values (hand analysis, then the bench).** A smaller Q1 at a higher current has a larger terminal
 V'1 = nf V_T + Ic re(Nx) = 26 + 7.65 mA x 7.13 ohm = 81 mV. With bias.sch's drops scaled to the current (Re1
-14.1 ohm, D1 = 218 mV) Q1's area sensitivity V'1 / D1 was 0.37: hand sigma 4.1 %, 4.3 % over 200 runs, and at 20
-runs two seeds of ten read 5.6 and 5.8 % in the LNA, over the row. So D1 is raised to 288 mV: Re1 23.5 ohm
+14.1 ohm, D1 = 218 mV; an earlier round at commit 53ff4b5, runs of `python -m lumnet.bias --cell bias_gain` and
+`python -m lumnet mc lna` not recorded) Q1's area sensitivity V'1 / D1 was 0.37: hand sigma 4.1 %, 4.3 % over 200
+runs, and at 20 runs two seeds of ten read 5.6 and 5.8 % in the LNA, over the row. So D1 is raised to 288 mV: Re1 23.5 ohm
 (181 mV), Rer raised by the same drop on the reference side (Ir dRer = I1 dRe1), Rref trimmed for 7.65 mA. The
 72 mV more across Re1 would come off Q1's Vce; Rt raises vcas by as much (1.93 V), so Q1 keeps 0.80 V and Q2 gives
 up the difference (1.05 -> 0.99 V, where its fT has room).
+
+Figures: `python -m lumnet.bias` and `python -m lumnet.bias --cell bias_gain` at commit ec5ff48.
 
 | | bias.sch (Q1 Nx=5) | bias_gain.sch (Q1 Nx=4) |
 |---|---|---|
@@ -210,31 +232,44 @@ up the difference (1.05 -> 0.99 V, where its fT has room).
 
 `lumnet.bias.adopt` puts the cell into the stage's xschem netlist (its bias elements out, the cell's in, Te's far
 end on `es`); the stage then carries the bench's Ic1 (5.645 mA at typical; tested within 0.5 % at typ and
-hbt_wcs). The stage as drawn runs 6.34 mA in this view (its README: 6.4 mA; Rref 1 x 3.0 um since the line
-model's fix; with the leaky model it ran 5.65 mA): its own Rref at 3.45 um puts it at 5.651 mA, the second column,
-where the cell's own cost shows at equal current. `python -m lumnet.bias --rf` measures the table again.
+hbt_wcs). The stage as drawn runs 6.34 mA in this view (the same in its own sign-off; Rref 1 x 3.0 um since the
+line model's fix; with the leaky model it ran 5.65 mA): its own Rref at 3.45 um puts it at 5.651 mA, the second
+column, where the cell's own cost shows at equal current.
 
-| row (worst corner) | as drawn (6.34 mA) | as drawn, Rref 3.45 um (5.65 mA) | cell, Te 62.5 um | cell, Te 74.5 um | limit |
-|---|---|---|---|---|---|
-| S21(140) typ | 8.71 dB | 8.55 | 8.71 | 8.42 | |
-| S21(140) hbt_wcs | 6.73 dB | 6.58 | 6.60 | 6.41 | >= 6 |
-| NF(140) .noise typ / hbt_wcs (IEEE) | 5.99 / 7.24 dB | 5.94 / 7.19 | 5.98 / 7.23 | 6.01 / 7.24 | <= 8 |
-| NF band hbt_wcs | 7.92 dB | 7.88 | 7.94 | 7.92 | <= 8 |
-| S11 band hbt_bcs | -10.85 dB | -10.86 | -10.13 | -10.66 | <= -10 |
-| S11 band typ | -12.13 dB | -12.12 | -11.12 | -12.12 | |
-| flatness hbt_wcs | 2.01 dB | 2.03 | 2.23 | 2.16 | <= 3 |
-| OP1dB hbt_wcs | 2.08 dBm | 1.72 | 0.36 | 0.39 | >= -5 |
-| PDC typ / max over corners | 15.4 / 16.8 mW | 13.7 / 15.0 | 12.2 / 13.2 | 12.2 / 13.2 | <= 20 |
-| highest Vce | 1.22 V | 1.21 | 1.05 | 1.05 | <= 1.6 |
-| mu min 1-300 GHz | 1.0001 | 1.0001 | 1.0001 | 1.0001 | >= 1 |
+Two sets of cell columns. **Cell with the stage's decoupling**: the cell with its Cvb and Ccas set back to the
+stage's 10 x 10 and 12 x 12 um, as the proposed change below adopts it (the first RF cost of the cell, commit 057fab9,
+was measured so). Figures: `lumnet.bias.rf_cost` with the cell text passed through that substitution (the one
+tests/test_bias.py `_stage_decoupling` makes), run at commit ec5ff48 from Python; it gives the first four columns.
+**Cell as drawn today** (the LNA's Cvb 16 x 16 and Ccas 30 x 30 um): `LUMNET_JOBS=2 python -m lumnet.bias --rf` at
+commit ec5ff48, which gives the first two columns alike.
 
-At equal current the emitter bypass costs 0.04 dB of NF at 140 GHz (typ and hbt_wcs), 0.06 dB of band NF at
-hbt_wcs, and nothing in S21 (+0.16 dB typ, +0.02 dB hbt_wcs); the match moves (Ce in series with Te), which
-Te + 12 um restores. P1dB falls 1.2-1.4 dB with Q2's 0.14 V. Against the stage as it is drawn today, S21 at
-hbt_wcs is 0.13 dB lower and NF 0.01-0.02 dB different: its extra 0.69 mA buys S21(hbt_wcs) +0.15 dB for NF
+| row (worst corner) | as drawn (6.34 mA) | as drawn, Rref 3.45 um (5.65 mA) | cell, stage's decoupling, Te 62.5 um | the same, Te 74.5 um | cell today, Te 62.5 um | cell today, Te 74.5 um | limit |
+|---|---|---|---|---|---|---|---|
+| S21(140) typ | 8.71 dB | 8.55 | 8.71 | 8.42 | 9.26 | 8.96 | |
+| S21(140) hbt_wcs | 6.73 dB | 6.58 | 6.60 | 6.41 | 7.14 | 6.95 | >= 6 |
+| NF(140) .noise typ / hbt_wcs (IEEE) | 5.99 / 7.24 dB | 5.94 / 7.19 | 5.98 / 7.23 | 6.01 / 7.24 | 5.92 / 7.17 | 5.93 / 7.16 | <= 8 |
+| NF band hbt_wcs | 7.92 dB | 7.88 | 7.94 | 7.92 | 7.95 | 7.92 | <= 8 |
+| S11 band hbt_bcs | -10.85 dB | -10.86 | -10.13 | -10.66 | **-8.32** | **-8.55** | <= -10 |
+| S11 band typ | -12.13 dB | -12.12 | -11.12 | -12.12 | -9.36 | -10.03 | |
+| flatness hbt_wcs | 2.01 dB | 2.02 | 2.22 | 2.16 | 2.55 | 2.49 | <= 3 |
+| OP1dB hbt_wcs | 2.08 dBm | 1.72 | 0.36 | 0.39 | 0.16 | 0.21 | >= -5 |
+| PDC typ / max over corners | 15.4 / 16.8 mW | 13.7 / 15.0 | 12.2 / 13.2 | 12.2 / 13.2 | 12.2 / 13.2 | 12.2 / 13.2 | <= 20 |
+| highest Vce | 1.22 V | 1.21 | 1.05 | 1.05 | 1.05 | 1.05 | <= 1.6 |
+| mu min 1-300 GHz | 1.0032 | 1.0032 | 1.0032 | 1.0032 | 1.0032 | 1.0032 | >= 1 |
+
+With the stage's decoupling, at equal current the emitter bypass costs 0.04 dB of NF at 140 GHz (typ and hbt_wcs),
+0.06 dB of band NF at hbt_wcs, and nothing in S21 (+0.16 dB typ, +0.02 dB hbt_wcs); the match moves (Ce in series
+with Te), which Te + 12 um restores. P1dB falls 1.2-1.4 dB with Q2's 0.14 V. Against the stage as it is drawn today,
+S21 at hbt_wcs is 0.13 dB lower and NF 0.01-0.02 dB different: its extra 0.69 mA buys S21(hbt_wcs) +0.15 dB for NF
 (band, hbt_wcs) +0.04 dB and 1.7 mW. The NF row binds (7.94 against 8 dB; the cell at 6.34 mA would sit near
-7.98), so the cell stays at 5.65 mA. To follow the stage's 6.4 mA instead: Rer 2 x 4.1 um (565 ohm) gives
-6.33 mA, Q1's Vce then 0.79 V (Rt re-trimmed for 0.82 V), bench power 13.6 mW.
+7.98, by hand), so the cell stays at 5.65 mA. To follow the stage's 6.34 mA instead: Rer 2 x 4.1 um (565 ohm) gives
+6.33 mA, Q1's Vce then 0.79 V (Rt re-trimmed for 0.82 V), bench power 13.6 mW (an earlier run at commit 057fab9,
+not recorded).
+
+With the cell as drawn today the CB base's larger decoupling shows in one stage as in the LNA: S21(140) +0.55 dB at
+typ and hbt_wcs over the stage's decoupling, NF(140) 0.06 dB lower; but the stage's input match moves: S11 at hbt_bcs
+-8.32 dB, past the stage's -10 dB row, and Te + 12 um does not restore it (-8.55 dB). The stage would need its input
+re-centred to adopt the LNA's Ccas; the proposed change below keeps the stage's Cvb and Ccas.
 
 ## Proposed change to circuits/stage/stage.sch (not made here; the stage's owners)
 
@@ -259,7 +294,7 @@ netlist until it places Rer (at Qr's emitter instead of the ground stack), Re1 a
 ends on the ground metal: its end becomes a TopMetal2 pad over Ce's top plate). For spec/stage.toml an MC row
 would hold the figure in the sign-off:
 `[[mc_row]] id = "mc_ic_sigma", what = "one-sigma spread of the mirror current, % of its mean", unit = "%",
-op = "<=", limit = 5.0, brief = "issue 7: mirror current sigma at most 5 % in the Monte Carlo"`
+op = "<=", limit = 5.0, source = "ours (issue 7): mirror current sigma at most 5 % in the Monte Carlo"`
 (lumnet/benches.mc_result has `ic_sigma_ma` and `ic_mean_ma` already).
 
 ## Tests (tests/test_bias.py)
@@ -271,19 +306,21 @@ ratio (200-run MCs, within 12 %) and each 200-run sigma against its hand sigma (
 200-run one (the chi-square 99 % band); the rppd values (0.5 %) and spreads (20 %) against the kit model; the
 self-heating shift against its hand estimate (40 %); Q1's current independent of the lines' dielectric (Tsh and
 Tser as ideal DC shorts: 0.1 %; a dielectric 100 times lossier: 1e-6; the current through Rb is Ib1: 1 %), past
-that limit the model that conducted at DC (planted: Ic1 -10 %) and Te's metal (shorted: +0.27 %, against its hand
+that limit the model that conducted at DC (planted: Ic1 -10.2 %, held below -5 %) and Te's metal (shorted: +0.27 %, against its hand
 estimate within 10 %); the corners' window and the res corners against (rsh/260)^x (1 %); mean + 3 sigma power
 under 20 mW; kit devices and our stacks only, every bias node with a cmim; `adopt`'s refusals; the stage with the
-cell adopted carrying the bench's current (0.5 %), against the stage as drawn (S21(140) within 0.5 dB, NF(140)
-within 0.1 dB at typ and hbt_wcs) and unconditionally stable at typ and hbt_bcs. About 30 s.
+cell adopted (with the stage's Cvb and Ccas) carrying the bench's current (0.5 %), against the stage as drawn
+(S21(140) within 0.5 dB, NF(140) within 0.1 dB at typ and hbt_wcs), with the LNA's Cvb and Ccas 0.2-1.5 dB more
+S21(140), and unconditionally stable both ways at typ and hbt_bcs. 19 tests, 25 s
+(`LUMNET_JOBS=2 .venv/bin/python -m pytest tests/test_bias.py` at commit ec5ff48).
 
 ## Limits
 
 - No layout of the cell: the via stacks at Re1 and Ce are estimates (counts and cross-sections as the layout
   would draw them); Ce's plate inductance is not in the kit's cmim model. The extracted view of the stage with the
   cell does not exist until layout/stage.py draws it.
-- The stage as drawn holds 6.4 mA at typical (6.34 mA annotated; Rref 1 x 3.0 um after the line model's fix),
-  12 % above this cell's 5.65 mA; its Rref at 1 x 3.45 um gives 5.651 mA. Which current the stage keeps is the
+- The stage as drawn holds 6.34 mA at typical (`python -m lumnet.bias --rf` at commit ec5ff48; Rref 1 x 3.0 um
+  after the line model's fix), 12 % above this cell's 5.65 mA; its Rref at 1 x 3.45 um gives 5.651 mA. Which current the stage keeps is the
   stage's owners' call (the NF row at hbt_wcs against S21 and P1dB, above); the cell moves with one resistor.
 - The kit's 10 % area mismatch for every size is pessimistic for a Nx=5 device; silicon would let a smaller Re1 do.
 - In the LNA (circuits/lna/README.md: swap `lna/bias.sym` for `bias/bias.sym`, give `cascode` a pin for Te's far
