@@ -4,36 +4,47 @@
 `layout_estimate.toml` the interconnect C of its signed-off layout on the schematic's nets (below).
 Its table is `spec/stage.toml`: a third of the LNA's gain and power, the LNA's band, S11 and NF.
 
+Figures of today's stage: `python -m lumnet signoff stage` at commit ec5ff48 (LUMNET_JOBS=2; the stage has not
+changed since), unless a paragraph names another run; sections that record earlier rounds say so, with their
+commit. cmim capacitances by hand from the kit's cmim model at typical (1.5 fF/um2 of area plus 0.04 fF/um of
+perimeter).
+
 ## Topology
 
 | part | devices | role |
 |---|---|---|
 | core | Q1 npn13G2 Nx=5 (common emitter), Q2 Nx=4 (common base) | cascode: Vce 0.8 V + 1.2 V, both under the model's 1.6 V at DC |
 | input | Cin (cmim 24.2 um), Tsh 122 um to vb (Cvb), Tser 9 um, Te 62.5 um (w 10, ends on the ground: one signal stub) | 50 ohm to Q1 near its noise optimum; Te is emitter degeneration: it widens the input match |
-| output (sixth order) | LA = Tla 86.5 um, L1 = Tl1 72 um to vcc (Cvcc), LS/2 - CS - LS/2 = Ts1 13 um, Cs 5.3 um (42 fF), Ts2 16.5 um, L2 = Tl2 172.5 um to vbo (Cvbo), LB = Tlb 4.5 um | the network of the reference paper, into 50 ohm |
-| bias | Qr Nx=1, Rref 3.0 um (rppd), Rbr = 5 x Rb (base ballast so the mirror copies Q1's Nx), Rt / Rbo divider to vcas (Ccas) | Ic(Q1) 6.4 mA at typical |
+| output (sixth order) | LA = Tla 86.5 um, L1 = Tl1 72 um to vcc (Cvcc), LS/2 - CS - LS/2 = Ts1 13 um, Cs 5.3 um (43 fF), Ts2 16.5 um, L2 = Tl2 172.5 um to vbo (Cvbo), LB = Tlb 4.5 um | the network of the D-band LNA paper on sixth-order matching networks (section II, Fig. 2), into 50 ohm |
+| bias | Qr Nx=1, Rref 3.0 um (rppd), Rbr = 5 x Rb (base ballast so the mirror copies Q1's Nx), Rt / Rbo divider to vcas (Ccas) | Ic(Q1) 6.34 mA at typical (`python -m lumnet.bias --rf` at commit ec5ff48; the fixed-seed MC's mean 6.41 mA) |
 | via stacks | 13 `viastack/via.sym` instances (circuits/viastack): TopMetal2 down to Q1 E, B, Q2 C, B, Qr E, the cmim plates and Rbo | R from the ITF per via and level, L (Hoer & Love) from the stack's height and cross-section: the counts are the layout's (`python -m lumnet viastacks stage`) |
 
 Every inductor is our coplanar line (circuits/tline, TopMetal2 with ground walls; its model counts the drawn end
 stubs, `stub=`), every capacitor a cmim, every resistor an rppd, and every vertical connection from TopMetal2 to a
-device its via stack. Cs is the paper's coupling capacitor: halving it (the planted fault `cs_half`) pulls the
-band in: S21 flatness 3.55 dB at the slow HBT corner (limit 3).
+device its via stack. Cs is the coupling capacitor CS of that paper's network (section II): halving it (the planted
+fault `cs_half`) pulls the band in: S21 flatness 3.55 dB at the slow HBT corner (limit 3; `python -m lumnet signoff
+stage` at commit ec5ff48).
 
 ## The layout estimate (why the schematic view carries its layout's C)
 
 The schematic alone and its extraction differed by 15 to 20 GHz in centre frequency: a few fF at a node of the
 output network move the band by 5 to 10 GHz (measured on this stage: the collector stack of Q2, 4.9 fF, moved the
 S21 peak by 10 GHz; each tee of the output network, 1.3 fF, by about 1 GHz). No sizing met the band rows on both
-views at the HBT corners (best found: 0.2 to 0.6 dB short). A mm-wave designer simulates the schematic with the
-parasitics of its layout, so the schematic view here is the xschem netlist in its bench plus
+views at the HBT corners (best found: 0.2 to 0.6 dB short). (An earlier round, commit 466cc22; runs not recorded.)
+Today the schematic view alone (printed, not gated) reads S21(140) 5.34 / 3.89 dB (typ / hbt_wcs) and S11 over the
+band -6.58 dB at its worst, against 8.71 / 6.73 dB and -10.85 dB with the estimate (`python -m lumnet signoff
+stage` at commit ec5ff48). A mm-wave designer simulates the schematic with the
+parasitics of its layout, so the annotated view here (the gated one beside the extracted view) is the xschem netlist in its bench plus
 `layout_estimate.toml`: the capacitors of the signed-off layout's extraction, mapped onto the schematic's nets
 (lumnet/estimate.py), attached in the bench by hierarchical name (`x1.c2`), never drawn in the block. Each sign-off
-extracts the layout again and fails when the committed estimate is more than 15 % or 0.5 fF off on any net:
-after a change of layout or sizes, `.venv/bin/python -m lumnet estimate stage` writes it anew (commit it).
+extracts the layout again and fails when the committed estimate differs from the fresh extraction on any net by more
+than 15 % of the fresh value and more than 0.5 fF (lumnet/estimate.py `compare`: the larger of the two is the
+tolerance; at commit ec5ff48 the estimate is current). After a change of layout or sizes, `.venv/bin/python -m lumnet estimate stage` writes it anew (commit it).
 What the estimate leaves out: capacitors between two nets that no schematic net names (none of the RF path).
 
 ## How the sizes were found
 
+An earlier round (commit 61b6108; the `python -m lumnet centre stage` runs were not recorded beyond the figures here).
 `python -m lumnet centre stage` (lumnet/centre.py, set-up in `centre.toml`): Nelder-Mead from the sizes as drawn,
 a fixed initial simplex, 150-250 evaluations (a count); each evaluation is the table's .sp rows at typ, hbt_bcs,
 hbt_wcs, cap_bcs and cap_wcs on the annotated view; it maximises a soft minimum of the margins (width 0.25 dB, so
@@ -42,11 +53,16 @@ a row that no size can help does not drag the others to their limits) and keeps 
 counts into the schematic) and `python -m lumnet estimate stage` (DRC, LVS, extraction, the layout estimate), and
 the centring once more on the new estimate: a second round did not raise the worst margin (0.09 dB, the NF at
 hbt_wcs) and its sizes failed TM1.b, so the first round's sizes stand.
-The bias is held by the Monte Carlo: the mirror spreads 12 % (one sigma), so typical power stays near 15 mW.
+The bias is held by the Monte Carlo: the mirror spread 12 % (one sigma) then, so typical power stays near 15 mW
+(today: 10.3 % over the fixed seed's 20 runs, PDC 15.4 mW at typ, `python -m lumnet signoff stage` at commit
+ec5ff48).
 
 ## What the truthful models cost (issue 6), the stage as it was drawn
 
-S21 peak at typical on the annotated view (1 GHz grid) and the worst rows at the slow HBT corner:
+S21 peak at typical on the annotated view (1 GHz grid) and the worst rows at the slow HBT corner. Each row is a
+`python -m lumnet signoff stage` of its step, not recorded beyond these figures: the first six rows at commit
+61b6108 (issue 6), the last at commit 4d4ab69. The last row is today's stage: `python -m lumnet signoff stage` at
+commit ec5ff48 gives its figures again (S21 peak at 140 GHz from the same run's annotated .sp at typ).
 
 | step | S21 peak | S21(140) typ / hbt_wcs | flatness hbt_wcs | NF hbt_wcs (IEEE, 290 K) |
 |---|---|---|---|---|
@@ -63,9 +79,12 @@ about 23 uA from Q1's base node at DC (found by the bias-cell work, circuits/bia
 gave 8.3 mA and 20 mW; Rref from 2.15 to 3.0 um holds 6.4 mA.
 
 The NF rows are IEEE figures (T0 = 290 K): ngspice refers its .sp noise figure to the circuit temperature, 0.13 dB
-lower here (lumnet/measure.py `nf_ieee_db`).
+lower here (lumnet/measure.py `nf_ieee_db`; the first row's 7.76 against 7.63 dB).
 
 ## Where it stands (worst corner over 7 corners, both gated views, after issue 6)
+
+Figures: `python -m lumnet signoff stage` at commit ec5ff48 (its table, its views side by side, its MC lines and the
+bias under drive; mu to four digits from build/signoff/stage.json, and where it sits from the same run's .sp data).
 
 | row | typical | worst | limit |
 |---|---|---|---|
@@ -76,9 +95,11 @@ lower here (lumnet/measure.py `nf_ieee_db`).
 | mu, 1-300 GHz | 1.003 | 1.003 (at 1 GHz: 1/|S22| of the output, a nearly lossless choke to a MIM there) | >= 1 |
 | DC power | 15.4 mW | 18.4 mW (MC max; mirror sigma 10.3 %) | <= 20 mW |
 
-Printed beside the DC Vce row (gating nothing): at the P1dB drive Q2's instantaneous Vce peaks at 1.9-2.0 V
-(the model's vce_max, 1.6 V, is a DC figure); under that drive the supply current settles 2.5-5.3 % above its DC value
-(class-AB rectification) and Q2's base moves by +4 to +27 mV (under 1.5 %).
+Printed beside the DC Vce row (gating nothing; the annotated view, the same run): at the P1dB drive Q2's
+instantaneous Vce peaks at 1.9-2.0 V (the model's vce_max, 1.6 V, is a DC figure); under that drive the supply
+current settles 2.5-5.3 % above its DC value (class-AB rectification) and Q2's base moves by +4 to +27 mV (under
+1.6 % of its 1.68-1.73 V; +27 mV at hbt_bcs).
 The binding margins are thin where the device decides, NF at the slow HBT corner (0.08 dB), and at 1 GHz, where mu
-is 1/|S22| of a nearly lossless output: a damped supply decoupling (a small resistor with Cvcc, the paper's "low-Q
-coils") would give the stability row a margin there; the next stage issue.
+is 1/|S22| of a nearly lossless output: a damped supply decoupling (a small resistor with Cvcc, as the "low-Q
+multi-turn coils" that isolate the supply in the D-band LNA paper on sixth-order matching networks, section III)
+would give the stability row a margin there; the next stage issue.
