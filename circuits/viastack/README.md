@@ -2,7 +2,8 @@
 
 Every HBT terminal, cap plate and resistor end of a block is reached from TopMetal2 (the lines, pads and the
 ground) through a stack of vias. At 140 GHz a few pH and an ohm there matter (issue 6: 10 pH at Q1's emitter take
-S21(140) at hbt_wcs to 5.78 dB, 10 pH in Q2's base path take mu to 0.94), so the stacks are circuit elements: the layout records each one it draws, the
+S21(140) at hbt_wcs to 5.78 dB, 10 pH in Q2's base path take mu to 0.94; an earlier round, commit 61b6108, runs not
+recorded), so the stacks are circuit elements: the layout records each one it draws, the
 schematic carries the same stacks as instances of `via.sym`, the extracted netlist gets them put back, and LVS
 sees each stack as the metal it is.
 
@@ -41,7 +42,7 @@ ohm), n the vias the layout draws at that level. The metal plates between the le
 arrays of a stack are stacked over each other the current goes straight up, and where they differ (a row of
 TopVia1 over a full Via4 array) it spreads over less than a square of a 0.018-0.11 ohm/sq plate; the largest case,
 the base stack b1 whose TopVia rows sit 6 um from the base strip, spreads over about one square of the five
-plates in parallel (0.018 ohm/sq): 0.02 ohm of its 0.93 ohm.
+plates in parallel (0.018 ohm/sq): 0.02 ohm of its 0.93 ohm (by hand).
 
 **Inductance.** L = partial self-inductance of a straight rectangular bar of height h and cross-section w x l
 carrying a uniform current along h, in the exact closed form of
@@ -56,36 +57,40 @@ in a complex integrated circuit environment", IBM J. Res. Dev. 16 (1972) 470-481
 per subcircuit. Checks (tests/test_viastack.py): a quadrature of Grover's filament formula over the cross-section
 agrees to 1e-6; a square bar 200 times longer than wide agrees to 1e-5 with the long-bar limit
 (mu0 l / 2 pi)(ln(2l/g) - 1 + d/l) (g, d: geometric and arithmetic mean distance of the square); ngspice's .ac of
-every subcircuit gives R and L back to 1e-6 at 1 and 140 GHz. The general form (two bars anywhere, `mutual_h`) was
-checked against one bar cut in two (L = L1 + L2 + 2 M) and two thin bars far apart (filament formula); F itself
-was checked once symbolically (sympy: its sixth derivative is 1/r; 56 s, not in the suite).
+every subcircuit gives R and L back to 1e-6 at 1 and 140 GHz. The general form (two bars anywhere, `mutual_h`) is
+checked against one bar cut in two (L = L1 + L2 + 2 M, to 1e-9) and two thin bars far apart (filament formula, to
+1e-4); F itself was checked once symbolically (sympy: its sixth derivative is 1/r; 56 s, not in the suite: an earlier
+run at commit 61b6108, not recorded).
 
 **Height.** h runs from the top of the bottom metal to the bottom of the top metal: the vias and the metals
 between them, from the ITF (a conductor stands on the top of the dielectric listed after it; via heights 0.50,
 0.54, 0.54, 0.54, 0.85, 2.8 um for Via1..TopVia2; metals 0.49 um, TopMetal1 2.0 um). Why these ends: the line's
 current reaches the stack on the bottom face of TopMetal2 (skin depth 0.24 um in 3 um of metal), and the bottom
 metal is the device's terminal, whose own inductance the device model and its PCell carry. Counting half of each
-end metal instead would add (t_bottom + t_top) / 2: for Q1's emitter stack 1.75 um, L 2.55 -> 3.35 pH.
+end metal instead would add (t_bottom + t_top) / 2: for Q1's emitter stack 1.75 um, L 2.55 -> 3.35 pH (the model's
+`bar_l_h`, at commit ec5ff48).
 The kit's own 2.5D view (`tech/d25/sg13g2_beol.lyd25`) agrees to 0.01 um except for Via1 (0.54 um there,
-0.50 um in the ITF): the ITF is what the model reads.
+0.50 um in the ITF; tests/test_viastack.py holds both): the ITF is what the model reads.
 
 **Cross-section.** One bar per stack, of the height-weighted mean footprint of its levels: a via level counts with
 its array's bounding box over the via height, a metal between two levels with the larger (per axis) of the two
 arrays over its thickness. The layout records every level's box (`stacks` in the layout sidecar), so the finer
 numbers below are computed from the same record.
 
-## The stage's stacks (layout of commit 6bb1099, `python -m lumnet viastacks stage`)
+## The stage's stacks (the layout at commit ec5ff48)
 
-One per device pin that a stack joins to TopMetal2 (a line, a pad, the ground) or to a cap plate.
+One per device pin that a stack joins to TopMetal2 (a line, a pad, the ground) or to a cap plate. Figures:
+`python -m lumnet viastacks stage` at commit ec5ff48 (every column but the last); the last column, "L via by via",
+from the same layout's record by tests/test_viastack.py's `_via_by_via_h`, run at commit ec5ff48 from Python.
 
 | stack | net (pin a) | metals | vias per level, bottom up | w x l um | h um | R ohm | L pH | L via by via pH |
 |---|---|---|---|---|---|---|---|---|
 | Q1.E | e1 | Metal2 -> TopMetal2 | 57 57 57 9 4 | 7.87 x 0.94 | 8.74 | 0.993 | 2.55 | 2.53 |
 | Q1.B | b1 | Metal1 -> TopMetal2 | 180 180 180 180 6 3 | 5.17 x 3.38 | 9.73 | 0.933 | 2.99 | 3.01 |
 | Q2.C | c2 | Metal1 -> TopMetal2 | 36 36 36 36 6 3 | 5.17 x 0.96 | 9.73 | 1.733 | 3.55 | 3.51 |
-| Q2.B | vcas | Metal1 -> TopMetal1 (Ccas top plate) | 16 16 16 16 1 | 1.42 x 1.42 | 4.93 | 4.450 | 1.86 | 1.87 |
-| Cin.c0 (top plate) | in | TopMetal1 -> TopMetal2 | 121 | 20.90 x 20.90 | 2.80 | 0.009 | 0.10 | 0.10 |
-| Cin.c1 (bottom plate) | a | Metal5 -> TopMetal2 | 24 11 | 21.24 x 0.83 | 5.65 | 0.192 | 0.74 | 0.74 |
+| Q2.B | vcas | Metal1 -> TopMetal1 (Ccas top plate) | 48 48 48 48 6 | 2.37 x 3.33 | 4.93 | 1.117 | 1.30 | 1.27 |
+| Cin.c0 (top plate) | in | TopMetal1 -> TopMetal2 | 144 | 22.90 x 22.90 | 2.80 | 0.008 | 0.09 | 0.09 |
+| Cin.c1 (bottom plate) | a | Metal5 -> TopMetal2 | 25 12 | 22.84 x 0.83 | 5.65 | 0.180 | 0.71 | 0.71 |
 | Cvb.c0 | vb | TopMetal1 -> TopMetal2 | 25 | 8.90 x 8.90 | 2.80 | 0.044 | 0.22 | 0.21 |
 | Cs.c0 | sa | TopMetal1 -> TopMetal2 | 4 | 2.90 x 2.90 | 2.80 | 0.275 | 0.51 | 0.49 |
 | Cs.c1 | sb | Metal5 -> TopMetal2 | 6 3 | 0.83 x 4.96 | 5.65 | 0.733 | 1.62 | 1.61 |
@@ -95,14 +100,20 @@ One per device pin that a stack joins to TopMetal2 (a line, a pad, the ground) o
 | Rbo.M | gnd | Metal1 -> TopMetal2 | 1 16 16 16 4 1 | 1.26 x 1.26 | 9.73 | 12.338 | 5.08 | 5.07 |
 
 "Via by via": every via a bar of its own carrying I/n, the plates between levels as in the model, L = the sum of
-all partial mutual inductances (tests/test_viastack.py holds six of them to 6 %; all agree within 5 %).
+all partial mutual inductances (all thirteen agree within 5 %: 4.6 % at the most; tests/test_viastack.py holds six
+of them within 6 %, on its committed record of the stage's layout).
+
+The layout of commit 6bb1099, which the next paragraph measured, drew Q2.B with one TopVia1 (16 vias a level below it,
+1.42 x 1.42 um: 4.450 ohm, 1.86 pH) and Cin's stacks with 121 TopVia2 (20.90 x 20.90 um: 0.009 ohm, 0.10 pH) and
+24 + 11 vias (21.24 x 0.83 um: 0.192 ohm, 0.74 pH); every other stack as in the table.
 
 Recorded in the sidecar, not carried by the schematic: the Metal1-Metal2 strap from Q1's collector to Q2's emitter
 (one Via1 level, 0.50 um, 0.02 pH: a wire between two pins, not a stack from TopMetal2), the Metal4-TopMetal1
 columns of the vb and vcc bias feeds (between Metal4 wires and a cap plate, in series with kilo-ohm resistors),
 and the ground skirts of the shunt caps Ccas, Cvb, Cvcc, Cvbo (below).
 
-What they do to the stage (the extraction of commit 6bb1099 with and without its stacks, typical / hbt_wcs): S21(140)
+What they do to the stage (an earlier round: the extraction of commit 6bb1099 with and without its stacks, runs
+not recorded; typical / hbt_wcs): S21(140)
 7.90 -> 7.80 dB / 6.26 -> 5.89 dB; S11 band -13.0 -> -13.8 dB; NF band 6.32 -> 6.69 dB / 7.70 -> 8.11 dB; Icc 7.50 ->
 7.61 mA; mu_min unchanged (1.003). One stack at a time (typical): Q1.E costs 0.32 dB of S21; Q2.B (4.45 ohm: its
 one TopVia1) adds 0.18 dB of NF and moves S11 by +0.9 dB; Q1.B adds 0.07 dB of NF.
@@ -118,21 +129,23 @@ one TopVia1) adds 0.18 dB of NF and moves S11 by +0.9 dB; Q1.B adds 0.07 dB of N
   0.1 pH per 2 um.
 - **Partial, not loop, inductance.** The model is each stack's partial self-inductance. A loop's inductance also
   holds the partial mutual inductances to the other vertical conductors of the loop, which the netlist does not
-  carry: between the stage's stacks (same formula, from the recorded boxes) M(Q1.B, Q1.E) = 1.07 pH, M(Q1.E, Q2.C) =
-  0.90 pH, M(Q1.B, Q2.C) = 0.60 pH, M(Q2.B, Q2.C) = 0.49 pH, M(Q2.B, Q1.E) = 0.41 pH. In the CE input loop (base
+  carry: between the stage's stacks (same formula, from the recorded boxes of the layout at commit ec5ff48, run from
+  Python) M(Q1.B, Q1.E) = 1.07 pH, M(Q1.E, Q2.C) = 0.90 pH, M(Q1.B, Q2.C) = 0.60 pH, M(Q2.B, Q2.C) = 0.47 pH,
+  M(Q2.B, Q1.E) = 0.40 pH. In the CE input loop (base
   current down b1, emitter current up e1) and the output loop (down c2, up e1) the currents are opposed, so the
   loops' inductance is lower than the sum of the partials by 2 M (2.1 and 1.8 pH). The line's return current turns
   vertical in the ground walls 14 um or more away and in the ground stacks; the coplanar line model carries its
   own return, the stack model none.
 - **Height to width.** The formula is exact for any ratio; the approximation is the one bar for a stack whose
-  levels differ: within 5 % of the stack computed via by via, and within 3 % of its levels as boxes, for every
-  stack of the stage. A short wide stack (a cap's top plate, 20.9 x 20.9 x 2.8 um) is a plate fed from one edge by
-  its line: its 0.1 pH is the vertical part only; the lateral current in the plate belongs to the cap and pad.
+  levels differ: within 5 % of the stack computed via by via, and within 3 % of its levels as boxes (2.0 % at the
+  most), for every stack of the stage (the layout at commit ec5ff48). A short wide stack (a cap's top plate, 22.9 x
+  22.9 x 2.8 um) is a plate fed from one edge by its line: its 0.09 pH is the vertical part only; the lateral current in the plate belongs to the cap and pad.
 - **No capacitance.** The stack's metal C is in the extraction (kpex, per net) and in the layout estimate of the
   schematic view, on the net of pin a; the stack model is series R and L only.
 - **One corner.** The kit has one ITF (typical); RPV does not move with the cap or resistor corners.
 - **Not modelled: the shunt caps' ground skirts.** The bottom plates of Ccas, Cvb, Cvcc and Cvbo reach the ground
-  through rings round the MIM down to the Metal1 plane (Via1..Via4 rings of 575-1020 vias a level, TopVia1 61-106);
+  through rings round the MIM down to the Metal1 plane (Via1..Via4 rings of 575-1020 vias a level, TopVia1 61-106:
+  the layout's record at commit ec5ff48);
   the TopMetal2 over each cap is its signal pad, so only Ccas has one TopVia2 up to the TopMetal2 ground. Their
   return is a lateral path in the Metal1 plane to the nearest line walls: not a stack, and not in any netlist
   (the counts are in the sidecar). Ccas is the AC ground of Q2's base.
