@@ -1,8 +1,13 @@
 # circuits/pad: our ground-signal-ground probe pad on TopMetal2
 
-The paper measures its LNA on-wafer with GSG probes, the calibration's reference plane at the probe tips: what it
-reports includes the pads, and its output network "embeds the GSG output pad parasitic capacitance". This is the
-pad the course measures at: drawn, DRC-clean, modelled from the kit stack, placed at input and output of a bench.
+The D-band LNA paper on sixth-order matching networks measures its LNA on its GSG pads (section IV), the
+calibration's reference plane at the probe tips: what it reports includes the pads, and its output network "embeds
+the GSG output pad parasitic capacitance" (section III). This is the pad the course measures at: drawn, DRC-clean,
+modelled from the kit stack, placed at input and output of a bench.
+
+Figures: the model's from `python -m lumnet.pad` at commit ec5ff48 (what it prints), or from the same model
+(lumnet/pad.py `PadModel`) evaluated from Python at that commit where a paragraph says so; plate capacitances and
+ratios in the text by hand from the geometry and the ITF; the DRC run as named below.
 
 | file | what |
 |---|---|
@@ -34,7 +39,7 @@ ground pads at y = +-pitch.
 would end in the lossy p-substrate through ~11 um of oxide: a lossy, noisy capacitance at the input of an LNA
 that the ITF cannot give (the kit has no substrate model for it). Metal1 is the lowest metal, so the plate
 capacitance through the 9.73 um of oxide (TopMetal2 bottom to Metal1 top) is the smallest the stack offers
-(5.64 fF; a TopMetal1 shield 2.8 um below would give 19.6 fF of plate alone). The plane is solid: the dfpad
+(5.64 fF; a TopMetal1 shield 2.8 um below would give 19.6 fF of plate alone, by hand). The plane is solid: the dfpad
 marks the pads, and the kit exempts metal under a dfpad from the slit rule Slt.c (30 um max.); outside the
 pads only the 12.9 um gaps and the 8 um margin remain, narrower than 30. The margin is 8 um because Pad.fR
 (recommended, in the full deck) wants every metal that leaves a pad to run >= 7 um.
@@ -65,7 +70,8 @@ ER 6.6 above, RPSQ). Nothing is retyped.
      oxides plus the fringe of the pad's lower edges onto the shield;
    - **the coupling to the side ground pads** `2 eps0 (eps_up q_up + eps_gap q_t)`: the upper half space (the
      nitride slab reduced by partial capacitances, eps_up = 1.21) and the slot between the sidewalls.
-   `C' = 0.1967 fF/um` (Z0 = 31.2 ohm, eps_eff = 3.39 quasi-static).
+   `C' = 0.1967 fF/um` (Z0 = 31.2 ohm, eps_eff = 3.39 quasi-static; eps_up and the factors 0.81 q, 0.27 q below
+   from the same model evaluated from Python at commit ec5ff48).
 2. **The two open ends** (probe side and chip side; no ground pad in front of them): each `C'_ms dl`, with the
    microstrip open-end extension of **E. Hammerstad, "Equations for microstrip circuit design", Proc. 5th
    European Microwave Conf., 1975, pp. 268-272**:
@@ -77,7 +83,8 @@ ER 6.6 above, RPSQ). Nothing is retyped.
 3. **C(pad) = C' * 44.2 um + 2 C_end.**
 4. **Series L and R** of the section in front of the contact: `L' = L_ext + L_int` (L_ext = 1/(c0^2 C'_vac) of the
    same closed form, L_int and R by Wheeler's rule as the line model does), at 140 GHz: L' = 0.1970 pH/um
-   (L_ext 0.1917), R' = 4.68 ohm/mm (skin depth 0.24 um in 3 um of TopMetal2; DC 0.47 ohm/mm).
+   (L_ext 0.1917), R' = 4.68 ohm/mm (skin depth 0.24 um in 3 um of TopMetal2; DC 0.47 ohm/mm; L_ext and the DC R' from the model evaluated
+   from Python at commit ec5ff48).
 5. **The pi** (pad.lib), for the contact `x` into the opening (behind = 2.1 + x, front = 44.2 - 2.1 - x):
    - at p: the open stub behind the contact, `Cb = C' behind + C_end` through `Lb = L' behind / 3` (its input
      admittance j w C (1 + (beta l)^2/3) to second order), and `Cp = C' front / 2`;
@@ -87,13 +94,14 @@ ER 6.6 above, RPSQ). Nothing is retyped.
 **Is L significant at 140 GHz?** Yes: Ls = 5.34 pH is 4.7 ohm at 140 GHz, 9 % of 50 ohm, next to the pad's
 111 ohm of capacitive reactance; the pad as a shunt C alone is 0.049 off in S at 140 GHz (0.07 at 200 GHz),
 where the pi is within 0.0015 at 140 GHz and 0.0045 at 200 GHz of the distributed section, the contact
-anywhere in the opening
-(tested). Its size is that of the via stacks the stage already carries (2-5 pH). **R** = 0.127 ohm is not
-significant (0.25 % of 50 ohm; 0.011 dB of noise figure at the input); it is kept because it costs nothing
+anywhere in the opening (the model evaluated from Python at commit ec5ff48: 0.049 / 0.072 for the shunt C, 0.0014 /
+0.0043 for the pi at its worst contact; tests/test_pad.py holds the shunt C more than 0.04 off at 140 GHz, the pi
+within 0.005 over 100-200 GHz at contacts 0, 15 and 40 um, and Ls, R within 0.05 pH and 0.005 ohm). Its size is that of the via stacks the stage already carries (2-5 pH). **R** = 0.127 ohm is not
+significant (0.25 % of 50 ohm; 0.011 dB of noise figure at the input, by hand); it is kept because it costs nothing
 and carries its own thermal noise in ngspice's noise analysis. **Dielectric loss** is left out: with the
 assumed tan_d = 2e-3 of the line model, G/(w C) = 0.0019.
 
-## Numbers (kit typical ITF; `python -m lumnet.pad`)
+## Numbers (kit typical ITF; `python -m lumnet.pad` at commit ec5ff48)
 
 | part | fF |
 |---|---|
@@ -112,13 +120,17 @@ assumed tan_d = 2e-3 of the line model, G/(w C) = 0.0019.
 
 The contact line moves only the split: x = 5u gives Ls = 7.31 pH, x = 25u 3.37 pH (0.197 pH per um); C(pad) does
 not change. The pad alone between two 50 ohm ports: S11 = -17.3 / -15.2 / -13.7 dB and S21 = -0.09 / -0.14 /
--0.20 dB, -12 / -15 / -19 degrees at 110 / 140 / 170 GHz.
+-0.20 dB, -12 / -15 / -19 degrees at 110 / 140 / 170 GHz (the pi of `PadModel` evaluated from Python at commit
+ec5ff48).
 
 ## The second closed form and the bounds (tested)
 
+Figures: `python -m lumnet.pad` at commit ec5ff48; the planted cases and the air case from the same model evaluated
+from Python there, as tests/test_pad.py computes them.
+
 - **Strict lower bound: the parallel plate, 5.640 fF.** C only rises with the permittivity anywhere; with the
   dielectric outside the column under the pad set to zero the column is exactly a plate capacitor of the ITF's
-  oxides in series. THE model is 1.81 times it.
+  oxides in series. THE model is 1.81 times it (tested within 0.02).
 - **The second, independent closed form: T. Sakurai, K. Tamaru, "Simple formulas for two- and three-dimensional
   capacitances", IEEE Trans. Electron Devices ED-30(2), 1983, pp. 183-185.** A line over a plane
   `C' = eps (1.15 w/h + 2.80 (t/h)^0.222)`, two neighbouring lines `C21' = eps (0.03 w/h + 0.83 t/h -
@@ -134,10 +146,10 @@ not change. The pad alone between two 50 ohm ports: S11 = -17.3 / -15.2 / -13.7 
   beside the pad they take over part of that fringe, which THE model's conformal map (the ground complete from
   the gap edge outwards) accounts for once. Tight enough: the section's C' doubled (+72 %), the two ends left
   out (-21 %) or the plate alone (-58 %) fall outside (tested), and each edge of the band has its just-inside and
-  just-past case.
+  just-past case (the test holds -6.9 % within 0.5 %).
 - **Air or nitride above:** the ITF puts 0.4 um of nitride over everything; the opening etches it over the pad's
   middle. THE model keeps the ITF (the upper-half-space field sits at the gaps and the rims, where the nitride
-  is); air over the whole pad instead gives -1.3 % (tested).
+  is); air over the whole pad instead gives -1.3 % (tested within 0.3 %).
 
 ## SPICE and the symbol
 
@@ -174,7 +186,8 @@ block with pads drawn must use one or the other.
 Layers: TopMetal2 134/0, dfpad 41/0, Passiv 9/0, Metal1 8/0, walls Metal2..TopMetal1 and Via1..TopVia2 (numbers
 as layout/tline.py), optional labels TopMetal2 text 134/25. The command line reads its GDS back and prints every
 layer's shapes; tests/test_pad.py holds them equal to `PadGeometry.boxes()` and to the cross-section the model
-computes. Kit DRC (full deck, recommended rules on, `--no_density`): **0 errors, 862 rules, 14 s**. Planted:
+computes. Kit DRC (full deck, recommended rules on, `--no_density`): **0 errors, 862 rules, 14 s** (lumnet.drc.run
+on `layout/pad.py --labels sig,gnd`, as tests/test_pad.py draws it, at commit ec5ff48: 13.6 s). Planted:
 a TopVia2 under the signal opening -> Pad.kR; the shield 6.5 um beyond the pads -> Pad.fR_M1 (both caught,
 tested). `PadGeometry.check()` refuses, naming the rule: opening < 30 (Pad.aR), enclosure < 2.1 (Pas.c), openings
 < 8.4 apart (Pad.bR), gap < 2 (TM2.b), shield margin < 7 (Pad.fR), wall < 3.7 (Pad.gR: TopVia2 1.4 inside the
@@ -184,8 +197,9 @@ metal; the deck checks it against Metal5), a wall touching the opening, a contac
 ## Limits (what the model does not know)
 
 - **Frequency**: DC to 200 GHz, quasi-static. The whole pad is beta l = 0.35 rad at 200 GHz; the pi is within
-  0.005 in S of the distributed section there. R and L are taken at 140 GHz: R(f) grows as sqrt(f) (0.10 ohm at
-  100 GHz, 0.15 ohm at 200 GHz), a change far below anything that matters here.
+  0.005 in S of the distributed section there (0.0043, above). R and L are taken at 140 GHz: R(f) grows as sqrt(f)
+  (0.11 ohm at 100 GHz, 0.15 ohm at 200 GHz: the model evaluated from Python at commit ec5ff48), a change far below
+  anything that matters here.
 - **Geometry range**: the signal pad 20-60 um wide and the gap 5-20 um (`check()` refuses outside; the default:
   34.2 and 12.9). The line model is Heinrich's thickness term at t/s = 0.23 here and the conformal maps have no
   w/s limit; Sakurai-Tamaru is fitted for w/h, t/h >= 0.3 and 0.5 < s/h < 10. Probes of 75 or 100 um pitch put the
