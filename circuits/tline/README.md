@@ -19,6 +19,12 @@ the LVS marker (`STUB_UM`).
 
 ## THE model (LineModel; cpw.lib is generated from it)
 
+Figures of this README: the model's own, from `python -m lumnet.cpw` at commit ec5ff48 (what it prints: the table
+below, the quasi-static figures, R'(DC), alpha(200 GHz), N and the fit), or from the same three forms of
+lumnet/cpw.py evaluated from Python at that commit, as tests/test_cpw.py computes them (the intermediate figures:
+eps_up, q_t, the shares and ratios in the text); bounds and ratios marked so by hand; the audit's figures are the
+audit's (issue 6), not a run of ours.
+
 Everything about the stack is read at run time from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`
 (`Stack.from_itf`). ITF convention (Synopsys ITF): layers listed top down, each dielectric stacked on the one
 below, each conductor standing on the dielectric listed after it and embedded in those above; this gives
@@ -189,12 +195,14 @@ model's numbers above) widened by 5 %.
 - **THE model vs the audit** (the outside reference): a few % (above): C' low and L' high, the side the
   magnetic-wall split predicts (it removes the field that crosses the slot apertures between the half spaces;
   the slot's lower aperture sees the Metal1 plane only h = 9.73 um ~ s away). We accept it: it is below the
-  spread of the closed forms themselves (second vs THE: 3-5 %), it is one-sided and stated, and the brief asks for
-  a closed form, not a field solver.
+  spread of the closed forms themselves (second vs THE: 3-5 %), it is one-sided and stated, and the statement of
+  work asks for a closed form, not a field solver (use case 3: "a stated closed-form coplanar model ... There is no
+  field solver").
 - **THE model vs Heinrich's own formulas on his line** (no backing, air above and in the slot): loss equal to
   1e-6; C at most 1.0 % above his eq. (1) (the bottom corners, item 2); L_ext equal.
 - **scikit-rf** only where its assumptions hold (thin strips, air above, infinitely wide grounds): with `t -> 0`
-  on an air-topped stack our model meets `skrf.media.CPW(has_metal_backside=True)` to 0.2 % with g = inf, and
+  on an air-topped stack our model meets `skrf.media.CPW(has_metal_backside=True)` to 0.2 % with g = inf (the
+  gate tests/test_cpw.py holds), and
   is +1.2..+1.8 % (Z0), +1.0..+1.6 % (eps_eff) with our 12 um grounds. Its own thick-strip figures are not used:
   its thickness correction is Gupta's with air beside the strips (GuptaModel above holds Gupta's form on our
   stack, with its stated disagreement), and its conductor loss calls scipy's `ellipk` with the modulus where
@@ -220,6 +228,7 @@ What stays outside the stub rule:
 Threshold: an excess reactance below **0.05 of the line's own impedance at 200 GHz** (`DISCONTINUITY_MAX`;
 |Gamma| < 0.025, -32 dB; 1.4 degrees) is left out of the SPICE model. It is of the size of THE model's own Z0
 uncertainty against the audit (3-4 %).
+Bounds by hand (beta from THE model at commit ec5ff48).
 - **Bend** (square 90 degrees, the only kind layout/tline.py draws; LVS and the model take the centreline length):
   for a square corner the signal's area is exactly `w * l_centreline` and its edges `(l + w) + (l - w) = 2l`; the
   two slots are `l + (w + s)` and `l - (w + s)`, mean `l`. So area, edge length and mean slot length equal those
@@ -227,7 +236,7 @@ uncertainty against the audit (3-4 %).
   Bound (ours; no published closed form for this backed, walled CPW bend is used): the corner can shift the
   equivalent length by no more than the path difference of the signal's inner edge, `|dl| <= w` (current taking
   the inner edge all the way round: -w; the outer corner's extra capacitance: well under +w), a normalized
-  reactance `beta w`: 0.022 / 0.033 / 0.054 at 140 GHz, **0.031 / 0.046 / 0.077 at
+  reactance `beta w`: 0.022 / 0.032 / 0.054 at 140 GHz, **0.031 / 0.046 / 0.077 at
   200 GHz** (w = 4 / 6 / 10). Lines up to w = 6 um may bend (`BEND_W_MAX_UM`); **a w = 10 line must be straight**:
   layout/tline.py refuses a bend in a line wider than 6 um (the stage's only w = 10 line, Te, is straight).
 - **Tee** (layout/stage.py: the through lines stop short of the junction, the side line starts at the through
@@ -249,16 +258,20 @@ uncertainty against the audit (3-4 %).
 - Per segment: series `R0 = R_dc dl`, `L0 = L_ext dl`, then 5 parallel R||L branches in series (Foster form)
   fitted to `Z_int(f)` over 1-200 GHz (worst error of `Z_int` 0.14-0.28 %; `R0` keeps DC exact); shunt `C' dl` and
   `1/(G' dl)` with **G' at 140 GHz** in series with a blocking `C' dl` of its own: no DC path to `g` (an oxide
-  conducts nothing; a plain shunt resistor leaked 23 uA of the stage's base bias), the loss branch is G' from
-  about 0.2 GHz up (dielectric loss is 4 % of the total; a constant G is off by at most 0.013 dB/mm across
-  100-180 GHz), and its time constant C'/G' (about 1 ns) keeps the transient benches unstiff (a resistor in
-  series with C' itself, tried first, made a 1 fs time constant and a 30 times slower .tran). All per-metre values are baked in as `.param`; element values are `.param`
+  conducts nothing; a plain shunt resistor leaked 23 uA of the stage's base bias: circuits/bias/README.md), the loss
+  branch is G' from about 0.2 GHz up (dielectric loss is 4 % of the total: 0.043 of 1.026 dB/mm at 140 GHz for
+  w = 6; a constant G is off by at most 0.013 dB/mm across 100-180 GHz, by hand), and its time constant C'/G' (about 1 ns) keeps the transient benches unstiff (a resistor in
+  series with C' itself, tried first, made a 1 fs time constant and a 30 times slower .tran: an earlier round, commit ba78347, run not
+  recorded). All per-metre values are baked in as `.param`; element values are `.param`
   expressions of `l` and `stub` inside the subcircuit.
 - Checked in ngspice 45 `.sp` (`V1 p1 0 dc 0 ac 1 portnum 1 z0 50`, `sp lin 81 100e9 180e9`, `wrdata`) for
-  `l=100u` (104 um modelled): the ngspice result equals `cpw.ladder_network` to < 1e-4 in S, and the distributed
-  model (`cpw.network(..., stub_um=2)`) within **S21: 0.0013 dB / 0.007 deg, S11: 0.09 dB / 0.4 deg**
-  (|dS| < 3.2e-4). At 500 um: S21 within 0.013 dB / 0.66 deg, |dS| < 0.011. `l=100u stub=2u` equals
-  `l=104u stub=0` to 1e-9 (tested).
+  `l=100u` (104 um modelled): the ngspice result equals `cpw.ladder_network` to < 1e-4 in S (tested), and the
+  distributed model (`cpw.network(..., stub_um=2)`) within **S21: 0.0013 dB / 0.007 deg, S11: 0.09 dB / 0.4 deg**
+  (|dS| < 3.2e-4; the largest over the three widths, from the ngspice runs of `pytest tests/test_cpw.py` at commit
+  ec5ff48; the test holds 0.1 dB and 2 degrees). At 500 um: S21 within 0.013 dB / 0.66 deg, |dS| < 0.011 (the
+  ladder against the distributed model over the three widths, from Python at commit ec5ff48; the test's longest
+  line, w = 6, runs in ngspice within 0.1 dB and 2 degrees of it). `l=100u stub=2u` equals `l=104u stub=0` to 1e-9
+  (tested).
 
 ## Symbol and netlisting (xschem 3.4.7)
 
@@ -278,7 +291,8 @@ PDK=ihp-sg13g2 xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
 ```
 
 The bench's code block includes `cpw.lib` by a path relative to the schematic (`tcleval`, `[xschem get schname]`);
-its simulation netlist runs in ngspice and gives the model's S21 within 0.1 dB (tested).
+its simulation netlist runs in ngspice and gives the model's S21 within 0.1 dB (tested: tests/test_cpw.py, 101
+tests passed at commit ec5ff48).
 
 ## Limits (what the model does not know)
 
