@@ -4,7 +4,7 @@
 brings the klayout Python module 0.30.12. For its LVS step it calls the `klayout` binary on PATH (0.30.8 here; its
 version check wants >= 0.30.3). To use another binary, set `KPEX_KLAYOUT_EXE`. kpex ships its own copy of the
 SG13G2 LVS deck and tech data, so the 2.5D engine needs no `PDK_ROOT`, `PDK` or `KLAYOUT_PATH`: a run with only
-`PATH` and `HOME` set gave the same result. `LUMNET_KPEX` overrides the path to the kpex executable.
+`PATH` and `HOME` set gave the same result (commit b54cdee, run not recorded). `LUMNET_KPEX` overrides the path to the kpex executable.
 Command, as pex.py runs it:
 `kpex extract --pdk ihp-sg13g2 --gds <copy>.gds --cell <CELL> --2.5D --mode CC --blackbox true --out-dir <D> --threads N`.
 kpex writes to `<D>/<gds stem>__<CELL>/`:
@@ -38,17 +38,22 @@ Two things in the layout and the netlist that kpex needs (found on `stage`):
 - A line end need not be a port of the extracted cell: kpex makes ports of some labelled nets only (a tee of three
   lines that touches no device is not one), so pex.py asks only that each end label reached the netlist.
 
-The MIM plate overlap is not counted a second time: on the test cell, the in–base coupling is 0.67 fF, against 54 fF
-for the MIM itself. The test cell (`tests/cases/pex_cell.py`: npn13G2 Nx=2, cmim 6u x 6u, TopMetal2 wires, one
-40 x 6 um line) gives 11 capacitors totalling 12.6 fF. The netlist runs an `.op` in ngspice with
-`.lib cornerHBT.lib hbt_typ` and `.lib cornerCAP.lib cap_typ`: Ic = 1.20 mA at Vbe = 0.85 V and Vc = 1.2 V.
+Figures of the test cell: `.venv/bin/python -m pytest tests/test_pex.py` at commit ec5ff48 (7 passed), read from the
+netlists it writes (build/test_pex/x/). The MIM plate overlap is not counted a second time: on the test cell, the
+in–base coupling is 0.67 fF, against 55 fF for the MIM itself (the kit's cmim model at 6 x 6 um, by hand). The test
+cell (`tests/cases/pex_cell.py`: npn13G2 Nx=2, cmim 6u x 6u, TopMetal2 wires, one 40 x 6 um line): kpex writes 13
+capacitors (18.6 fF, those to `VSUBS` included); pex.py ties `VSUBS` and `sub!` to the caller's ground, drops the two that
+then end on ground at both sides (6.1 fF) and merges the parallel ones: 6 capacitors, totalling 12.55 fF. The netlist runs an `.op` in ngspice with `.lib cornerHBT.lib hbt_typ` and
+`.lib cornerCAP.lib cap_typ`: Ic = 1.20 mA at Vbe = 0.85 V and Vc = 1.2 V (the test holds it between 0.1 and
+10 mA).
 
 **What is not extracted.**
 - Resistance of interconnect and vias from kpex: CC mode gives C only (the vias of the stacks are counted instead: below). `--mode RC` fails on any cell that holds an npn13G2
   ("tech info can't model ... emwind_drw (33/0)", exit 1). On an interconnect-only cell
   (`tests/cases/pex_rc_cell.py`: 60 um TopMetal2 + 8 TopVia2 + 60 um TopMetal1, ports as pin shapes) RC mode runs
-  in 10 s. It gives a DC resistor network (`Rext_*`, internal nodes named like `a|b.$8.TopMetal2`), 0.41 Ω from a
-  to b, plus the C on those nodes. This is DC sheet and via resistance: there is no skin effect at 140 GHz.
+  in 5.8 s. It gives a DC resistor network (`Rext_*`, internal nodes named like `a|b.$8.TopMetal2`), 0.41 Ω from a
+  to b, plus the C on those nodes. (`pex.run_kpex(..., mode="RC")` on that cell and on the test cell above, at
+  commit ec5ff48 from Python; the a-to-b resistance solved from its `Rext_*` network.) This is DC sheet and via resistance: there is no skin effect at 140 GHz.
 - Inductance of any conductor: nothing in kpex gives it. The line stubs (2 um of signal outside each marker) are in
   the line model, which models `l + 2*stub` (circuits/tline/README.md); their capacitance is then counted twice,
   by kpex and by the model (C' * stub = 0.19-0.24 fF per line end). The inductance of feeds is missing: keep them
@@ -64,13 +69,16 @@ for the MIM itself. The test cell (`tests/cases/pex_cell.py`: npn13G2 Nx=2, cmim
   in its box is an open, refused naming the stack. The sign-off prints each stack whose counts are off the
   generator's record (`viastacks_off_record`), and the schematic's via instances are held against the counted
   stacks (viastack.compare). Planted: Q1's emitter stack thinned to one via per level (faults `q1e_thin`):
-  R 0.99 -> 30.3 ohm, L 2.55 -> 5.56 pH; the extracted view's S21(140) falls 7.9 -> 4.7 dB at typ (3.2 dB at
-  hbt_wcs), S11 -8.3 dB, NF 8.5 dB: the table catches it at every corner. DRC and LVS stay clean, as the audit found.
+  R 0.99 -> 30.3 ohm, L 2.55 -> 5.56 pH; the extracted view's S21(140) falls 8.65 -> 4.68 dB at typ (6.69 ->
+  3.24 dB at hbt_wcs), S11 -8.26 dB, NF 8.47 dB at typ: the table catches it at every corner (`python -m lumnet
+  signoff stage` at commit ec5ff48, its fault line and its extracted view). DRC and LVS stay clean, as the audit
+  found.
 - **Not extracted: the resistance of metal straps and feeds** between a stack's top (or a device pin) and the line
   or cap it joins (the Metal2 strap at Q1's collector and Q2's emitter, the TopMetal2 feeds to the lines' stubs).
   kpex's RC mode refuses a cell with an npn13G2 (above). Bound by hand: the straps are 1-3 squares of Metal2-Metal5
   (0.088 ohm/sq in the kit ITF, sg13g2_typ.itf) or TopMetal2 (0.011 ohm/sq): at most 0.3 ohm per connection, against the 1-2 ohm of the
-  stacks they feed; the thinned stack's 29 ohm moved S21 by 3.2 dB, so a strap moves it by 0.03 dB at most.
+  stacks they feed; the thinned stack's 29 ohm more moved S21 by 4.0 dB at typ (above), so a strap moves it by
+  about 0.04 dB at most (scaled by hand).
   Their inductance is in the line stubs' model where they are TopMetal2, and not extracted elsewhere.
 - **Lines from their drawn geometry**: each line is the model at the L and W that LVS extracts from its marker, plus
   the drawn stubs (`stub=`); lumnet/linerules.py holds the marker to the drawn line (one piece per line, its length
@@ -105,8 +113,10 @@ extraction, since its C belongs to the line model. `pex.subckt` then writes an n
 
 What the line does not cover: the coupling from its signal body to neighbours that are not part of the CPW.
 
-**Run time.** The test cell takes 7–12 s wall time with `--threads 1` (6.8, 10.3 and 12.4 s) and the same with
-`--threads 2` (6.9, 12.0 and 11.4 s). CPU time is 7.5 s either way, on a shared machine. Most of it is kpex's LVS
-(5–10 s). The 2.5D engine itself takes about 1–2 s. `--threads` does not change the 2.5D engine: it is meant for
-FasterCap. A rerun with the LVS cached takes 2.4 s. kpex passes `-rd thr=22` to its LVS whatever `--threads` says.
-The bundled deck does not read `thr`, and the LVS used one core (user time ≈ wall time).
+**Run time.** The test cell's kpex run (`pex.run_kpex` on its extraction copy, at commit ec5ff48 from Python, on a
+machine shared with other jobs): 7.3 and 6.4 s wall time with `--threads 1`, 6.1 and 5.9 s with `--threads 2`; of
+it, kpex's LVS 1.9–2.4 s ("LVS Total Run time" in its log). A rerun with the LVS cached takes 1.4–1.5 s. An earlier
+measurement (commit b54cdee, not recorded) read 7–12 s either way, CPU time 7.5 s, most of it kpex's LVS (5–10 s),
+the 2.5D engine about 1–2 s, 2.4 s cached. `--threads` does not change the 2.5D engine: it is meant for FasterCap.
+kpex passes `-rd thr=22` to its LVS whatever `--threads` says (its log at commit ec5ff48). The bundled deck does not
+read `thr`, and the LVS used one core (user time ≈ wall time; the earlier measurement).
