@@ -161,7 +161,7 @@ from Python there, as tests/test_pad.py computes them.
 - Checked: ngspice .ac gives C(pad) back at 1 GHz (c open) to 1e-4, and R and L at 140 GHz (c shorted) to 1e-4;
   the bench `tests/cases/pad_bench.sch` simulates to the Python pi's S within 1e-4.
 
-**Use in a bench** (the table measured at the pads, as the paper measures): port 1 on `p` of an input pad, the
+**Use in a bench** (the table measured at the pads, as the D-band LNA paper on sixth-order matching networks measures, section IV): port 1 on `p` of an input pad, the
 pad's `c` on the block's input; the block's output on `c` of an output pad (mirrored), port 2 on its `p`. The
 ground pin `g` on the bench ground (the probe's ground tips are the ports' reference).
 

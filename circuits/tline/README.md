@@ -66,7 +66,7 @@ b = a + s, c = b + g):
    (step 1 nm): TopMetal2 recedes on every face (`a - dn, b + dn, c - dn, t - 2dn`, bottom faces up: `h + dn`),
    the Metal1 plane recedes down (`h + dn`), each with its own `Rs = sqrt(pi f mu0 rho)`. Heinrich's skin-effect
    resistance, eq. (4) with his `F_Lc`, `F_Lg` (eqs. 17, 18), is exactly this rule applied to his `F(t/2)`:
-   tests/test_cpw.py writes his eqs. (17), (18) out from the paper and finds our R equal to 1e-6 on his line
+   tests/test_cpw.py writes his eqs. (17), (18) out from his paper and finds our R equal to 1e-6 on his line
    (w 4-20 um, s 8-10 um, t 0.5-10 um, both branches). Our line adds the finite ground strips, the backing and
    the plane (4 / 5 / 9 % of R at w = 4 / 6 / 10). DC: `R_dc = RPSQ/w + RPSQ/(2g)` (TopMetal2 only). Internal
    impedance `Z_int = sqrt(R_dc² + 2j R_skin²)`: `R_dc` at DC, `(1+j) R_skin` (internal reactance = skin
