@@ -76,7 +76,8 @@ commit ec5ff48 gives its figures again (S21 peak at 140 GHz from the same run's 
 
 The last step: the line model's dielectric loss was a plain shunt resistor in every segment, so Tsh and Tser drew
 about 23 uA from Q1's base node at DC (found by the bias-cell work, circuits/bias). Without that leak the mirror
-gave 8.3 mA and 20 mW; Rref from 2.15 to 3.0 um holds 6.4 mA.
+gave 8.3 mA and 20 mW; Rref from 2.15 to 3.0 um held 6.4 mA (commit 4d4ab69, run not recorded; 6.34 mA today,
+`python -m lumnet.bias --rf` at commit ec5ff48).
 
 The NF rows are IEEE figures (T0 = 290 K): ngspice refers its .sp noise figure to the circuit temperature, 0.13 dB
 lower here (lumnet/measure.py `nf_ieee_db`; the first row's 7.76 against 7.63 dB).

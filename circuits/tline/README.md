@@ -22,8 +22,9 @@ the LVS marker (`STUB_UM`).
 Figures of this README: the model's own, from `python -m lumnet.cpw` at commit ec5ff48 (what it prints: the table
 below, the quasi-static figures, R'(DC), alpha(200 GHz), N and the fit), or from the same three forms of
 lumnet/cpw.py evaluated from Python at that commit, as tests/test_cpw.py computes them (the intermediate figures:
-eps_up, q_t, the shares and ratios in the text); bounds and ratios marked so by hand; the audit's figures are the
-audit's (issue 6), not a run of ours.
+eps_up, q_t, the shares and ratios in the text); the bounds of the bends and tees and the figures of the Limits
+section (skin depths, field decays, onsets) by hand from the same stack; the audit's figures are the audit's
+(issue 6), not a run of ours.
 
 Everything about the stack is read at run time from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`
 (`Stack.from_itf`). ITF convention (Synopsys ITF): layers listed top down, each dielectric stacked on the one

@@ -120,6 +120,8 @@ one TopVia1) adds 0.18 dB of NF and moves S11 by +0.9 dB; Q1.B adds 0.07 dB of N
 
 ## Limits
 
+The figures of this list are by hand from the ITF and the model, except where a run is named.
+
 - **Uniform current.** Each via is resistance-dominated at 140 GHz (Via1 9 ohm against omega L = 0.15 ohm, TopVia1
   2.2 against 0.22 ohm; TopVia2 1.1 against 0.88 ohm), so an array divides the current evenly; the skin depth in
   the via fill at the resistivity the RPV implies (0.76-1.1 um) is larger than the via's half width (0.1-0.45 um).
