@@ -166,7 +166,7 @@ work's, use case 2). Bold: the thinnest margins and the misses.
 | S11 over 125-155 | <= -10 dB | -14.41 / -12.51 (hbt_wcs) | -10.96 / **-10.17** (hbt_bcs) |
 | OP1dB(140) | >= -5 dBm | 0.01 / -1.07 (hbt_wcs) | 0.72 / -0.41 (hbt_wcs) |
 | PDC | <= 60 mW | 45.5 / 49.1 (res_bcs) | the same |
-| mu (1-300 GHz) | >= 1 | 1.005 at 1 GHz (every corner: 1/|S22| of the choke-fed output) | the same |
+| mu (1-300 GHz) | >= 1 | 1.005 at 1 GHz (every corner: 1/\|S22\| of the choke-fed output) | the same |
 | Vce max | <= 1.6 V | 1.02 / 1.05 (hbt_wcs) | the same |
 | Ic per stage off its design (5.65, 7.65, 7.65 mA) | <= 15 % | 0.2-0.4 / 7.8 % (res_bcs) | the same |
 | MC (20 runs, seed 20261216) | | mirror sigma 3.48 / 3.53 / 3.37 %, PDC max 46.6 mW, mean + 3 sigma 47.2 mW, S21 min 23.1 dB, NF(140) max 6.47 dB | sigma the same, S21 min 25.3 dB, NF max 6.59 dB |

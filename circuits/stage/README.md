@@ -93,7 +93,7 @@ bias under drive; mu to four digits from build/signoff/stage.json, and where it 
 | flatness 125-155 GHz | 1.4 dB | 2.0 dB (hbt_wcs) | <= 3 dB |
 | S11 125-155 GHz | -12.1 dB | -10.8 dB (hbt_bcs) | <= -10 dB |
 | NF 125-155 GHz (IEEE) | 6.6 dB | 7.92 dB (hbt_wcs) | <= 8 dB |
-| mu, 1-300 GHz | 1.003 | 1.003 (at 1 GHz: 1/|S22| of the output, a nearly lossless choke to a MIM there) | >= 1 |
+| mu, 1-300 GHz | 1.003 | 1.003 (at 1 GHz: 1/\|S22\| of the output, a nearly lossless choke to a MIM there) | >= 1 |
 | DC power | 15.4 mW | 18.4 mW (MC max; mirror sigma 10.3 %) | <= 20 mW |
 
 Printed beside the DC Vce row (gating nothing; the annotated view, the same run): at the P1dB drive Q2's
