@@ -114,12 +114,13 @@ Device count (flattened): 9 npn13G2 (6 in the cascodes, 3 in the bias cells), 21
 
 **The centring.** `python -m lumnet centre lna` (lumnet/centre.py, circuits/lna/centre.toml) moves the 27 sizes
 above, a budget counted in evaluations; each evaluation runs .sp (2 GHz steps, 60-220 GHz) at typ, hbt_bcs and
-hbt_wcs on both views and the two planted .sp faults; every binding row's margin is divided by its aim (S21 2 dB,
+hbt_wcs on both views; every binding row's margin is divided by its aim (S21 2 dB,
 each band edge 10 GHz, the width 20 GHz, NF 0.5 dB, S11 1 dB); the annotated view's estimate is predicted anew for
 every size set (`repredict`: a smaller cmim has less plate C, a Q1 of Nx=4 less emitter C). Two methods:
 Nelder-Mead on a soft minimum of the margins (a seeded initial simplex), and `method = "slp"` (used): linear
-programmes on the worst margin itself in a trust region, every planted .sp fault still missing by 0.05 aims. It
-prints the margins before and after and each stage's gain and NF beside the hand analysis (lumnet/friis.py,
+programmes on the worst margin itself in a trust region. Since issue 13 the optimiser knows no planted fault (the
+rounds below, up to commit ec5ff48, kept the two planted .sp faults missing by 0.05 aims as constraints; a design is
+never held weaker so that a fault gets caught, and centre.toml refuses a `faults` key now). It prints the margins before and after and each stage's gain and NF beside the hand analysis (lumnet/friis.py,
 hand.toml). The rounds, in order: earlier rounds, each a `python -m lumnet centre lna` run whose output was not
 kept; the figures are the ones recorded at the commit named, and the last round's sizes are today's:
 - Nelder-Mead, the devices and bias of the first pass (every stage at 5.65 mA, Nx=5): 700 + 731 + 57 evaluations

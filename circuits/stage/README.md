@@ -48,8 +48,9 @@ An earlier round (commit 61b6108; the `python -m lumnet centre stage` runs were 
 `python -m lumnet centre stage` (lumnet/centre.py, set-up in `centre.toml`): Nelder-Mead from the sizes as drawn,
 a fixed initial simplex, 150-250 evaluations (a count); each evaluation is the table's .sp rows at typ, hbt_bcs,
 hbt_wcs, cap_bcs and cap_wcs on the annotated view; it maximises a soft minimum of the margins (width 0.25 dB, so
-a row that no size can help does not drag the others to their limits) and keeps the planted faults `cs_half` and
-`nx_half` missing a row by at least 0.3 dB. Then `python -m lumnet viastacks stage --write` (the layout's via
+a row that no size can help does not drag the others to their limits); that round also kept the planted faults
+`cs_half` and `nx_half` missing a row by at least 0.3 dB, which the optimiser no longer does (a design is never held
+weaker so that a fault gets caught). Then `python -m lumnet viastacks stage --write` (the layout's via
 counts into the schematic) and `python -m lumnet estimate stage` (DRC, LVS, extraction, the layout estimate), and
 the centring once more on the new estimate: a second round did not raise the worst margin (0.09 dB, the NF at
 hbt_wcs) and its sizes failed TM1.b, so the first round's sizes stand.
