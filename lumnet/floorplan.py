@@ -42,7 +42,7 @@ S_UM = CrossSection().s_um
 ROW = ("rref", "rbr", "rb", "rt")            # the bias row's standing resistors (Rbo lies along its bottom)
 RES_PITCH_UM, RES_HEADS_UM = 2.5, 3.0       # another rppd: (w + pitch)(l + heads), layout/stage.py's row
 PARTS = ("lines", "cmim", "cascode cores", "bias rows", "other rppd", "packing")
-STRETCH_MM2 = 0.15        # the brief's stretch row for the LNA's core area (printed, gates nothing)
+STRETCH_MM2 = 0.15        # the statement of work's stretch row for the LNA's core area (printed, gates nothing)
 
 
 class FloorplanError(ValueError):
