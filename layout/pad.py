@@ -55,19 +55,10 @@ def _dbox(layout: db.Layout, b) -> db.Box:
     return db.DBox(x0, y0, x1, y1).to_itype(layout.dbu)
 
 
-FAULTS = ("via_in_opening", "short_margin")
-
-
 def draw_pad(cell: db.Cell, geom: PadGeometry = GEOMETRY, *, wall: WallSpec = WallSpec(),
-             labels: tuple | None = None, fault: str | None = None) -> PadResult:
-    """Draw the GSG pad into `cell` (origin: the signal pad's chip-side edge centre).
-
-    fault (tests only, a planted DRC fault): 'via_in_opening' adds a TopVia2 on a TopMetal1 plate under the
-    middle of the signal opening (Pad.kR); 'short_margin' draws the shield 6.5 um beyond the pads instead of
-    `margin` (Pad.fR_M1 wants 7)."""
+             labels: tuple | None = None) -> PadResult:
+    """Draw the GSG pad into `cell` (origin: the signal pad's chip-side edge centre)."""
     g = geom.check()
-    if fault is not None and fault not in FAULTS:
-        raise PadError(f"fault {fault!r}: one of {', '.join(FAULTS)}")
     layout = cell.layout()
     li = {k: layout.layer(*v) for k, v in LAYERS.items()}
     bx = g.boxes()
@@ -77,14 +68,7 @@ def draw_pad(cell: db.Cell, geom: PadGeometry = GEOMETRY, *, wall: WallSpec = Wa
     for b in bx["open_signal"] + bx["open_ground"]:
         cell.shapes(li["Passiv"]).insert(_dbox(layout, b))
     for b in bx["shield"]:
-        if fault == "short_margin":
-            d = g.margin_um - 6.5
-            b = (b[0] + d, b[1] + d, b[2] - d, b[3] - d)
         cell.shapes(li["Metal1"]).insert(_dbox(layout, b))
-    if fault == "via_in_opening":
-        xc = g.x_probe_um + g.length_um / 2
-        cell.shapes(li["TopMetal1"]).insert(_dbox(layout, (xc - 2.0, -2.0, xc + 2.0, 2.0)))
-        cell.shapes(li["TopVia2"]).insert(_dbox(layout, (xc - 0.45, -0.45, xc + 0.45, 0.45)))
     n_vias = 0
     for (x0, y0, x1, y1) in bx["wall"]:
         for m in WALL_METALS:
@@ -115,12 +99,12 @@ def draw_pad(cell: db.Cell, geom: PadGeometry = GEOMETRY, *, wall: WallSpec = Wa
 
 
 def write_pad_gds(out: str | Path, geom: PadGeometry = GEOMETRY, *, cell_name: str = "gsg_pad",
-                  labels: tuple | None = None, fault: str | None = None) -> PadResult:
+                  labels: tuple | None = None) -> PadResult:
     """A GDS holding one top cell with the pad (dbu 1 nm)."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
-    res = draw_pad(top, geom, labels=labels, fault=fault)
+    res = draw_pad(top, geom, labels=labels)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return res
@@ -159,7 +143,6 @@ def main(argv=None) -> int:
     ap.add_argument("--labels", default="", help="'sig,gnd' (empty: no labels)")
     ap.add_argument("--contact", type=float, default=None, help="contact line (um into the opening)")
     ap.add_argument("--pitch", type=float, default=None, help="probe pitch (um)")
-    ap.add_argument("--fault", default=None, help=f"planted DRC fault (tests): {' | '.join(FAULTS)}")
     args = ap.parse_args(argv)
     try:
         kw = {}
@@ -171,7 +154,7 @@ def main(argv=None) -> int:
         labels = tuple(args.labels.split(",")) if args.labels else None
         if labels is not None and len(labels) != 2:
             raise PadError(f"--labels {args.labels!r}: expected two names 'sig,gnd'")
-        res = write_pad_gds(args.out, geom, cell_name=args.cell, labels=labels, fault=args.fault)
+        res = write_pad_gds(args.out, geom, cell_name=args.cell, labels=labels)
         meas = measure(args.out, args.cell)
     except PadError as exc:
         print(f"pad: error: {exc}", file=sys.stderr)

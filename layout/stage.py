@@ -1,8 +1,7 @@
 """Layout of the block `stage` (one D-band cascode stage, IHP SG13G2), generated from its simulation netlist.
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage.py \
-        -rd netlist=build/stage/sch/stage.spice -rd out=build/stage/stage.gds -rd sidecar=build/stage/stage.json \
-        [-rd fault=cs_half|choke_cut|tm2_space|short|gap_narrow|wall_cut|marker_split]
+        -rd netlist=build/stage/sch/stage.spice -rd out=build/stage/stage.gds -rd sidecar=build/stage/stage.json
 
 Every size comes from the xschem netlist of circuits/stage/stage.sch (`.subckt stage in out vcc vbo gnd`):
 HBT Nx, cmim w/l, rppd w/l/b, line width (model cpw_w<W>) and length l. The topology (which instance sits on
@@ -34,7 +33,6 @@ Plan (y up, origin at Q1's first emitter):
 from __future__ import annotations
 
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -52,13 +50,6 @@ from lumnet.cpw import CrossSection  # noqa: E402
 
 CELL = "stage"
 PINS = ["in", "out", "vcc", "vbo", "gnd"]
-FAULTS = ("cs_half", "choke_cut", "tm2_space", "short", "gap_narrow", "wall_cut", "marker_split")
-# the line rule deck's planted faults (lumnet/linerules.py): the line each is drawn on and what it does
-FAULT_LINE = {"gap_narrow": "Tsh",       # its vertical run: the gap narrowed 8 -> 5 um over 70 um (LN.xsection)
-              "wall_cut": "Tl1",         # no wall via at any level, both walls (LN.walls)
-              "marker_split": "Tl2"}     # drawn 25 % long, its marker with a gap: pieces add up to L (LN.length)
-NARROW_UM, NARROW_LEN_UM = 3.0, 70.0     # gap_narrow: strip width (gap 8 -> 5 um) and length
-SPLIT_LONG = 1.25                        # marker_split: drawn length / schematic length
 NOFILL = (1, 5, 8, 10, 30, 50, 67, 126, 134)   # <layer>/23 over the block: the kit's fillers keep out
 VCAS_HALF = 2.0       # Q2's base stack: half height and width (um); 1.0 x 2.0 held one TopVia1 (4.5 ohm in
 VCAS_WIDTH = 3.0      # Q2's base, +0.18 dB NF): 4.0 x 3.0 holds two columns
@@ -460,9 +451,8 @@ class Hbt:
 
 # ======================================================================================= the stage
 class Stage:
-    def __init__(self, sizes: Sizes, fault: str | None):
+    def __init__(self, sizes: Sizes):
         self.s = sizes
-        self.fault = fault
         self.g = Geo()
         self.feeds = []       # (net, x or y fixed..., direction) extended to the block edge at the end
         self.pins = {}
@@ -486,13 +476,10 @@ class Stage:
         return self.xs(name).total_width_um
 
     def lt(self, name):
-        """centreline length of a line: marker L + two stubs (marker_split: the faulted line drawn SPLIT_LONG x L)"""
-        L = self.s.line[name][1]
-        if self.fault == "marker_split" and name == FAULT_LINE["marker_split"]:
-            L = snap(SPLIT_LONG * L)
-        return L + 2 * STUB
+        """centreline length of a line: marker L + two stubs"""
+        return self.s.line[name][1] + 2 * STUB
 
-    def line(self, name, pts, cut=None, reverse=False):
+    def line(self, name, pts, reverse=False):
         """Draw line `name` along pts; reverse: pts run from its second net to its first (the sidecar records the
         nets in drawing order, so that end 0 of `ends_um` sits on `nets[0]`)."""
         g = self.g
@@ -501,12 +488,9 @@ class Stage:
         total = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
         if abs(total - self.lt(name)) > 1e-6:
             raise StageError(f"internal: line {name} drawn {total} um, wants {self.lt(name)}")
-        opts = {}
-        if self.fault in FAULT_LINE and name == FAULT_LINE[self.fault]:
-            opts = self.line_fault(name, pts, total)
         scratch = g.ly.create_cell(f"_scratch_{name}")
         try:
-            res = draw_line(scratch, pts, self.xs(name), stub_um=STUB, labels=None, cut=cut, **opts)
+            res = draw_line(scratch, pts, self.xs(name), stub_um=STUB, labels=None)
         except LineError as exc:
             raise StageError(f"line {name} (l={L}u, w={W}u) does not fit the plan: {exc}") from None
         regs = {}
@@ -525,13 +509,6 @@ class Stage:
         for v in VIAS:
             g.wall[v] += regs[v]
         g.gnd["TopMetal2"] += gstrips
-        if res.fault_shapes:
-            shapes = db.Region([p.to_itype(g.ly.dbu) for p in res.fault_shapes])
-            self.fault_at = dbox(shapes)
-            if self.fault == "gap_narrow":
-                g.gnd_fixed["TopMetal2"] += shapes      # ground that stays: the signal's keep-out would take it
-        elif self.fault == "wall_cut" and opts:
-            self.fault_at = dbox(fp)
         n0, n1 = self.s.nets[name][:2][::-1] if reverse else self.s.nets[name][:2]
         d0 = res.start_dir        # points out of the line at its start
         d1 = res.end_dir
@@ -559,26 +536,6 @@ class Stage:
                              "L_um": L, "W_um": W, "points_um": [list(p) for p in pts],
                              "drawn_marker_um": res.res_length_um, "n_vias": res.n_vias})
         return res
-
-    def line_fault(self, name, pts, total) -> dict:
-        """draw_line options of the line rule deck's planted faults (FAULT_LINE) for line `name`."""
-        seg = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:])]
-        if self.fault == "gap_narrow":
-            # the longest run, centred: a 3 um TopMetal2 strip on the inner edge of its left ground strip (Tsh's
-            # vertical run: the block's edge side, where the wider ground needs no new Slt.c.TM2 openings)
-            i = max(range(len(seg)), key=lambda k: seg[k])
-            if seg[i] < NARROW_LEN_UM + 2 * STUB:
-                raise StageError(f"gap_narrow: line {name}'s longest run ({seg[i]} um) is shorter than "
-                                 f"{NARROW_LEN_UM} um")
-            u0 = snap(sum(seg[:i]) + (seg[i] - NARROW_LEN_UM) / 2)
-            return {"narrow_gap": (u0, u0 + NARROW_LEN_UM, +1, NARROW_UM)}
-        if self.fault == "wall_cut":
-            return {"wall_vias": False}
-        # marker_split: the marker misses the part the line was drawn too long, in the middle of its longest run
-        L = self.s.line[name][1]
-        gap = snap(total - 2 * STUB - L)
-        i = max(range(len(seg)), key=lambda k: seg[k])
-        return {"marker_gap": (snap(sum(seg[:i]) + (seg[i] - gap) / 2), gap)}
 
     def hbt(self, name, x, y) -> Hbt:
         g = self.g
@@ -719,7 +676,6 @@ class Stage:
         g, s = self.g, self.s
         W = {n: s.line[n][0] for n in s.line}
         TW = {n: self.tw(n) for n in s.line}
-        fault = self.fault
 
         # ---------------- core: Q1 under Q2, rings overlapping
         q1 = self.hbt("Q1", 0, 0)
@@ -854,9 +810,6 @@ class Stage:
         if j1 > 0:
             g.rect("TopMetal2", "n1", n1[0] - j1 / 2, y_la - wt / 2, n1[0] + j1 / 2, y_la + wt / 2)
         wcs, lcs = s.cap["Cs"]
-        if fault == "cs_half":
-            wcs, lcs = snap(wcs / math.sqrt(2)), snap(lcs / math.sqrt(2))
-            s.cap["Cs"] = (wcs, lcs)
         cs = self.cap("Cs", sa[0], snap(y_la - lcs / 2), "sb", "sa", shunt=False)
         hw = max(W["Ts1"], W["Ts2"], 1.9) / 2
         pad_sa = g.box(cs.left, cs.bottom, cs.right, cs.top) + g.box(cs.left, y_la - hw, cs.right, y_la + hw)
@@ -883,8 +836,7 @@ class Stage:
         if h < TW["Tl1"] / 2 + STUB:
             raise StageError(f"Tl1 l={s.line['Tl1'][1]}u is too short for the plan (>= {u1 + TW['Tl1'] / 2 - STUB} um)")
         tip_vcc = (snap(n1[0] - h), snap(y_la + u1))
-        cut = ((tip_vcc[1] - y1s) / 2, 4.0) if fault == "choke_cut" else None
-        self.line("Tl1", [(n1[0], y1s), (n1[0], tip_vcc[1]), tip_vcc], cut=cut)
+        self.line("Tl1", [(n1[0], y1s), (n1[0], tip_vcc[1]), tip_vcc])
         cvcc = self.choke_tip("Tl1", "Cvcc", "vcc", tip_vcc)
         yf = snap(max(tip_vcc[1], cvcc.top - IO_W / 2))
         self.feeds.append(("vcc", "left", yf, cvcc.left))
@@ -1033,12 +985,6 @@ class Stage:
         for k, xsl in pts.items():
             y = T[k]
             g.wire("Metal2", net_of[k], [(min(xsl) - 0.3, y), (max(xsl) + 0.3, y)], 0.4)
-        if self.fault == "short":
-            # planted fault: a Metal2 strap from the vb track to the vcas track
-            xs_ = snap(xl_vb + 1.0)
-            g.rect("Metal2", "vb", xs_ - 0.2, T["vb"] - 0.2, xs_ + 0.2, T["vcas"] + 0.2)
-            g.rect("Metal2", "vcas", xs_ - 0.2, T["vb"] - 0.2, xs_ + 0.2, T["vcas"] + 0.2)
-            self.short_at = (xs_, (T["vb"] + T["vcas"]) / 2)
 
     # ---------------------------------------------------------------- ground, checks, output
     def compose(self):
@@ -1177,12 +1123,6 @@ class Stage:
                 raise StageError(f"internal: a ground stack at {dbox(lost)} um is not under the TopMetal2 ground "
                                  f"(a signal pad or feed is too close)")
 
-        # ------------- planted TopMetal2 spacing fault: a 1.0 um wide opening in the ground
-        if self.fault == "tm2_space":
-            spot = self._free_spot(G["TopMetal2"] - self.holes["TopMetal2"].sized(R(2.0)), 1.0, 6.0, 3.0)
-            G["TopMetal2"] -= spot
-            self.tm2_space_at = dbox(spot)
-
         # ------------- net overlap check (a short the plan did not mean)
         for m in METALS + list(VIAS):
             nets = [(n, r) for n, r in g.sig[m].items() if n not in ("gnd!",)]
@@ -1192,7 +1132,7 @@ class Stage:
                     if g.line_nets.get(n_i, {n_i}) & g.line_nets.get(n_j, {n_j}):
                         continue
                     ov = nets[i][1] & nets[j][1]
-                    if not ov.is_empty() and not (self.fault == "short"):
+                    if not ov.is_empty():
                         raise StageError(f"internal: nets {n_i} and {n_j} overlap on {m} at {dbox(ov)}")
             if m in G:
                 for n, r in nets:
@@ -1282,18 +1222,6 @@ class Stage:
                 out += box
         return out
 
-    def _free_spot(self, metal, wx, wy, margin):
-        inner = metal.sized(-R(margin))
-        for p in inner.each():
-            bb = p.bbox()
-            if bb.width() > R(wx + 1) and bb.height() > R(wy + 1):
-                x0 = (bb.left // 5) * 5 + R(0.5)
-                y0 = (bb.bottom // 5) * 5 + R(0.5)
-                box = db.Box(x0, y0, x0 + R(wx), y0 + R(wy))
-                if db.Region(box).inside(inner).count():
-                    return db.Region(box)
-        raise StageError("internal: no room for the tm2_space fault")
-
     def finish(self, out: Path, sidecar: Path, netlist: Path):
         g = self.g
         X0, Y0, X1, Y1 = self.bbox
@@ -1348,19 +1276,10 @@ class Stage:
             return None if b is None else mv(b[:2]) + mv(b[2:])
         stacks = [dict(st, via_box_um={k: mvbox(b) for k, b in st["via_box_um"].items()},
                        metal_box_um={k: mvbox(b) for k, b in st["metal_box_um"].items()}) for st in g.stacks]
-        side = {"cell": CELL, "netlist": str(netlist), "gds": str(out), "fault": self.fault,
+        side = {"cell": CELL, "netlist": str(netlist), "gds": str(out),
                 "bbox_um": [0.0, 0.0, snap(w), snap(h)], "width_um": snap(w), "height_um": snap(h),
                 "area_mm2": round(w * h * 1e-6, 6), "lines": lines, "pins": pins, "devices": devices,
                 "stacks": stacks, "n_ground_openings": {m: self.holes[m].count() for m in METALS}}
-        if self.fault == "tm2_space":
-            b = self.tm2_space_at
-            side["fault_at_um"] = mv([b.left, b.bottom]) + mv([b.right, b.top])
-        if self.fault == "short":
-            side["fault_at_um"] = mv(self.short_at)
-        if self.fault in FAULT_LINE:
-            b = self.fault_at
-            side["fault_at_um"] = mv([b.left, b.bottom]) + mv([b.right, b.top])
-            side["fault_line"] = FAULT_LINE[self.fault]
         # drop scratch / unplaced PCell variants
         for ci in list(g.ly.each_top_cell()):
             if ci != g.top.cell_index():
@@ -1372,14 +1291,10 @@ class Stage:
         return side
 
 
-def generate(netlist, out, sidecar, fault=None) -> dict:
+def generate(netlist, out, sidecar) -> dict:
     netlist, out, sidecar = Path(netlist), Path(out), Path(sidecar)
-    if fault in ("", "none", None):
-        fault = None
-    elif fault not in FAULTS:
-        raise StageError(f"unknown fault '{fault}' (known: {', '.join(FAULTS)})")
     sizes = check_topology(parse_netlist(netlist), netlist)
-    st = Stage(sizes, fault)
+    st = Stage(sizes)
     st.build()
     st.compose()
     return st.finish(out, sidecar, netlist)
@@ -1387,13 +1302,13 @@ def generate(netlist, out, sidecar, fault=None) -> dict:
 
 def _main():
     gl = globals()
-    args = {k: gl.get(k) for k in ("netlist", "out", "sidecar", "fault")}
+    args = {k: gl.get(k) for k in ("netlist", "out", "sidecar")}
     for k in ("netlist", "out", "sidecar"):
         if not isinstance(args[k], str) or not args[k]:
             print(f"stage.py: error: -rd {k}=... is required", file=sys.stderr)
             sys.exit(2)
     try:
-        side = generate(args["netlist"], args["out"], args["sidecar"], args["fault"] if isinstance(args["fault"], str) else None)
+        side = generate(args["netlist"], args["out"], args["sidecar"])
     except (StageError, LineError) as exc:
         print(f"stage.py: error: {exc}", file=sys.stderr)
         sys.exit(2)

@@ -85,7 +85,6 @@ class LineResult:
     ground_outline: list = field(default_factory=list)   # TM2 ground strips (list of db.DPolygon)
     footprint: list = field(default_factory=list)        # Metal1 plane outline before slotting (db.DPolygon)
     n_vias: int = 0
-    fault_shapes: list = field(default_factory=list)     # what a planted-fault option drew or left out (db.DPolygon)
 
 
 # ---------------------------------------------------------------- geometry helpers
@@ -259,22 +258,12 @@ def _via_rows(layout, region_pts, dirs_o, size, pitch, rows, margin):
 
 # ---------------------------------------------------------------- the primitive
 def draw_line(cell: db.Cell, points, xs: CrossSection = CrossSection(), *, stub_um: float = STUB_UM,
-              wall: WallSpec = WallSpec(), labels: tuple | None = None, pin_shapes: bool = False,
-              cut: tuple | None = None, narrow_gap: tuple | None = None, wall_vias: bool = True,
-              marker_gap: tuple | None = None) -> LineResult:
+              wall: WallSpec = WallSpec(), labels: tuple | None = None, pin_shapes: bool = False) -> LineResult:
     """Draw one line into `cell` along the centreline `points` ((x, y) in um).
 
     labels: (name_a, name_b, name_gnd) puts TopMetal2 text labels (134/25) on the start stub, the end stub
             and the left ground strip; None draws none (a line inside a block gets its labels from the block).
     pin_shapes: also draw TopMetal2.pin (134/2) boxes on the two stubs (for extraction tools wanting them).
-    Planted faults (for tests and the flow's fault variants; the defaults draw the line as it should be):
-    cut: (u_um, gap_um) removes gap_um of signal at centreline distance u_um.
-    narrow_gap: (u0_um, u1_um, side, width_um) a TopMetal2 strip width_um wide joined to the inner edge of one
-            ground strip (side +1: left of the direction of travel, -1: right) from centreline distance u0 to u1:
-            the gap there is s - width_um. Part of the ground (ground_outline); also in fault_shapes.
-    wall_vias: False draws the walls' metal strips but no via at any level (TopVia2 .. Via1), on both walls.
-    marker_gap: (u_um, gap_um) leaves the 134/29 marker out over gap_um from centreline distance u_um (stubs
-            included in u): two marker pieces, res_length_um their sum; the gap in fault_shapes.
     """
     layout = cell.layout()
     pts, dirs, seglen = _validate(points, xs, stub_um)
@@ -293,30 +282,14 @@ def draw_line(cell: db.Cell, points, xs: CrossSection = CrossSection(), *, stub_
         raise LineError(f"g={g}: ground strip too narrow for the wall ({wall.strip_um} um + slot) or wider "
                         f"than {SLIT_FREE_MAX_UM} um (Slt.c.TM2)")
 
-    # signal (and the optional cut)
+    # signal
     sig = _path_region(layout, pts, w)
-    if cut is not None:
-        u, gap = cut
-        (cx, cy), (ux, uy) = _along(pts, dirs, float(u))
-        hx = gap / 2 if ux else w
-        hy = gap / 2 if uy else w
-        sig -= db.Region(_box(layout, cx, cy, hx, hy))
     cell.shapes(li["TopMetal2"]).insert(sig)
 
     # ground strips
     gnd = db.Region()
     for side in (+1, -1):
         gnd += _path_region(layout, _offset(pts, dirs, side * (a + g / 2)), g)
-    fault_shapes = []
-    if narrow_gap is not None:
-        u0, u1, side, nw = narrow_gap
-        if side not in (+1, -1) or not 0 < nw < s or not 0 <= u0 < u1 <= L:
-            raise LineError(f"narrow_gap={narrow_gap}: wants (u0, u1, +1|-1, width) with 0 <= u0 < u1 <= {L} "
-                            f"and 0 < width < s = {s}")
-        part = _sub(pts, float(u0), float(u1))
-        strip = _path_region(layout, _offset(part, _dirs(part), side * (a - nw / 2)), nw)
-        gnd += strip
-        fault_shapes += [p.to_dtype(layout.dbu) for p in strip.each()]
     gnd.merge()
     cell.shapes(li["TopMetal2"]).insert(gnd)
 
@@ -324,15 +297,6 @@ def draw_line(cell: db.Cell, points, xs: CrossSection = CrossSection(), *, stub_
     body = _trim(pts, dirs, stub_um, stub_um)
     marker = _path_region(layout, body, w + 2 * MARKER_OVERHANG_UM)
     res_length = L - 2 * stub_um
-    if marker_gap is not None:
-        u, mg = float(marker_gap[0]), float(marker_gap[1])
-        if not (stub_um < u and u + mg < L - stub_um and mg > 0):
-            raise LineError(f"marker_gap={marker_gap}: the gap must lie inside the marker ({stub_um} .. "
-                            f"{L - stub_um} um along the centreline)")
-        hole = _path_region(layout, _sub(pts, u, u + mg), w + 2 * MARKER_OVERHANG_UM + 1.0)
-        marker -= hole
-        res_length -= mg
-        fault_shapes += [p.to_dtype(layout.dbu) for p in (hole & _path_region(layout, pts, w)).each()]
     cell.shapes(li["TopMetal2.res"]).insert(marker)
 
     # Metal1 plane with two bridged longitudinal slots under the ground strips
@@ -370,7 +334,7 @@ def draw_line(cell: db.Cell, points, xs: CrossSection = CrossSection(), *, stub_
         strip = _path_region(layout, wpts, wall.strip_um)
         for m in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
             cell.shapes(li[m]).insert(strip)
-        for lname, kind in (stack if wall_vias else ()):
+        for lname, kind in stack:
             if kind == "via":
                 boxes = _via_rows(layout, wpts, wdirs, wall.via_um, wall.via_pitch_um, wall.via_rows_um,
                                   wall.end_margin_um)
@@ -408,7 +372,7 @@ def draw_line(cell: db.Cell, points, xs: CrossSection = CrossSection(), *, stub_
     return LineResult(start=pts[0], end=pts[-1], start_dir=(-d0[0], -d0[1]), end_dir=d1, length_um=L,
                       res_length_um=res_length, width_um=w, stub_um=stub_um,
                       ground_outline=[p.to_dtype(layout.dbu) for p in gnd.each()], footprint=footprint,
-                      n_vias=n_vias, fault_shapes=fault_shapes)
+                      n_vias=n_vias)
 
 
 def write_line_gds(out: str | Path, points, xs: CrossSection = CrossSection(), *, cell_name: str = "tline",
@@ -448,16 +412,14 @@ def main(argv=None) -> int:
     ap.add_argument("--stub", type=float, default=STUB_UM)
     ap.add_argument("--labels", default="", help="'a,b,gnd' (empty: no labels)")
     ap.add_argument("--pin_shapes", action="store_true")
-    ap.add_argument("--cut", default="", help="'u,gap' in um: planted fault, a gap in the signal")
     args = ap.parse_args(argv)
     try:
         xs = CrossSection(w_um=args.w, s_um=args.s, g_um=args.g)
         labels = tuple(args.labels.split(",")) if args.labels else None
         if labels is not None and len(labels) != 3:
             raise LineError(f"--labels {args.labels!r}: expected three names 'a,b,gnd'")
-        cut = tuple(float(v) for v in args.cut.split(",")) if args.cut else None
         res = write_line_gds(args.out, parse_points(args.points), xs, cell_name=args.cell, stub_um=args.stub,
-                             labels=labels, pin_shapes=args.pin_shapes, cut=cut)
+                             labels=labels, pin_shapes=args.pin_shapes)
     except LineError as exc:
         print(f"tline: error: {exc}", file=sys.stderr)
         return 2
@@ -471,7 +433,7 @@ def _klayout_rd_argv():
     """Turn `klayout -rd key=value` globals into argv for main()."""
     g = globals()
     argv = []
-    for k in ("out", "cell", "points", "w", "s", "g", "stub", "labels", "cut"):
+    for k in ("out", "cell", "points", "w", "s", "g", "stub", "labels"):
         if k in g and isinstance(g[k], str):
             argv += [f"--{k}", g[k]]
     return argv

@@ -13,7 +13,7 @@ from .passive import LabError
 
 
 def _signoff(block: str, mp: int) -> int:
-    from . import datasheet, layout, signoff
+    from . import datasheet, faults, layout, signoff
     rep = signoff.run(block, mp=mp)
     png = None
     if rep.level == "layout":
@@ -43,8 +43,9 @@ def _signoff(block: str, mp: int) -> int:
             print(f"via stack off the generator's record: {s}")
     for e in rep.estimate.get("errors", []):
         print(f"layout estimate: {e}")
+    listed = faults.misses(block)[0]
     for f in rep.faults:
-        print(f"fault {f['fault']:<17} {f['check']:<5} {'caught' if f['caught'] else 'MISSED'}: {f['detail'][:120]}")
+        print(f"fault {f['fault']:<17} {f['check']:<9} {faults.state(block, f, listed)}: {f['detail'][:120]}")
     print(spec.format_unmet(spec.unmet()))
     errs = spec.unmet_errors(rep.figures, [table], spec.unmet())
     for e in errs:

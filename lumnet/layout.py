@@ -1,12 +1,13 @@
 """Draw a block's layout (layout/<block>.py in KLayout, kit PCells) and render a picture of it.
 
     gds, side = layout.build(netlist, "build/stage/layout")             # the signed-off layout
-    gds, side = layout.build(netlist, folder, fault="choke_cut")       # a planted-fault variant
     layout.render_png(gds, "build/datasheet/layout.png", "stage")
 
 The generator runs as `klayout -zz -r layout/<block>.py -rd netlist=... -rd out=... -rd sidecar=...` with
-KLAYOUT_PATH set by kit.env() (without it the SG13_dev PCells silently come back empty). It writes the GDS and a
-JSON sidecar (lines with their nets, end points and L/W, pins, devices, bounding box) that the flow reads.
+KLAYOUT_PATH set by kit.env() (without it the SG13_dev PCells silently come back empty) and TMPDIR a folder of its
+own (the kit's PCell code writes fixed names in /tmp). It writes the GDS and a JSON sidecar (lines with their nets,
+end points and L/W, pins, devices, bounding box) that the flow reads. `generator` runs another copy of the script
+(lumnet/faults.py draws a planted fault with a patched copy of layout/ in the fault's own folder).
 """
 from __future__ import annotations
 
@@ -24,10 +25,12 @@ class LayoutError(RuntimeError):
     """The generator refused the netlist or did not run; the message names the file."""
 
 
-def build(netlist: str | Path, folder: str | Path, block: str = "stage", fault: str | None = None) -> tuple[Path, dict]:
-    """Draw `block` from its simulation netlist into folder/<block>.gds; returns the GDS and the sidecar."""
+def build(netlist: str | Path, folder: str | Path, block: str = "stage",
+          generators: str | Path = GENERATORS) -> tuple[Path, dict]:
+    """Draw `block` from its simulation netlist into folder/<block>.gds with <generators>/<block>.py (default: the
+    project's layout/); returns the GDS and the sidecar."""
     kit.require(kit.KLAYOUT_TECH, tools=("klayout",))
-    script = GENERATORS / f"{block}.py"
+    script = Path(generators) / f"{block}.py"
     if not script.is_file():
         raise LayoutError(f"{script}: no layout generator for block '{block}'")
     folder = Path(folder).resolve()
@@ -37,10 +40,11 @@ def build(netlist: str | Path, folder: str | Path, block: str = "stage", fault: 
         f.unlink(missing_ok=True)
     cmd = ["klayout", "-zz", "-r", str(script), "-rd", f"netlist={Path(netlist).resolve()}",
            "-rd", f"out={gds}", "-rd", f"sidecar={side}"]
-    if fault:
-        cmd += ["-rd", f"fault={fault}"]
+    tmp = folder / "tmp"
+    tmp.mkdir(exist_ok=True)
+    env = dict(kit.env(), TMPDIR=str(tmp))
     try:
-        p = subprocess.run(cmd, cwd=folder, env=kit.env(), capture_output=True, text=True, timeout=TIMEOUT_S)
+        p = subprocess.run(cmd, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise LayoutError(f"{script}: did not finish in {TIMEOUT_S} s") from None
     out = (p.stdout + p.stderr).strip()

@@ -315,7 +315,8 @@ def run_schematic(block: str, out: Path | None = None) -> Report:
         rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(path),
                         "errors": estimate.compare(estimate.read(block), fresh)}
     t2 = time.time()
-    rep.faults = faults.run_all(block, views.get("schematic") or next(iter(views.values())), folder / "faults")
+    rep.faults = faults.run_all(block, views.get("schematic") or next(iter(views.values())), folder / "faults",
+                                clean=rep.figures)
     rep.seconds["faults"] = round(time.time() - t2, 1)
     rep.seconds["total"] = round(time.time() - t0, 1)
     write(rep, out)
@@ -376,7 +377,7 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     else:
         rep.extraction = {"error": "LVS did not match: no extracted view"}
     t2 = time.time()
-    rep.faults = faults.run_all(block, sch, folder / "faults", mp=mp)
+    rep.faults = faults.run_all(block, sch, folder / "faults", mp=mp, clean=rep.figures)
     rep.seconds["faults"] = round(time.time() - t2, 1)
     rep.seconds["total"] = round(time.time() - t0, 1)
     write(rep, out)
@@ -385,7 +386,8 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
 
 def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
     """Why the sign-off fails (empty: it passes): an unmet-list error (spec.unmet_errors: a miss not on the list, a
-    listed row now met, an unknown key), the DRC gate (drc.gate), LVS not matching, a planted fault not caught, the
+    listed row now met, an unknown key), the DRC gate (drc.gate), LVS not matching, the planted faults (faults.verdict:
+    one that could not run, a miss not on faults/MISSES.toml, a listed miss now caught), the
     committed layout estimate off a fresh extraction (estimate.compare) or not held against one, the schematic's
     via stacks off the layout's (viastack.compare, viastack.lvs_shorts)."""
     out = list(unmet_errors)
@@ -397,7 +399,7 @@ def verdict(rep: Report, unmet_errors: list[str]) -> list[str]:
             out.append(f"line rules: {rep.linerules.get('summary', 'not run')}")
     if not rep.faults:
         out.append("planted faults: none ran")
-    out += [f"planted fault {f['fault']} not caught by {f['check']}" for f in rep.faults if not f["caught"]]
+    out += faults.verdict(rep.block, rep.faults)
     if not rep.estimate:
         out.append("layout estimate: no fresh extraction (or prediction) to hold the committed estimate against")
     out += [f"layout estimate: {e}" for e in rep.estimate.get("errors", [])]

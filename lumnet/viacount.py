@@ -9,7 +9,6 @@ vias (viastack.Stack.r_ohm: the ITF's RPV / n per level) and its L from the coun
 (viastack.footprint: the bars of each level). A level with no via left is an open: refused, naming the stack.
 
     stacks = viacount.counted(gds, "stage", side)          # [viastack.Stack] with the GDS's counts
-    viacount.thin(gds, out, "stage", side, "Q1.E")          # planted fault: one via per level left in that stack
 
 The GDS is read with the kit's Python (klayout.db), as lumnet/pex.py does: this module imports no klayout.
 """
@@ -23,7 +22,7 @@ from . import kit, viastack
 LAYERS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
           "TopVia2": (133, 0)}
 
-# Reads (or edits) the via shapes of each stack level in the top cell; prints one JSON line.
+# Reads the via shapes of each stack level in the top cell; prints one JSON line.
 _SCRIPT = r"""
 import json, sys
 import klayout.db as db
@@ -40,19 +39,13 @@ for st in a["stacks"]:
         li = ly.layer(*a["layers"][lv])
         b = db.Box(int(round(box[0] / dbu)) + 1, int(round(box[1] / dbu)) + 1,
                    int(round(box[2] / dbu)) - 1, int(round(box[3] / dbu)) - 1)
-        shapes = sorted((s for s in top.shapes(li).each_touching(b)), key=lambda s: (s.bbox().left, s.bbox().bottom))
-        if st["name"] == a.get("thin"):
-            for s in shapes[1:]:
-                top.shapes(li).erase(s)
-            shapes = shapes[:1]
+        shapes = list(top.shapes(li).each_touching(b))
         bb = db.Box()
         for s in shapes:
             bb += s.bbox()
         got[lv] = {"n": len(shapes), "box": [bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu]
                    if shapes else None}
     out[st["name"]] = got
-if a.get("out"):
-    ly.write(a["out"])
 print("OK " + json.dumps(out))
 """
 
@@ -61,12 +54,11 @@ class ViaCountError(ValueError):
     """A GDS or a stack that cannot be counted (missing file or cell, a level with no via left)."""
 
 
-def _run(gds: Path, cell: str, recs: list[dict], thin: str = "", out: Path | None = None) -> dict:
+def _run(gds: Path, cell: str, recs: list[dict]) -> dict:
     gds = Path(gds)
     if not gds.exists():
         raise ViaCountError(f"{gds}: GDS not found")
-    args = {"gds": str(gds), "cell": cell, "layers": {k: list(v) for k, v in LAYERS.items()}, "thin": thin,
-            "out": str(out) if out else "",
+    args = {"gds": str(gds), "cell": cell, "layers": {k: list(v) for k, v in LAYERS.items()},
             "stacks": [{"name": r["name"], "boxes": {lv: r["via_box_um"][lv] for lv in r["vias"]}} for r in recs]}
     ok, why = kit.run_script(_SCRIPT, json.dumps(args))
     if ok is None:
@@ -115,13 +107,3 @@ def differences(drawn: list[viastack.Stack], recorded: list[viastack.Stack]) -> 
                        f"(record {r.r_ohm():.2f}), L {s.l_h() * 1e12:.2f} pH (record {r.l_h() * 1e12:.2f})")
     return out
 
-
-def thin(gds: Path, out: Path, cell: str, side: dict, stack: str) -> Path:
-    """Planted fault: the GDS with one via per level left in the named stack (e.g. "Q1.E"), written to `out`."""
-    recs = _records(side)
-    if stack not in {r["name"] for r in recs}:
-        raise ViaCountError(f"{gds}: no stack {stack} (stacks: {', '.join(r['name'] for r in recs)})")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    _run(gds, cell, [r for r in recs if r["name"] == stack], thin=stack, out=out)
-    return out

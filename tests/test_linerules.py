@@ -1,7 +1,8 @@
 """Our line and ground rules (lumnet/linerules.py, issue 8): the clean stage passes every rule with the kit DRC still
-clean; each line-rule fault the stage generator plants (gap_narrow, wall_cut, marker_split) keeps the kit DRC clean and
-LVS matching, and is caught by its rule; and per rule a synthetic line (tests/cases/linerules_cases.py) just past its
-limit fails and just inside passes. The command line exits 0 / 1 / 2 with one message on bad input."""
+clean; each line-rule fault of faults/stage/ (gap_narrow, wall_cut, marker_split: deliberate test bugs drawn by
+faults.layout_variant) keeps the kit DRC clean and LVS matching, and is caught by its rule; and per rule a
+synthetic line (tests/cases/linerules_cases.py) just past its limit fails and just inside passes. The command
+line exits 0 / 1 / 2 with one message on bad input."""
 from __future__ import annotations
 
 import json
@@ -27,9 +28,10 @@ VARIANTS = ("clean",) + tuple(FAULT_RULES)
 def stage():
     """The stage drawn once per variant: {variant: (gds, sidecar)}."""
     nokit(kit.XSCHEMRC, kit.KLAYOUT_TECH, tools=("xschem", "klayout"), python=True)
-    from lumnet import layout, signoff
+    from lumnet import faults, layout, signoff
     view = signoff.schematic_view("stage", OUT / "view")
-    out = {v: layout.build(view.dut, OUT / v, fault=None if v == "clean" else v) for v in VARIANTS}
+    out = {v: layout.build(view.dut, OUT / v) if v == "clean" else faults.layout_variant("stage", v, view.dut, OUT / v)
+           for v in VARIANTS}
     out["_view"] = view
     return out
 

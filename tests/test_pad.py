@@ -16,8 +16,8 @@ What holds the model:
 - xschem: the symbol netlists in simulation mode (and simulates to the model's S) and vanishes in LVS mode
   (lvs_ignore=open) with the rest of the cell intact; a net wired to p stops xschem's LVS netlisting.
 - layout: the drawn pad, read back from its GDS, is PadGeometry's boxes; the kit's full DRC deck: zero errors;
-  two planted faults (a TopVia2 under the opening, the shield 6.5 um beyond the pads) are caught by Pad.kR and
-  Pad.fR_M1.
+  two planted faults (faults/pad/: a TopVia2 under the opening, the shield 6.5 um beyond the pads), each a script
+  that edits a copy of the clean pad's GDS, are caught by Pad.kR and Pad.fR_M1.
 """
 from __future__ import annotations
 
@@ -32,7 +32,7 @@ import numpy as np
 import pytest
 
 from conftest import nokit
-from lumnet import BUILD, ROOT, drc, kit, ngspice, pad, xschem
+from lumnet import BUILD, ROOT, drc, faults, kit, ngspice, pad, xschem
 from lumnet.pad import PadError, PadGeometry
 
 CASES = Path(__file__).parent / "cases"
@@ -336,16 +336,27 @@ def test_drc_clean_full_deck(layouts):
         assert rule in res.categories, rule
 
 
+def _planted_gds(layouts, name: str) -> tuple[Path, faults.Fault, dict]:
+    """The clean pad's GDS edited by the deliberate test bug faults/pad/<name>.py, into a copy (and what the
+    script says it edited)."""
+    f = faults.find("pad", name)
+    out = OUT / f"fault_{name}" / "gsg_pad.gds"
+    return out, f, faults.edit_gds(f.path, layouts["good"], {}, out, "gsg_pad")
+
+
 def test_drc_catches_a_via_under_the_opening(layouts):
-    gds, _ = _draw("gsg_pad_via", "--fault", "via_in_opening")
+    gds, f, _ = _planted_gds(layouts, "via_in_opening")
+    assert f.check == "drc" and f.rule == "Pad.kR"
     res = drc.run(gds, "gsg_pad", mp=1, run_dir=OUT / "drc_via")
     assert res.errors.get("Pad.kR", 0) >= 1, res.summary()
 
 
 def test_drc_catches_a_short_shield_margin(layouts):
-    gds, _ = _draw("gsg_pad_margin", "--fault", "short_margin")
+    gds, f, edit = _planted_gds(layouts, "short_margin")
+    assert f.check == "drc" and f.rule == "Pad.fR_M1"
     res = drc.run(gds, "gsg_pad", mp=1, tables=("pad",), run_dir=OUT / "drc_margin")
     assert res.errors.get("Pad.fR_M1", 0) >= 1, res.summary()
+    assert edit["shield_um"][2] == pytest.approx(6.5, abs=1e-3)     # the shield 6.5 um past the pads' chip edge
 
 
 def test_bad_geometry_is_one_clear_line(layouts):

@@ -1,4 +1,5 @@
-"""Our coplanar line primitive through the kit's DRC and our LVS wrapper, with planted faults.
+"""Our coplanar line primitive through the kit's DRC and our LVS wrapper, with planted faults (faults/tline/: scripts
+that edit a copy of the clean line's GDS, each a deliberate test bug).
 
 The line: 200 um centreline with one bend ((0,0) -> (120,0) -> (120,80)), w = 6 um, 2 um stubs outside the
 TopMetal2.res marker, so LVS must extract res_topmetal2 L = 196 um, W = 6 um (tests/cases/tline_bend.spice).
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from lumnet import BUILD, ROOT, drc, kit, lvs
+from lumnet import BUILD, ROOT, drc, faults, kit, lvs
 
 CASES = ROOT / "tests" / "cases"
 OUT = BUILD / "test_tline"
@@ -39,9 +40,19 @@ def layouts():
     _need_kit()
     OUT.mkdir(parents=True, exist_ok=True)
     good, info = _draw("tline_bend")
-    cut, _ = _draw("tline_bend_cut", "--cut", "60,3")     # 3 um of signal removed: DRC-clean, open line
-    gap, _ = _draw("tline_bend_gap", "--cut", "60,1")     # 1 um TopMetal2 gap: TM2.b (min space 2.0 um)
+    side = {"lines": [{"name": CELL, "W_um": 6.0, "points_um": [[float(v) for v in p.split(",")]
+                                                                 for p in POINTS.split(";")]}]}
+    cut = _planted(good, side, "signal_cut")        # 3 um of signal removed 60 um along: DRC-clean, open line
+    gap = _planted(good, side, "signal_gap_1um")    # 1 um TopMetal2 gap: TM2.b (min space 2.0 um)
     return {"good": good, "cut": cut, "gap": gap, "info": info}
+
+
+def _planted(good: Path, side: dict, name: str) -> Path:
+    """The clean line's GDS edited by the deliberate test bug faults/tline/<name>.py, into a copy."""
+    out = OUT / f"fault_{name}" / f"{CELL}.gds"
+    edit = faults.edit_gds(faults.find("tline", name).path, good, side, out, CELL)
+    assert edit["line"] == CELL and edit["at_um"][0] < 60 < edit["at_um"][2], edit     # on the first run, at 60 um
+    return out
 
 
 def test_drawn_dimensions(layouts):
@@ -81,7 +92,7 @@ def test_lvs_match_and_extracted_size(layouts):
 def test_lvs_cut_line_does_not_match(layouts):
     res = lvs.run(layouts["cut"], CELL, CASES / "tline_bend.spice", run_dir=OUT / "lvs_cut")
     assert not res.match
-    assert res.mismatches
+    assert faults.lvs_catch(faults.find("tline", "signal_cut"), res)[0], res.mismatches
 
 
 def test_lvs_length_outside_tolerance_fails(layouts):

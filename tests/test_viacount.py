@@ -1,11 +1,12 @@
 """The via stacks as drawn (lumnet/viacount.py): counted in the GDS, the extracted view's R and L.
 
 - the clean stage: every stack the schematic carries counts as the generator recorded it, level by level;
-- Q1's emitter stack thinned (the planted fault q1e_thin): one via per level, R 0.99 -> about 30 ohm by the ITF's
-  RPV, L larger (a narrower bar), and `differences` names the stack, each level and both counts;
+- Q1's emitter stack thinned (the deliberate test bug faults/stage/q1e_thin.py, a script that edits a copy of the
+  drawn GDS): one via per level, R 0.99 -> about 30 ohm by the ITF's RPV, L larger (a narrower bar), and
+  `differences` names the stack, each level and both counts;
 - one via fewer at one level is seen (counts are exact, not a tolerance), none fewer is not;
-- bad input: a missing GDS, a stack the layout has not, a level with no via left (an open): one message naming
-  the file and the stack, never a traceback.
+- bad input: a missing GDS, a level with no via left (an open), a sidecar without stacks: one message naming the
+  file and the stack, never a traceback; the thinning script on a layout without the stack fails naming the script.
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ import copy
 import pytest
 
 from conftest import nokit
-from lumnet import BUILD, kit, layout, signoff, viacount, viastack
+from lumnet import BUILD, faults, kit, layout, signoff, viacount, viastack
 
 OUT = BUILD / "test_viacount"
 
@@ -41,7 +42,9 @@ def test_clean_stage_counts_as_recorded(drawn):
 
 def test_thinned_emitter_stack(drawn):
     gds, side = drawn
-    bad = viacount.thin(gds, OUT / "thin" / "stage.gds", "stage", side, "Q1.E")
+    edit = faults.edit_gds(faults.find("stage", "q1e_thin").path, gds, side, OUT / "thin" / "stage.gds", "stage")
+    bad = OUT / "thin" / "stage.gds"
+    assert edit["stack"] == "Q1.E" and all(after == 1 for _, after in edit["vias_before_after"].values())
     got = {s.name: s for s in viacount.counted(bad, "stage", side)}
     rec = {s.name: s for s in viastack.required(side)}
     q = got["Q1.E"]
@@ -69,8 +72,9 @@ def test_bad_input_names_file_and_stack(drawn, tmp_path):
     gds, side = drawn
     with pytest.raises(viacount.ViaCountError, match=r"nokit\.gds: GDS not found"):
         viacount.counted(tmp_path / "nokit.gds", "stage", side)
-    with pytest.raises(viacount.ViaCountError, match=r"no stack Q9\.E"):
-        viacount.thin(gds, tmp_path / "x.gds", "stage", side, "Q9.E")
+    no_q1e = dict(side, stacks=[r for r in side["stacks"] if r["name"] != "Q1.E"])
+    with pytest.raises(faults.FaultError, match=r"faults/stage/q1e_thin\.py: the GDS edit failed: .*no stack Q1\.E"):
+        faults.edit_gds(faults.find("stage", "q1e_thin").path, gds, no_q1e, tmp_path / "x.gds", "stage")
     off = copy.deepcopy(side)
     rec = next(r for r in off["stacks"] if r["name"] == "Q1.E")
     x0, y0, x1, y1 = rec["via_box_um"]["Via3"]

@@ -23,7 +23,7 @@ res = draw_line(top, [(0, 0), (120, 0), (120, 80)], CrossSection(w_um=6.0),
 layout.write("build/x.gds")
 ```
 
-Command line (same options as keyword arguments; `--cut u,gap` plants a gap in the signal for tests):
+Command line (same options as keyword arguments):
 
     $PYTHON_EXE layout/tline.py --out build/x.gds --cell tline_bend --points "0,0;120,0;120,80" --w 6 --labels a,b,gnd
     klayout -zz -r layout/tline.py -rd out=build/x.gds -rd points="0,0;120,0;120,80" -rd w=6
@@ -97,8 +97,15 @@ Cross-section from `lumnet.cpw.CrossSection` (w 4/6/10, s 8, g 12 um): total wid
   (lumnet/linerules.py: LN.marker one marker piece per line, LN.xsection the model's gap and ground strips,
   LN.walls wall vias at their pitch at every level and the Metal1 plane, LN.length the marker's length = the
   sidecar's L = LVS's L = the signal drawn between the stubs, LN.nofill nofill markers over the block). The
-  stage's sign-off fails on a violation. `draw_line`'s fault options (`narrow_gap`, `wall_vias=False`,
-  `marker_gap`) draw what each rule must catch; the defaults draw the line as it should be.
+  stage's sign-off fails on a violation.
+
+## Planted faults are not drawn here
+
+The generators (`tline.py`, `pad.py`, `stage.py`) have no fault option: they draw the design as it should be, and
+the stage's net overlap check is always on. Every planted fault is a file under `faults/<block>/` (faults/README.md)
+that `lumnet/faults.py` applies to a copy: a patch to a copy of a generator (drawn in the fault's own run folder
+with `lumnet.layout.build(..., generators=<copy>/layout)`) or a klayout.db script that edits a copy of the drawn
+GDS. The line and pad test suites use the same files (faults/tline/, faults/pad/).
 
 ## Run times measured (8-core machine, others running)
 
@@ -123,9 +130,11 @@ npn13G2 C/B/E, cmim c0 top plate / c1 bottom plate, rppd P/M) and what its top m
 lumnet/viastack.py takes the stacks the schematic must carry and puts them into the extracted netlist
 (circuits/viastack/README.md). Via instances in the netlist are read as shorts (as LVS reads them); recording
 draws nothing (GDS unchanged, XOR-checked). Nofill markers (datatype 23 on Activ, GatPoly, Metal1-5, TopMetal1-2)
-cover the block, so that chip-level fill stays out of the lines (LN.nofill). Planted layout faults (`-rd fault=`):
-cs_half, choke_cut, tm2_space, short (kit DRC and LVS catch them) and gap_narrow, wall_cut, marker_split (only our
-line rules see them: DRC clean, LVS matched). Rules learned on the way to a clean kit DRC:
+cover the block, so that chip-level fill stays out of the lines (LN.nofill). Planted layout faults (faults/stage/,
+none of them drawn by this generator): cs_half_drawn, choke_cut, tm2_space, short, q1_nx_drawn (for the kit's DRC or
+LVS), q1e_thin (for the extracted view) and gap_narrow, wall_cut, marker_split, ts2_wall_cut, ts2_gap_narrow,
+tlb_wall_in (for our line rules; faults/MISSES.toml lists any that its check does not catch yet). Rules learned on
+the way to a clean kit DRC:
 
 - **Ground vias** from several sources (walls of lines that meet, cap skirts, stacks into the ground) are placed as
   squares no closer than the via space to each other (`spread`), fixed stacks first, and kept only where both
