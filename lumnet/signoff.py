@@ -313,7 +313,8 @@ def run_schematic(block: str, out: Path | None = None) -> Report:
         rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(path),
                         "errors": estimate.compare(estimate.read(block), fresh)}
     t2 = time.time()
-    rep.faults = faults.run_all(block, views.get("schematic") or next(iter(views.values())), folder / "faults")
+    rep.faults = faults.run_all(block, views.get("schematic") or next(iter(views.values())), folder / "faults",
+                                clean=rep.figures)
     rep.seconds["faults"] = round(time.time() - t2, 1)
     rep.seconds["total"] = round(time.time() - t0, 1)
     write(rep, out)
@@ -376,7 +377,7 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     else:
         rep.extraction = {"error": "LVS did not match: no extracted view"}
     t2 = time.time()
-    rep.faults = faults.run_all(block, sch, folder / "faults", mp=mp)
+    rep.faults = faults.run_all(block, sch, folder / "faults", mp=mp, clean=rep.figures)
     rep.seconds["faults"] = round(time.time() - t2, 1)
     rep.seconds["total"] = round(time.time() - t0, 1)
     write(rep, out)
@@ -405,13 +406,7 @@ def verdict(rep: Report, unmet_errors: list[str], lst: unmet.UnmetList | None = 
                                                                  {tuple(k) for k in lr.get("findings", [])}, lst)]
     if not rep.faults:
         out.append("planted faults: none ran")
-    listed = lst.fault_misses(rep.block)
-    out += [f"planted fault {f['fault']} not caught by {f['check']} and not on {lst.path.name}"
-            for f in rep.faults if not f["caught"] and f["fault"] not in listed]
-    out += [f"planted fault {f['fault']} is caught by {f['check']} but stands on {lst.path.name} as a miss: take it "
-            "off" for f in rep.faults if f["caught"] and f["fault"] in listed]
-    ran = {f["fault"] for f in rep.faults}
-    out += [f"planted fault {name}: on {lst.path.name} as a miss but not run" for name in sorted(set(listed) - ran)]
+    out += faults.verdict(rep.block, rep.faults, lst)
     if not rep.estimate:
         out.append("layout estimate: no fresh extraction (or prediction) to hold the committed estimate against")
     out += [f"layout estimate: {e}" for e in rep.estimate.get("errors", [])]

@@ -1,10 +1,11 @@
-"""Our line and ground rules (lumnet/linerules.py, issues 8 and 13) on the stage: the clean stage passes every rule
-with every one of its 9 lines checked over its whole body (the short ones too: Tser, Ts1, Ts2, Tlb), the kit DRC
-still clean; each line-rule fault variant of the stage (gap_narrow, wall_cut, marker_split) keeps the kit DRC clean
-and LVS matching and is caught by its rule on its line; and the three escapes that issue 13 found on the short lines
-(every wall via of Ts2 gone, Ts2's gap narrowed from 8 to 5 um, Tlb's wall moved 2 um inwards), planted as edits of a
-copy of the drawn stage (tests/cases/linerules_cases.py stage), are caught. The single items at each limit, the
-garbled inputs and the command line: tests/test_linerules_edges.py."""
+"""Our line and ground rules (lumnet/linerules.py) on the stage: every one of its 9 lines checked over its whole body
+(the short ones too: Tser, Ts1, Ts2, Tlb); the clean stage's own findings are exactly the ones the unmet list holds;
+the kit DRC still clean; each line-rule fault of faults/stage/ (gap_narrow, wall_cut, marker_split: deliberate test
+bugs drawn by faults.layout_variant) keeps the kit DRC clean and LVS matching and is caught by its rule on its line;
+and the three escapes that an audit found on the short lines (every wall via of Ts2 gone, Ts2's gap narrowed from 8
+to 5 um, Tlb's wall moved 2 um inwards), planted as edits of a copy of the drawn stage
+(tests/cases/linerules_cases.py stage), are caught. The single items at each limit, the garbled inputs and the
+command line: tests/test_linerules_edges.py."""
 from __future__ import annotations
 
 import json
@@ -31,9 +32,10 @@ SHORT = ("Tser", "Ts1", "Ts2", "Tlb")         # bodies of 9, 13, 16.5, 4.5 um: t
 def stage():
     """The stage drawn once per variant: {variant: (gds, sidecar)}."""
     nokit(kit.XSCHEMRC, kit.KLAYOUT_TECH, tools=("xschem", "klayout"), python=True)
-    from lumnet import layout, signoff
+    from lumnet import faults, layout, signoff
     view = signoff.schematic_view("stage", OUT / "view")
-    out = {v: layout.build(view.dut, OUT / v, fault=None if v == "clean" else v) for v in VARIANTS}
+    out = {v: layout.build(view.dut, OUT / v) if v == "clean" else faults.layout_variant("stage", v, view.dut, OUT / v)
+           for v in VARIANTS}
     out["_view"] = view
     return out
 
