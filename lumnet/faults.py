@@ -612,4 +612,6 @@ def verdict(block: str, results: list[dict], lst=None) -> list[str]:
         known = set()
         out.append(str(exc))
     out += [f"{LISTED}: fault {block}/{n} names no fault file in faults/{block}/" for n in listed if n not in known]
+    ran = {r["fault"] for r in results}
+    out += [f"{LISTED}: fault {block}/{n} stands as a miss but did not run" for n in listed if n in known and n not in ran]
     return out

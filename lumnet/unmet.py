@@ -278,7 +278,7 @@ def release_check(path: Path | None = None) -> tuple[int, str]:
 def signoff_errors(figures: list[spec.Figure], table: spec.Table, lst: UnmetList | None = None) -> list[str]:
     """What the list makes a block's sign-off fail on: a miss not listed, a listed row now met or unknown
     (spec.unmet_errors), a listed figure whose corner or value is not the fresh one (spec.listed_figure_errors)."""
-    lst = lst or load()
+    lst = load() if lst is None else lst
     return spec.unmet_errors(figures, [table], lst.figure_keys()) + \
         spec.listed_figure_errors(figures, [table], lst.figures)
 
@@ -307,7 +307,7 @@ def finding_keys(messages: list[str]) -> set[tuple[str, str]]:
 def finding_errors(block: str, check: str, keys: set[tuple[str, str]], lst: UnmetList | None = None) -> list[str]:
     """A check's findings on a block's clean layout against the listed ones: a finding not listed fails, and so does
     a listed one that the check no longer gives (take it off)."""
-    lst = lst or load()
+    lst = load() if lst is None else lst
     listed = lst.findings_of(block, check)
     errs = [f"{check}: {rule} on line {line or '(none named)'}: not on {lst.path.name}"
             for rule, line in sorted(keys - set(listed))]

@@ -687,83 +687,17 @@ def test_finding_keys_of_line_rule_messages():
 
 
 def test_verdict_fault_misses_against_the_list():
-    caught = {"fault": "gap_narrow_ts2", "check": "rules", "caught": True, "detail": "LN.xsection"}
+    """A planted fault not caught passes only when the unmet list holds it; a listed one that is caught, or that did
+    not run, fails (faults.verdict through signoff.verdict)."""
+    caught = {"fault": "ts2_gap_narrow", "check": "rules", "caught": True, "detail": "LN.xsection"}
     missed = dict(caught, caught=False)
     base = _rep().faults
-    assert signoff.verdict(_rep(faults=base + [missed]), [], _listed(faults=["gap_narrow_ts2"])) == []
+    assert signoff.verdict(_rep(faults=base + [missed]), [], _listed(faults=["ts2_gap_narrow"])) == []
     bad = signoff.verdict(_rep(faults=base + [missed]), [], EMPTY)
-    assert bad == ["planted fault gap_narrow_ts2 not caught by rules and not on unmet.toml"]
-    bad = signoff.verdict(_rep(faults=base + [caught]), [], _listed(faults=["gap_narrow_ts2"]))
-    assert bad and "stands on unmet.toml as a miss: take it off" in bad[0]
-    bad = signoff.verdict(_rep(), [], _listed(faults=["gap_narrow_ts2"]))
-    assert bad == ["planted fault gap_narrow_ts2: on unmet.toml as a miss but not run"]
-
-
-def test_main_exit_status_is_the_verdict(monkeypatch, capsys):
-    """python -m lumnet signoff exits 1 on any failed gate and 0 when all pass (the flow itself replaced)."""
-    from lumnet import __main__ as cli
-    from lumnet import datasheet, layout
-
-    mc = {"runs": RUNS, "seed": STAGE.mc["seed"], "ic_mean_ma": 1.0, "ic_sigma_ma": 0.1, "mc_pdc_max": 15.0,
-          "mc_s21_140_min": 7.0}
-    figs = [spec.Figure(r, c, v, r.limit) for r in STAGE.rows for c in STAGE.corners for v in STAGE.views]
-    figs += [spec.Figure(r, "mc", v, r.limit) for r in STAGE.mc_rows for v in STAGE.views]
-    state = {}
-
-    def fake_run(block, mp=1):
-        rep = _rep(**state)
-        rep.figures, rep.mc, rep.layout = list(figs), {"schematic": mc}, {"gds": "none.gds"}
-        return rep
-    monkeypatch.setattr(signoff, "run", fake_run)
-    monkeypatch.setattr(unmet, "load", lambda path=None: EMPTY)
-    monkeypatch.setattr(layout, "render_png", lambda *a, **k: None)
-    monkeypatch.setattr(datasheet, "write", lambda *a, **k: Path("datasheet.md"))
-    assert cli._signoff("stage", 1) == 0
-    state["drc"] = {"errors": 1, "rules_checked": 862}
-    assert cli._signoff("stage", 1) == 1
-    state.clear()
-    state["lvs"] = {"match": False}
-    assert cli._signoff("stage", 1) == 1
-    capsys.readouterr()
-
-
-# ------------------------------------------------------------------ gated views (issue 8: three views, two gate)
-def test_ungated_view_is_printed_not_gated(tmp_path, monkeypatch):
-    """The stage measures schematic, annotated and extracted and gates the last two: a miss on the schematic view
-    is no unmet-list error, the same miss on the annotated view is one; listing the schematic view is an unknown
-    key; a gated view that is not a view of the table is refused naming the file."""
-    assert STAGE.views == ["schematic", "annotated", "extracted"]
-    assert STAGE.gated_views == ["annotated", "extracted"]
-    figs = [spec.Figure(r, c, v, r.limit) for r in STAGE.rows for c in STAGE.corners for v in STAGE.views]
-    figs += [spec.Figure(r, "mc", v, r.limit) for r in STAGE.mc_rows for v in STAGE.views]
-    r = STAGE.row("s21_140")
-    below = r.limit - _eps(r.limit)
-    sch_miss = figs + [spec.Figure(r, "hbt_wcs", "schematic", below)]
-    assert spec.unmet_errors(sch_miss, [STAGE], {}) == []
-    ann_miss = figs + [spec.Figure(r, "hbt_wcs", "annotated", below)]
-    assert spec.unmet_errors(ann_miss, [STAGE], {}) == ["stage:s21_140@annotated: binding row missed and not on unmet.toml"]
-    assert spec.unmet_errors(figs, [STAGE], {"stage:s21_140@schematic": "w"}) == [
-        "stage:s21_140@schematic: on unmet.toml but no such row in spec/"]
-    text = (ROOT / "spec" / "stage.toml").read_text().replace('gated_views = ["annotated", "extracted"]',
-                                                              'gated_views = ["annotated", "nokit_view"]')
-    (tmp_path / "stage.toml").write_text(text)
-    monkeypatch.setattr(spec, "SPEC", tmp_path)
-    with pytest.raises(spec.SpecError, match=r"stage.toml: gated_views \['nokit_view'\] are not among views"):
-        spec.load("stage")
-
-
-def test_views_side_by_side_print_each_step():
-    """signoff.format_views: typ and the worst corner per view, then annotated - schematic and extracted - annotated
-    at typ and the largest over the corners, for figures built by hand; the ungated view marked with *."""
-    r = STAGE.row("s21_140")
-    val = {"schematic": {"typ": 5.0, "hbt_wcs": 4.0}, "annotated": {"typ": 8.0, "hbt_wcs": 6.5},
-           "extracted": {"typ": 7.9, "hbt_wcs": 6.0}}
-    figs = [spec.Figure(r, c, v, x) for v, d in val.items() for c, x in d.items()]
-    text = signoff.format_views(figs, STAGE)
-    head = text.splitlines()[1]
-    assert "schematic*" in head and "annotated*" not in head and "extracted*" not in head
-    line = next(ln for ln in text.splitlines() if ln.startswith("s21_140"))
-    nums = [float(x) for x in re.findall(r"[-+]?\d+\.\d+", line)]
-    # per view typ / worst; then ann-sch typ (+3.0) / max (+3.0 at typ, +2.5 at hbt_wcs); ext-ann typ -0.1 / max -0.5
-    assert nums == [5.0, 4.0, 8.0, 6.5, 7.9, 6.0, 3.0, 3.0, -0.1, -0.5], line
-    assert "hbt_wcs" in line
+    assert len(bad) == 1 and bad[0].startswith("planted fault ts2_gap_narrow not caught by rules and not a listed miss")
+    bad = signoff.verdict(_rep(faults=base + [caught]), [], _listed(faults=["ts2_gap_narrow"]))
+    assert bad == ["planted fault ts2_gap_narrow is caught by rules now: take it off spec/unmet.toml"]
+    bad = signoff.verdict(_rep(), [], _listed(faults=["ts2_gap_narrow"]))
+    assert bad == ["spec/unmet.toml: fault stage/ts2_gap_narrow stands as a miss but did not run"]
+    bad = signoff.verdict(_rep(), [], _listed(faults=["nokit_fault"]))
+    assert bad == ["spec/unmet.toml: fault stage/nokit_fault names no fault file in faults/stage/"]

@@ -101,9 +101,19 @@ def test_extracted_view_exists(report):
 
 @pytest.mark.parametrize("i", range(len(FAULTS)))
 def test_planted_fault_caught(report, i):
+    """Each planted fault of faults/stage/ ran and is caught by its check, or stands on the unmet list as a miss
+    (a listed miss does not fail CI; it is never swapped for a fault that is caught)."""
     f = report.faults[i]
     assert (f["fault"], f["check"]) == (FAULTS[i].name, FAULTS[i].check)
-    assert f["caught"], f"planted fault {f['fault']} ({f['what']}) not caught by {f['check']}: {f['detail']}"
+    assert not f.get("error"), f["error"]
+    listed = UNMET.fault_misses("stage")
+    assert f["caught"] != (f["fault"] in listed), \
+        f"planted fault {f['fault']} ({f['what']}): caught {f['caught']}, listed {f['fault'] in listed}: {f['detail']}"
+
+
+def test_fault_verdict(report):
+    from lumnet import faults
+    assert faults.verdict("stage", report.faults) == []
 
 
 def test_planted_faults_of_issue_8(report):
