@@ -176,8 +176,9 @@ def _amp(pin_dbm: float) -> float:
 
 
 def run_sp(block: str, view: View, corner: str, folder: Path, sweep: dict | None = None) -> dict:
-    r = ngspice.run(render(block, "sp", view, corner, **(sweep or settings(block).get("sp", SP))), folder)
-    d = r.dat("sp.dat")
+    sw = sweep or settings(block).get("sp", SP)
+    r = ngspice.run(render(block, "sp", view, corner, **sw), folder)
+    d = r.dat("sp.dat", rows=int(sw["points"]), columns=14)     # f, 4 x (re, im), NF (x, y) ...
     f = d[:, 0]
     s = {k: d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i] for i, k in enumerate(("s11", "s21", "s12", "s22"))}
     nf = measure.nf_ieee_db(d[:, 13])          # ngspice refers NF to 300.15 K: the IEEE figure refers to 290 K
@@ -212,22 +213,24 @@ def run_noise(block: str, view: View, corner: str, folder: Path) -> dict:
     sw = settings(block).get("noise")
     if not sw:
         r = ngspice.run(render(block, "noise", view, corner, f0=F0), folder)
-        return {"nf_140_noise": float(measure.nf_from_input_noise(r.dat("noise.dat")[0, 1]))}
+        return {"nf_140_noise": float(measure.nf_from_input_noise(r.dat("noise.dat", columns=2)[0, 1]))}
     r = ngspice.run(render(block, "noise", view, corner, **sw), folder)
-    d = r.dat("noise.dat")
+    d = r.dat("noise.dat", rows=int(sw["points"]), columns=2)
     f, nf = d[:, 0], measure.nf_from_input_noise(d[:, 1])
-    return {"f_noise_hz": f, "nf_noise_db": nf, "nf_band": float(nf.max()), "nf_140_noise": measure.at(f, nf, F0)}
+    return {"f_noise_hz": f, "nf_noise_db": nf, "nf_band": measure.worst_in_band(f, nf, *BAND),
+            "nf_140_noise": measure.at(f, nf, F0)}
 
 
 def run_stab(block: str, view: View, corner: str, folder: Path) -> dict:
     """Edwards-Sinsky mu over 1-300 GHz: the lowest value and where it sits."""
-    r = ngspice.run(render(block, "stab", view, corner, **settings(block).get("stab", STAB)), folder)
-    d = r.dat("stab.dat")
+    sw = settings(block).get("stab", STAB)
+    r = ngspice.run(render(block, "stab", view, corner, **sw), folder)
+    d = r.dat("stab.dat", rows=int(sw["points"]), columns=12)
     f = d[:, 0]
     s = [d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i] for i in range(4)]
     mu = measure.mu_stability(*s)
-    k = int(np.argmin(mu))
-    return {"f_stab_hz": f, "mu": mu, "mu_min": float(mu[k]), "mu_min_f_ghz": float(f[k] / 1e9)}
+    mu_min, f_min = measure.least(f, mu)
+    return {"f_stab_hz": f, "mu": mu, "mu_min": mu_min, "mu_min_f_ghz": f_min / 1e9}
 
 
 def cascode_base(view: View) -> Hbt:
@@ -259,20 +262,28 @@ def run_op(block: str, view: View, corner: str, folder: Path) -> dict:
         stages = sorted(design["stages"])
         ics = [f"@q.x1.{design['stages'][k].lower()}.qnpn13g2[ic]" for k in stages]
         r = ngspice.run(render(block, "op", view, corner, vecs=vecs, ics=ics), folder)
-        d = r.dat("op.dat").ravel()[1::2]
+        d = r.dat("op.dat", rows=1, columns=2 * (1 + len(stages) + len(vecs))).ravel()[1::2]
         icc, ic = -d[0], {k: float(d[1 + i]) * 1e3 for i, k in enumerate(stages)}
         vce = {h.name: float(d[1 + len(stages) + i]) for i, h in enumerate(view.hbts)}
-        out = {"pdc": 2.0 * icc * 1e3, "icc_ma": icc * 1e3, "ic_ma": ic, "vce": vce, "vce_max": max(vce.values())}
+        out = {"pdc": 2.0 * icc * 1e3, "icc_ma": icc * 1e3, "ic_ma": ic, "vce": vce, "vce_max": highest(vce)}
         for k in stages:
             out[f"ic{k}_dev"] = abs(ic[k] / float(design["ic_ma"][k]) - 1) * 100
         return out
     text = render(block, "op", view, corner, vecs=vecs, ce=next(h for h in view.hbts if h.name == view.ce))
     r = ngspice.run(text, folder)
-    d = r.dat("op.dat").ravel()[1::2]
+    d = r.dat("op.dat", rows=1, columns=2 * (2 + len(vecs))).ravel()[1::2]
     icc, ic_ce = -d[0], d[1]
     vce = {h.name: float(d[2 + i]) for i, h in enumerate(view.hbts)}
     return {"pdc": 2.0 * icc * 1e3, "icc_ma": icc * 1e3, "ic_ce_ma": ic_ce * 1e3, "vce": vce,
-            "vce_max": max(vce.values())}
+            "vce_max": highest(vce)}
+
+
+def highest(values: dict[str, float]) -> float:
+    """The highest of the values (the highest Vce of any HBT); NaN when any value is NaN (a figure that cannot
+    pass), whatever its place; ValueError when there are none."""
+    if not values:
+        raise ValueError("no values: no HBT measured")
+    return float(np.max(np.asarray(list(values.values()), float)))
 
 
 _FOURIER = re.compile(r"^\s*1\s+1\.4e\+11\s+([0-9.eE+-]+)", re.M)
@@ -302,7 +313,9 @@ def run_tran(block: str, view: View, corner: str, folder: Path, pin_dbm=None, ts
         for k, m in zip(idx, got):
             mags[k] = m
         for name, _ in pr["vce"]:
-            pk = [float(x) for x in re.findall(rf"^vcepk {re.escape(name)} ([0-9.eE+-]+)", r.stdout, re.M)]
+            pk = [float(x) for x in re.findall(rf"^vcepk {re.escape(name)} ([0-9.eE+-]+)\s*$", r.stdout, re.M)]
+            if len(pk) != len(idx):
+                raise ngspice.SimError(f"{r.deck}: {len(pk)} peak Vce results of {name} for {len(idx)} amplitudes")
             for k, v in zip(idx, pk):
                 peaks[name][k] = v
     pin = np.array(pin_dbm, float)
@@ -356,15 +369,49 @@ def run_mc(block: str, view: View, folder: Path, runs: int, seed: int, corner: s
     icc = np.array([float(o[1]) for o in ops])
     ic = np.array([float(o[2]) for o in ops])
     f = np.linspace(100e9, 180e9, 9)
-    s21 = np.array([measure.at(f, [float(x) for x in s[1].split()], F0) for s in sps])
-    return mc_result(runs, seed, icc, ic, s21)
+    s21 = np.array([measure.at(f, _mc_sweep(s, len(f), r.deck, "mcsp"), F0) for s in sps])
+    return mc_result(runs, seed, icc, ic, s21, source=str(r.deck))
 
 
-def mc_result(runs: int, seed: int, icc, ic, s21_140_db) -> dict:
+def _mc_sweep(line: tuple[str, str], points: int, deck: Path, what: str) -> list[float]:
+    """One run's sweep as the MC deck echoes it ('mcsp <run> v1 v2 ...'): `points` numbers, or SimError."""
+    try:
+        vals = [float(x) for x in line[1].split()]
+    except ValueError:
+        raise ngspice.SimError(f"{deck}: {what} of run {line[0]} does not read as numbers: {line[1][:80]}") from None
+    if len(vals) != points:
+        raise ngspice.SimError(f"{deck}: {what} of run {line[0]} holds {len(vals)} points, the sweep {points}")
+    return vals
+
+
+def _mc_runs(runs: int, source: str, **figures) -> None:
+    """Every figure of the MC holds one value per run, `runs` of them: a short MC is an error, never a smaller
+    sample. (A run whose figure is NaN stays in: the row's worst value is then NaN, which fails the row.)"""
+    for name, v in figures.items():
+        n = np.asarray(v, float).size
+        if n != runs:
+            raise ngspice.SimError(f"{source or 'the Monte Carlo'}: {n} of {runs} runs hold {name}: a Monte Carlo "
+                                   f"short of runs cannot be held against its rows")
+
+
+def nan_runs(**figures) -> dict[str, list[int]]:
+    """The runs (0-based) whose figure is NaN, per figure: what the printout names when a row reads NaN."""
+    out = {}
+    for name, v in figures.items():
+        bad = np.flatnonzero(np.isnan(np.asarray(v, float)))
+        if len(bad):
+            out[name] = [int(k) for k in bad]
+    return out
+
+
+def mc_result(runs: int, seed: int, icc, ic, s21_140_db, source: str = "") -> dict:
     """The Monte Carlo's figures from its runs (supply current A, mirror current A, S21 at 140 GHz dB per run):
-    the rows hold the worst run, the highest DC power from the 2.0 V supply and the lowest S21."""
+    the rows hold the worst run, the highest DC power from the 2.0 V supply and the lowest S21. Fewer values than
+    `runs` raise SimError naming `source`; a NaN run makes the figures it enters NaN (a failed row)."""
     icc, ic, s21 = np.asarray(icc, float), np.asarray(ic, float), np.asarray(s21_140_db, float)
+    _mc_runs(runs, source, supply_current=icc, mirror_current=ic, s21_140=s21)
     return {"runs": runs, "seed": seed, "pdc_mw": 2.0 * icc * 1e3, "ic_ma": ic * 1e3, "s21_140_db": s21,
+            "nan_runs": nan_runs(supply_current=icc, mirror_current=ic, s21_140=s21),
             "mc_pdc_max": float(2.0 * icc.max() * 1e3), "mc_s21_140_min": float(s21.min()),
             "ic_mean_ma": float(ic.mean() * 1e3), "ic_sigma_ma": float(ic.std(ddof=1) * 1e3)}
 
@@ -382,20 +429,26 @@ def _run_mc_stages(block: str, view: View, folder: Path, runs: int, seed: int, c
     nfs = re.findall(r"^\"?mcnf (\d+) ([^\"\n]*)\"?\s*$", r.stdout, re.M)
     if not len(ops) == len(sps) == len(nfs) == runs:
         raise ngspice.SimError(f"{r.deck}: {len(ops)}/{len(sps)}/{len(nfs)} of {runs} Monte Carlo runs reported")
-    vals = np.array([[float(x) for x in o[1].split()] for o in ops])
+    vals = np.array([_mc_sweep(o, 1 + len(stages), r.deck, "mcrun") for o in ops])
     f = np.linspace(sw["f1"], sw["f2"], int(sw["points"]))
-    s21 = np.array([measure.at(f, [float(x) for x in s[1].split()], F0) for s in sps])
-    nf = np.array([measure.at(f, measure.nf_ieee_db([float(x) for x in n[1].split()]), F0) for n in nfs])
-    return mc_stage_result(runs, seed, vals[:, 0], {k: vals[:, 1 + i] for i, k in enumerate(stages)}, s21, nf)
+    s21 = np.array([measure.at(f, _mc_sweep(s, len(f), r.deck, "mcsp"), F0) for s in sps])
+    nf = np.array([measure.at(f, measure.nf_ieee_db(_mc_sweep(n, len(f), r.deck, "mcnf")), F0) for n in nfs])
+    return mc_stage_result(runs, seed, vals[:, 0], {k: vals[:, 1 + i] for i, k in enumerate(stages)}, s21, nf,
+                           source=str(r.deck))
 
 
-def mc_stage_result(runs: int, seed: int, icc, ic: dict, s21_140_db, nf_140_db) -> dict:
+def mc_stage_result(runs: int, seed: int, icc, ic: dict, s21_140_db, nf_140_db, source: str = "") -> dict:
     """The Monte Carlo's figures of a multi-stage block from its runs (supply current A, each stage's mirror
     current A, S21 and NF at 140 GHz dB): the rows hold each stage's spread (one sigma, % of its mean), the highest
-    DC power, mean + 3 sigma of the power, the lowest S21 and the highest NF."""
+    DC power, mean + 3 sigma of the power, the lowest S21 and the highest NF. Fewer values than `runs` raise
+    SimError naming `source`; a NaN run makes the figures it enters NaN (a failed row)."""
     icc, s21, nf = (np.asarray(x, float) for x in (icc, s21_140_db, nf_140_db))
+    _mc_runs(runs, source, supply_current=icc, s21_140=s21, nf_140=nf,
+             **{f"stage {k} mirror current": v for k, v in ic.items()})
     pdc = 2.0 * icc * 1e3
     out = {"runs": runs, "seed": seed, "pdc_mw": pdc, "s21_140_db": s21, "nf_140_db": nf,
+           "nan_runs": nan_runs(supply_current=icc, s21_140=s21, nf_140=nf,
+                                **{f"stage {k} mirror current": v for k, v in ic.items()}),
            "ic_ma": {k: np.asarray(v, float) * 1e3 for k, v in ic.items()},
            "mc_pdc_max": float(pdc.max()), "mc_pdc_3sigma": float(pdc.mean() + 3 * pdc.std(ddof=1)),
            "mc_s21_140_min": float(s21.min()), "mc_nf_140_max": float(nf.max()),
@@ -417,11 +470,9 @@ def run_plain_ac(view: View, corner: str, drive: str, f1: float, f2: float, poin
     other = "p2" if drive == "p1" else "p1"
     body += f"Vs s 0 dc 0 ac 1\nRs s {drive} 50\nRl {other} 0 50\n"
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench_ac.spice").write_text(body)
     lib = "\n".join(f".lib {f} {sec}" for f, sec in libs(corner))
     deck = (f"* plain .ac, {view.name} {corner}, drive {drive}\n{lib}\n.include {CPW_LIB}\n.include {view.dut}\n"
-            f".include {folder / 'bench_ac.spice'}\n.control\nac lin {points} {f1} {f2}\n"
+            f".include {folder.resolve() / 'bench_ac.spice'}\n.control\nac lin {points} {f1} {f2}\n"
             f"wrdata ac.dat v(p1) v(p2)\n.endc\n.end\n")
-    d = ngspice.run(deck, folder).dat("ac.dat")
+    d = ngspice.run(deck, folder, files={"bench_ac.spice": body}).dat("ac.dat", rows=int(points), columns=6)
     return {"f": d[:, 0], "p1": d[:, 1] + 1j * d[:, 2], "p2": d[:, 4] + 1j * d[:, 5]}

@@ -1,4 +1,9 @@
-"""Figures from simulated data: S-parameter band figures, noise, P1dB. Frequencies in Hz, powers in dBm."""
+"""Figures from simulated data: S-parameter band figures, noise, P1dB. Frequencies in Hz, powers in dBm.
+
+A sweep that holds no point, or whose x and y differ in length, is an error (ValueError naming what): a figure of
+nothing is never a number. An edge the data do not reach (a -3 dB edge off the sweep, a P1dB the power sweep does
+not compress to) reads NaN on purpose: a figure that fails its row.
+"""
 from __future__ import annotations
 
 import numpy as np
@@ -7,20 +12,39 @@ K_BOLTZMANN = 1.380649e-23
 T0_K = 290.0
 
 
+class EmptySweep(ValueError):
+    """A figure asked of a sweep that holds no point, or of x and y that differ in length."""
+
+
+def sweep(x, y, what: str = "sweep") -> tuple[np.ndarray, np.ndarray]:
+    """x and y as float arrays of one length, at least one point (EmptySweep otherwise)."""
+    x, y = np.asarray(x, float).ravel(), np.asarray(y).ravel()
+    if x.size == 0 or y.size == 0:
+        raise EmptySweep(f"{what}: empty ({x.size} x values, {y.size} y values): nothing to measure")
+    if x.size != y.size:
+        raise EmptySweep(f"{what}: {x.size} x values against {y.size} y values")
+    return x, y
+
+
 def db(x) -> np.ndarray:
     return 20 * np.log10(np.abs(x))
 
 
 def at(f_hz, y, f0_hz: float) -> float:
     """y at f0 (linear interpolation), f0 must lie inside the sweep."""
-    f_hz = np.asarray(f_hz)
+    f_hz, y = sweep(f_hz, y)
     if not f_hz.min() <= f0_hz <= f_hz.max():
         raise ValueError(f"{f0_hz / 1e9:g} GHz lies outside the sweep {f_hz.min() / 1e9:g}-{f_hz.max() / 1e9:g} GHz")
     return float(np.interp(f0_hz, f_hz, np.asarray(y)))
 
 
 def band(f_hz, y, f1_hz: float, f2_hz: float) -> np.ndarray:
-    f_hz = np.asarray(f_hz)
+    """y over f1..f2 (1 Hz of slack at each end); ValueError when the sweep does not reach both ends of the band
+    (a figure over part of the band is not the band's) or no point lies in it."""
+    f_hz, y = sweep(f_hz, y)
+    if f_hz.min() > f1_hz + 1 or f_hz.max() < f2_hz - 1:
+        raise ValueError(f"the sweep {f_hz.min() / 1e9:g}-{f_hz.max() / 1e9:g} GHz does not cover the band "
+                         f"{f1_hz / 1e9:g}-{f2_hz / 1e9:g} GHz")
     sel = (f_hz >= f1_hz - 1) & (f_hz <= f2_hz + 1)
     if not sel.any():
         raise ValueError(f"no points in {f1_hz / 1e9:g}-{f2_hz / 1e9:g} GHz")
@@ -28,17 +52,36 @@ def band(f_hz, y, f1_hz: float, f2_hz: float) -> np.ndarray:
 
 
 def worst_in_band(f_hz, y, f1_hz: float, f2_hz: float) -> float:
-    return float(band(f_hz, y, f1_hz, f2_hz).max())
+    """The highest y over f1..f2 (the worst of a figure where lower is better: S11, NF); NaN if any point is."""
+    return float(np.max(band(f_hz, y, f1_hz, f2_hz)))
+
+
+def least_in_band(f_hz, y, f1_hz: float, f2_hz: float) -> float:
+    """The lowest y over f1..f2 (the worst of a figure where higher is better); NaN if any point is."""
+    return float(np.min(band(f_hz, y, f1_hz, f2_hz)))
+
+
+def least(f_hz, y) -> tuple[float, float]:
+    """The lowest y over the whole sweep and where it sits: (y, f); NaN and the first NaN point if any is NaN."""
+    f_hz, y = sweep(f_hz, y)
+    y = np.asarray(y, float)
+    k = int(np.argmin(y))            # numpy's argmin stops at the first NaN: a NaN point is the least
+    return float(y[k]), float(f_hz[k])
 
 
 def flatness_db(f_hz, s21_db, f1_hz: float, f2_hz: float) -> float:
     """Peak S21 over the whole sweep minus its lowest value inside f1..f2."""
-    return float(np.max(s21_db) - band(f_hz, s21_db, f1_hz, f2_hz).min())
+    f_hz, s21_db = sweep(f_hz, s21_db)
+    return float(np.max(s21_db) - least_in_band(f_hz, s21_db, f1_hz, f2_hz))
 
 
 def bandwidth_3db(f_hz, s21_db) -> tuple[float, float]:
-    """Edges (Hz) of the -3 dB band around the peak; the sweep edge if it does not fall below."""
-    f_hz, g = np.asarray(f_hz), np.asarray(s21_db)
+    """Edges (Hz) of the -3 dB band around the peak; the sweep edge if it does not fall below. (NaN, NaN) when any
+    point is NaN: a band whose peak or edge may hide in the NaN is not measured."""
+    f_hz, g = sweep(f_hz, s21_db)
+    g = np.asarray(g, float)
+    if np.isnan(g).any():
+        return float("nan"), float("nan")
     k = int(np.argmax(g))
     lim = g[k] - 3.0
     lo, hi = k, k
@@ -107,7 +150,10 @@ def p1db_out(pin_dbm, pout_dbm) -> float:
 
     The small-signal gain is the gain at the lowest input power. Returns NaN when the sweep does not compress.
     """
-    pin, pout = np.asarray(pin_dbm, float), np.asarray(pout_dbm, float)
+    pin, pout = sweep(pin_dbm, pout_dbm, "power sweep")
+    pout = np.asarray(pout, float)
+    if np.isnan(pout).any() or np.isnan(pin).any():
+        return float("nan")
     gain = pout - pin
     drop = gain[0] - gain
     k = np.nonzero(drop >= 1.0)[0]

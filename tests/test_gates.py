@@ -86,7 +86,7 @@ def test_drc_report_counts():
     many = cats + [f"rule{i}" for i in range(drc.FULL_DECK_RULES + 1 - len(cats))]
     assert drc.gate(sum(e0.values()), len(many)) == []
     assert drc.gate(sum(e1.values()), len(many))
-    # these reports list 3 rules: however clean, they did not check the block with the full deck
+    # these reports list 36 rules (the probes): however clean, they did not check the block with the full deck
     assert drc.gate(sum(e0.values()), len(cats))
 
 
@@ -280,6 +280,59 @@ def test_mc_s21_worst_run():
 def test_mc_rows_independent():
     assert _mc([20.01] * RUNS, [7.0] * RUNS) == {"mc_pdc_max": False, "mc_s21_140_min": True}
     assert _mc([15.0] * RUNS, [5.99] * RUNS) == {"mc_pdc_max": True, "mc_s21_140_min": False}
+
+
+def test_mc_short_run_count_fails():
+    """A Monte Carlo with fewer runs than the table's `runs` is no MC of the table: an error naming what is short."""
+    with pytest.raises(benches.ngspice.SimError, match=rf"mc/deck\.sp: {RUNS - 1} of {RUNS} runs hold s21_140"):
+        benches.mc_result(RUNS, 1, [7.5e-3] * RUNS, [1e-3] * RUNS, [7.0] * (RUNS - 1), source="mc/deck.sp")
+
+
+# the LNA's MC rows (benches.mc_stage_result, signoff.mc_figures): planted single-item cases
+LNA = spec.load("lna")
+LNA_RUNS = int(LNA.mc["runs"])
+LNA_STAGES = sorted(LNA.design["stages"])
+
+
+def _lna_mc(runs: int = LNA_RUNS, nan: tuple[str, int] | None = None, short: str | None = None) -> dict:
+    """Good runs (46 mW, S21 22 dB, NF 6.5 dB, each mirror within 1 % of its design current) with one figure NaN in
+    one run, or one figure short of one run."""
+    fig = {"icc": [0.023] * runs, "s21": [22.0] * runs, "nf": [6.5] * runs}
+    fig |= {f"ic{k}": [float(LNA.design["ic_ma"][k]) * 1e-3 * (1 + 0.01 * (i % 3 - 1)) for i in range(runs)]
+            for k in LNA_STAGES}
+    if nan:
+        fig[nan[0]][nan[1]] = NAN
+    if short:
+        fig[short] = fig[short][:-1]
+    res = benches.mc_stage_result(runs, int(LNA.mc["seed"]), fig["icc"], {k: fig[f"ic{k}"] for k in LNA_STAGES},
+                                  fig["s21"], fig["nf"], source="mc/deck.sp")
+    return {f.row.id: f.ok for f in signoff.mc_figures(LNA, res, "schematic")}
+
+
+LNA_NAN_FAILS = {"icc": {"mc_pdc_max", "mc_pdc_3sigma"}, "s21": {"mc_s21_140_min"}, "nf": {"mc_nf_140_max"},
+                 **{f"ic{k}": {f"mc_ic{k}_sigma"} for k in LNA_STAGES}}
+
+
+def test_lna_mc_rows_good_runs_pass():
+    assert LNA_RUNS == 20 and set(_lna_mc()) == {r.id for r in LNA.mc_rows}
+    assert all(_lna_mc().values())
+
+
+@pytest.mark.parametrize("figure", sorted(LNA_NAN_FAILS))
+@pytest.mark.parametrize("run", [0, 7, LNA_RUNS - 1])
+def test_lna_mc_one_nan_run_fails_its_rows_alone(figure, run):
+    """19 good runs and one whose figure is NaN (first, middle or last): the rows that figure enters fail, the
+    others pass."""
+    got = _lna_mc(nan=(figure, run))
+    assert {rid for rid, ok in got.items() if not ok} == LNA_NAN_FAILS[figure]
+
+
+@pytest.mark.parametrize("figure", sorted(LNA_NAN_FAILS))
+def test_lna_mc_19_runs_of_20_fail(figure):
+    """One figure with 19 runs of the table's 20: the MC fails, naming the deck, the count and the figure."""
+    name = {"icc": "supply_current", "s21": "s21_140", "nf": "nf_140"}.get(figure, f"stage {figure[2:]} mirror current")
+    with pytest.raises(benches.ngspice.SimError, match=rf"mc/deck\.sp: {LNA_RUNS - 1} of {LNA_RUNS} runs hold {name}"):
+        _lna_mc(short=figure)
 
 
 # --------------------------------------------------------------------------------------------- unmet list
