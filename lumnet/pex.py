@@ -16,6 +16,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -162,45 +163,86 @@ def kpex_exe() -> Path:
     return exe
 
 
+LOG_NAME = "kpex_run.log"      # written first in every kpex run folder: a folder without it is not one of ours
+
+
+def empty_run_folder(out_dir: Path) -> None:
+    """Make `out_dir` an empty kpex run folder: create it, or empty one that an earlier run made (it holds
+    LOG_NAME). A folder that holds anything else is refused (PexError): emptying it could remove another step's
+    files."""
+    out_dir = Path(out_dir)
+    if out_dir.is_dir() and any(out_dir.iterdir()):
+        if not (out_dir / LOG_NAME).is_file():
+            raise PexError(f"{out_dir}: not empty and not a kpex run folder (no {LOG_NAME}): refusing to empty it; "
+                           f"give the extraction a folder of its own")
+        shutil.rmtree(out_dir)
+    elif out_dir.exists() and not out_dir.is_dir():
+        raise PexError(f"{out_dir}: a file, not a run folder")
+    out_dir.mkdir(parents=True, exist_ok=True)
+
+
+def kpex_netlist(out_dir: Path, gds: Path, cell: str, started: float) -> Path:
+    """The netlist this kpex run wrote: <out_dir>/<gds stem>__<cell>/<cell>_k25d_pex_netlist.spice, written after
+    `started` (time.time()) and not empty. PexError naming the folder otherwise: no fallback to any other
+    netlist."""
+    run_dir = Path(out_dir) / f"{Path(gds).stem}__{cell}"           # kpex's run folder: <gds stem>__<cell>
+    net = run_dir / f"{cell}_k25d_pex_netlist.spice"
+    if not net.is_file():
+        there = sorted(str(p.relative_to(out_dir)) for p in Path(out_dir).rglob("*.spice"))
+        raise PexError(f"{run_dir}: kpex wrote no {net.name}" + (f" (SPICE files there: {', '.join(there)})"
+                                                                 if there else ""))
+    if net.stat().st_mtime < started - 1.0:          # 1 s for the file system's clock steps
+        raise PexError(f"{run_dir}: {net.name} is older than this run (written "
+                       f"{time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(net.stat().st_mtime))}): a stale netlist")
+    if not net.read_text(errors="replace").strip():
+        raise PexError(f"{run_dir}: {net.name} is empty")
+    return net
+
+
 def run_kpex(gds: Path, cell: str, out_dir: Path, threads: int = 1, mode: str = "CC",
              blackbox: bool = True) -> KpexRun:
-    """kpex 2.5D extraction into `out_dir`; returns the SPICE netlist it wrote."""
+    """kpex 2.5D extraction into `out_dir` (emptied first); returns the SPICE netlist this run wrote."""
     exe = kpex_exe()
     kit.require(tools=("klayout",))          # kpex runs its LVS with the klayout binary on PATH
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    empty_run_folder(out_dir)
     cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()), "--cell", cell,
            "--2.5D", "--mode", mode, "--blackbox", "true" if blackbox else "false",
            "--out-dir", str(out_dir.resolve()), "--threads", str(threads)]
     env = kit.env()
     env.pop("VIRTUAL_ENV", None)
-    log = out_dir / "kpex_run.log"
-    t0 = time.monotonic()
+    log = out_dir / LOG_NAME
+    log.write_text(" ".join(cmd) + "\n")
+    started, t0 = time.time(), time.monotonic()
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=TIMEOUT_S, cwd=out_dir)
     except subprocess.TimeoutExpired as e:
-        raise PexError(f"{gds}: kpex did not finish within {TIMEOUT_S} s") from e
+        raise PexError(f"{gds}: kpex did not finish within {TIMEOUT_S} s (run folder {out_dir})") from e
     dt = time.monotonic() - t0
     log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
-    run_dir = out_dir / f"{Path(gds).stem}__{cell}"           # kpex's run folder: <gds stem>__<cell>
-    net = run_dir / f"{cell}_k25d_pex_netlist.spice"
-    if p.returncode == 0 and not net.exists():
-        found = sorted(out_dir.glob(f"*__{cell}/{cell}_k25d_pex_netlist.spice"), key=lambda f: f.stat().st_mtime)
-        if found:
-            net, run_dir = found[-1], found[-1].parent
-    if p.returncode != 0 or not net.exists():
+    if p.returncode != 0:
         errs = [ln.strip() for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln or "rror:" in ln]
-        raise PexError(f"{gds}: kpex failed (exit {p.returncode}, log {log}): {' | '.join(errs)[:500]}")
-    return KpexRun(net, run_dir / f"{cell}_k25d_pex_netlist.csv", dt, log)
+        raise PexError(f"{out_dir}: kpex failed on {gds} (exit {p.returncode}, log {log}): "
+                       f"{' | '.join(errs)[:500]}")
+    net = kpex_netlist(out_dir, gds, cell, started)
+    return KpexRun(net, net.with_suffix(".csv"), dt, log)
 
 
 # ---------------------------------------------------------------- 3. netlist
 
 def parse_spice(path: Path, cell: str) -> Netlist:
-    """Read kpex's SPICE netlist: subcircuit `cell` with X (kit devices), C (parasitics), R lines."""
+    """Read kpex's SPICE netlist: subcircuit `cell` with X (kit devices), C (parasitics), R lines. PexError naming
+    the file (and line) when it is missing or empty, holds no .subckt `cell`, ends before its .ends, or holds a
+    device or a value it cannot read; lines of other kinds are kept in `other` (subckt refuses them)."""
     path = Path(path)
+    if not path.is_file():
+        raise PexError(f"{path}: no such netlist")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise PexError(f"{path}: empty netlist")
     nl: Netlist | None = None
-    for ln, s in _lines(path.read_text()):
+    ended = False
+    for ln, s in _lines(text):
         tok = s.split()
         key = tok[0].lower()
         if key == ".subckt":
@@ -210,6 +252,7 @@ def parse_spice(path: Path, cell: str) -> Netlist:
         if nl is None or key in (".end", ".include", ".lib", ".param", ".option", ".options"):
             continue
         if key == ".ends":
+            ended = True
             break
         kind = key[0]
         if kind == "c" and len(tok) >= 4:
@@ -232,6 +275,8 @@ def parse_spice(path: Path, cell: str) -> Netlist:
             nl.other.append(f"{path.name}:{ln}: {s}")
     if nl is None:
         raise PexError(f"{path}: no .subckt {cell}")
+    if not ended:
+        raise PexError(f"{path}: .subckt {cell} has no .ends: the netlist is cut short")
     return nl
 
 
@@ -335,9 +380,13 @@ def subckt(nl: Netlist, name: str, pins: list[str], lines: list[Line], gnd: str,
 def extract(gds: Path, cell: str, name: str, pins: list[str], lines: list[Line],
             ends: list[tuple[float, float, str]], gnd: str, out_dir: Path, threads: int = 1,
             rename: dict[str, str] | None = None) -> tuple[str, KpexRun]:
-    """The whole step: extraction copy, kpex, subcircuit text (also written to out_dir/<name>.pex.spice)."""
+    """The whole step: extraction copy, kpex, subcircuit text (also written to out_dir/<name>.pex.spice). What an
+    earlier run left there (the copy, the netlist; kpex's folder out_dir/kpex is emptied by run_kpex) is removed
+    first: a failed step leaves nothing that reads as its output."""
     out_dir = Path(out_dir)
     copy = out_dir / f"{Path(gds).stem}_pex.gds"
+    for old in (copy, out_dir / f"{name}.pex.spice"):
+        old.unlink(missing_ok=True)
     extraction_copy(gds, copy, cell, ends)
     run = run_kpex(copy, cell, out_dir / "kpex", threads=threads)
     text = subckt(parse_spice(run.netlist, cell), name, pins, lines, gnd, rename, source=str(run.netlist))

@@ -148,3 +148,94 @@ def test_layout_estimate_maps_extracted_nets():
     assert "x1.c x1.m 2e-15" in text and "x1.b p2 2.5e-16" in text
     assert estimate.compare(caps, {k: v * 1.1 for k, v in caps.items()}) == []
     assert estimate.compare(caps, {k: v * 2 for k, v in caps.items()})
+
+
+# --------------------------------------------------------------------------------------------- cannot run: fails
+# kpex replaced by a script (LUMNET_KPEX) that exits 0 and writes what each case says: no fallback to an older
+# netlist, no stale one, no empty one; the run folder emptied first.
+def _fake_kpex(tmp_path, monkeypatch, body: str) -> Path:
+    exe = tmp_path / "fake_kpex.sh"
+    exe.write_text("#!/bin/sh\n# a stand-in for kpex in tests/test_pex.py: exits 0\n" + body + "\nexit 0\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("LUMNET_KPEX", str(exe))
+    return exe
+
+
+def _old_run(out: Path) -> Path:
+    """What an earlier, good run left: its log and its netlist."""
+    net = out / "cell__TOP" / "TOP_k25d_pex_netlist.spice"
+    net.parent.mkdir(parents=True)
+    (out / pex.LOG_NAME).write_text("an earlier run\n")
+    net.write_text(".subckt TOP a b\nC1 a b 1f\n.ends TOP\n")
+    return net
+
+
+def test_kpex_writing_nothing_fails_and_no_older_netlist_is_taken(tmp_path, monkeypatch):
+    kit.require(tools=("klayout",))
+    _fake_kpex(tmp_path, monkeypatch, "")
+    out = tmp_path / "kpex"
+    old = _old_run(out)
+    with pytest.raises(pex.PexError, match=r"kpex/cell__TOP: kpex wrote no TOP_k25d_pex_netlist\.spice"):
+        pex.run_kpex(tmp_path / "cell.gds", "TOP", out)
+    assert not old.exists(), "the earlier run's netlist must be gone before the run"
+    assert (out / pex.LOG_NAME).read_text().startswith(str(tmp_path / "fake_kpex.sh"))
+
+
+def test_kpex_netlist_older_than_the_run_fails(tmp_path, monkeypatch):
+    kit.require(tools=("klayout",))
+    # the stand-in writes the netlist with a time stamp of 2020 (a file copied in from elsewhere)
+    _fake_kpex(tmp_path, monkeypatch, 'd="$(pwd)/cell__TOP"; mkdir -p "$d"; '
+                                      'printf ".subckt TOP a b\\n.ends TOP\\n" > "$d/TOP_k25d_pex_netlist.spice"; '
+                                      'touch -d "2020-01-01 00:00:00" "$d/TOP_k25d_pex_netlist.spice"')
+    with pytest.raises(pex.PexError, match=r"kpex/cell__TOP: TOP_k25d_pex_netlist\.spice is older than this run "
+                                           r"\(written 2020-01-01"):
+        pex.run_kpex(tmp_path / "cell.gds", "TOP", tmp_path / "kpex")
+
+
+def test_kpex_empty_netlist_fails(tmp_path, monkeypatch):
+    kit.require(tools=("klayout",))
+    _fake_kpex(tmp_path, monkeypatch, 'd="$(pwd)/cell__TOP"; mkdir -p "$d"; : > "$d/TOP_k25d_pex_netlist.spice"')
+    with pytest.raises(pex.PexError, match=r"kpex/cell__TOP: TOP_k25d_pex_netlist\.spice is empty"):
+        pex.run_kpex(tmp_path / "cell.gds", "TOP", tmp_path / "kpex")
+
+
+def test_kpex_good_stand_in_passes(tmp_path, monkeypatch):
+    """The same stand-in writing a fresh netlist: read, from this run's folder."""
+    kit.require(tools=("klayout",))
+    _fake_kpex(tmp_path, monkeypatch, 'd="$(pwd)/cell__TOP"; mkdir -p "$d"; '
+                                      'printf ".subckt TOP a b\\nC1 a b 1f\\n.ends TOP\\n" > "$d/TOP_k25d_pex_netlist.spice"')
+    run = pex.run_kpex(tmp_path / "cell.gds", "TOP", tmp_path / "kpex")
+    assert run.netlist == tmp_path / "kpex" / "cell__TOP" / "TOP_k25d_pex_netlist.spice"
+    assert pex.parse_spice(run.netlist, "TOP").caps == [("C1", "a", "b", pytest.approx(1e-15))]
+
+
+def test_kpex_folder_that_is_not_ours_is_refused(tmp_path):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "stage.gds").write_bytes(b"\0")
+    with pytest.raises(pex.PexError, match=r"layout: not empty and not a kpex run folder \(no kpex_run\.log\)"):
+        pex.empty_run_folder(tmp_path / "layout")
+    assert (tmp_path / "layout" / "stage.gds").exists()
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, r"none\.spice: no such netlist"),
+    ("", r"none\.spice: empty netlist"),
+    (".subckt TOP a b\nC1 a b 1f\n", r"none\.spice: \.subckt TOP has no \.ends: the netlist is cut short"),
+    (".subckt OTHER a b\n.ends\n", r"none\.spice: no \.subckt TOP"),
+    (".subckt TOP a b\nC1 a b abc\n.ends\n", r"none\.spice:2: capacitor value not understood"),
+])
+def test_kpex_netlist_missing_empty_or_cut(tmp_path, text, words):
+    path = tmp_path / "none.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pex.PexError, match=words):
+        pex.parse_spice(path, "TOP")
+
+
+def test_unparsed_netlist_line_fails_the_subcircuit(tmp_path):
+    """A line of a kind the post-layout netlist does not model (an inductor) is no silent drop: subckt refuses it."""
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt TOP a b\nC1 a b 1f\nL1 a b 1p\n.ends\n")
+    nl = pex.parse_spice(path, "TOP")
+    with pytest.raises(pex.PexError, match=r"lines the post-layout netlist does not model: \['x\.spice:3: L1 a b 1p'\]"):
+        pex.subckt(nl, "top", ["a", "b"], [], "gnd", source=str(path))

@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
+from conftest import nokit
 from lumnet import BUILD, ROOT, estimate, kit, ngspice, signoff, viastack, xschem
 from lumnet.viastack import Stack, ViaStackError
 
@@ -21,7 +22,8 @@ CASES = Path(__file__).parent / "cases"
 OUT = BUILD / "test_viastack"
 MU0 = 4e-7 * math.pi
 SIDE = json.loads((CASES / "viastack_stage_side.json").read_text())
-PEX = (CASES / "viastack_stage.pex.spice").read_text()
+# an excerpt of an extraction (its origin at its top): the fixed input of the insertion test
+PEX = (CASES / "viastack_stage_pex_excerpt.spice").read_text()
 SCH = (CASES / "viastack_stage.spice").read_text()        # the schematic netlist PEX and SIDE were drawn from
 PINS = ["in", "out", "vcc", "vbo", "gnd"]
 # the stage's stacks that reach a device pin from TopMetal2 or a cap plate (circuits/viastack/README.md)
@@ -400,13 +402,39 @@ def test_insert_into_the_extracted_netlist():
         viastack.insert(PEX, stacks, {k: v for k, v in pairs.items() if v != "Q1"}, names)
 
 
-def test_extracted_view_with_stacks_simulates():
-    """The extracted stage with its stacks runs in the stage bench; the stacks cost gain at 140 GHz (Q1's emitter:
-    about 1 ohm and 2.5 pH) but less than 1 dB."""
+@pytest.fixture(scope="module")
+def fresh_extraction():
+    """The stage extracted here and now, as the layout sign-off does it (signoff.layout_signoff, without its DRC):
+    the layout from the schematic's netlist, LVS for each line's L and W, lumnet/pex.py `extract`. Returns the
+    extracted subcircuit (no via stacks yet), the layout's sidecar and the schematic netlist."""
+    from lumnet import cpw, layout, lvs, pex
+    nokit(kit.SPICEINIT, kit.XSCHEMRC, kit.LVS_DECK, tools=("ngspice", "xschem", "klayout"), python=True)
+    folder = OUT / "fresh"
+    sch = ROOT / "circuits" / "stage" / "stage.sch"
+    dut = xschem.netlist(sch, folder / "sch")
+    gds, side = layout.build(dut, folder / "layout")
+    v = lvs.run(gds, "stage", xschem.lvs_netlist(sch, folder / "lvs_sch"), run_dir=folder / "lvs")
+    assert v.match, v.summary()
+    lines, ends = [], []
+    for ln in side["lines"]:
+        prm, a, b = v.layout_params(ln["name"]), f"{ln['name']}_a", f"{ln['name']}_b"
+        on_gnd = sum(n == "gnd" for n in ln.get("nets", []))     # an end on the ground: half a stub (signoff.py)
+        lines.append(pex.Line(ln["name"], a, b, float(prm["L"]), float(prm["W"]),
+                              None if not on_gnd else cpw.STUB_UM * (2 - on_gnd) / 2))
+        ends += [(x, y, net) for (x, y), net in zip(ln["ends_um"], (a, b))]
+    text, _ = pex.extract(gds, "stage", "stage", PINS, lines, ends, "gnd", folder / "pex", threads=1)
+    return text, side, dut.read_text()
+
+
+def test_extracted_view_with_stacks_simulates(fresh_extraction):
+    """The stage extracted afresh, with its stacks, runs in the stage bench; the stacks cost gain at 140 GHz (Q1's
+    emitter: about 1 ohm and 2.5 pH) but less than 1 dB."""
     from lumnet import benches
-    names, pairs = estimate.match(PEX, SIDE["lines"], PINS, SCH)
+    pex_text, side, sch_text = fresh_extraction
+    names, pairs = estimate.match(pex_text, side["lines"], PINS, sch_text)
+    stacks = viastack.required(side)
     res = {}
-    for tag, text in (("plain", PEX), ("stacks", viastack.insert(PEX, list(_stacks().values()), pairs, names))):
+    for tag, text in (("plain", pex_text), ("stacks", viastack.insert(pex_text, stacks, pairs, names))):
         f = OUT / "pex" / f"{tag}.spice"
         f.parent.mkdir(parents=True, exist_ok=True)
         f.write_text(text)
