@@ -403,19 +403,31 @@ def _fmt(v, nd: int = 2) -> str:
 
 
 def _values(rep, rid: str, view: str) -> dict[str, float]:
-    """corner -> value of a row (the figures; else the curves' figure of that id)."""
+    """corner -> value of a row (the figures; else the curves' figure of that id). A NaN stays: it is the corner
+    that could not be measured, the worst of all."""
     got = {f.corner: f.value for f in rep.figures if f.row.id == rid and f.view == view and f.value is not None}
     if not got:
         got = {c: d[rid] for (v, c), d in rep.curves.items() if v == view and isinstance(d.get(rid), (int, float))}
-    return {c: float(x) for c, x in got.items() if not math.isnan(float(x))}
+    return {c: float(x) for c, x in got.items()}
 
 
-def _worst(vals: dict[str, float], op: str) -> tuple[str, float] | None:
+def worst(vals: dict[str, float], op: str) -> tuple[str, float] | None:
+    """The worst corner of a row and its value: the least value of a row that must be high (op > or >=), the
+    greatest of one that must be low (< or <=); a NaN value is worse than any number (the first NaN corner in the
+    dict's order). None when there is no value."""
     if not vals:
         return None
+    for c, v in vals.items():
+        if v is None or math.isnan(v):
+            return c, math.nan
     pick = min if op.startswith(">") else max
     c = pick(vals, key=vals.get)
     return c, vals[c]
+
+
+def _cell(w: tuple[str, float] | None, nd: int = 2, none: str = "n/a") -> str:
+    """'value (corner)' of a worst corner, 'n/a (corner)' for a NaN, `none` when nothing was measured."""
+    return none if w is None else f"{_fmt(w[1], nd)} ({w[0]})"
 
 
 def _passes(op: str, limit: float, v: float) -> bool:
@@ -431,8 +443,7 @@ def section_summary(rep, table: spec.Table, views: list[str]) -> list[str]:
             continue
         cells = []
         for v in views:
-            w = _worst(_values(rep, r.id, v), r.op)
-            cells.append("n/a" if w is None else f"{w[1]:.2f} ({w[0]})")
+            cells.append(_cell(worst(_values(rep, r.id, v), r.op)))
         figs = [f for f in rep.figures if f.row.id == r.id]
         ok = bool(figs) and all(f.ok for f in figs)
         lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | " + " | ".join(cells)
@@ -465,8 +476,8 @@ def section_moonshot(rep, table: spec.Table, views: list[str]) -> list[str]:
         unit = r.unit if r else ""
         cells, ok = [], True
         for v in views:
-            w = _worst(_values(rep, rid, v), op)
-            cells.append("n/a" if w is None else f"{w[1]:.2f} ({w[0]})")
+            w = worst(_values(rep, rid, v), op)
+            cells.append(_cell(w))
             ok = ok and w is not None and _passes(op, lim, w[1])
         lines.append(f"| {rid} | {op} {lim:g} {unit} | " + " | ".join(cells) + f" | {'yes' if ok else 'not yet'} |")
     return lines + [""]
@@ -481,8 +492,9 @@ def section_stretch(rep, table: spec.Table, views: list[str]) -> list[str]:
             continue
         cells, ok = [], True
         for v in views:
-            w = _worst(_values(rep, r.id, v), r.op)
-            cells.append("not measured" if w is None else f"{w[1]:.3g} ({w[0]})")
+            w = worst(_values(rep, r.id, v), r.op)
+            cells.append("not measured" if w is None else
+                         f"{'n/a' if math.isnan(w[1]) else format(w[1], '.3g')} ({w[0]})")
             ok = ok and w is not None and r.passes(w[1])
         lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | " + " | ".join(cells)
                      + f" | {'yes' if ok else 'no'} |")
@@ -868,14 +880,16 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
               "| row | what | limit | brief | " + " | ".join(heads) + " | pass |",
               "|---|---|---|---|" + "---|" * len(table.views) + "---|"]
     for r in table.rows + table.mc_rows:
-        worst = {}
+        worst_of = {}
         for view in table.views:
-            vals = [f.value for f in rep.figures if f.row.id == r.id and f.view == view and f.value is not None]
-            worst[view] = (min(vals) if r.op.startswith(">") else max(vals)) if vals else None
+            vals = {f.corner: f.value for f in rep.figures if f.row.id == r.id and f.view == view
+                    and f.value is not None}
+            w = worst(vals, r.op)
+            worst_of[view] = None if w is None else w[1]
         gated = [f for f in rep.figures if f.row.id == r.id and f.view in table.gated_views]
         ok = bool(gated) and all(f.ok for f in gated)
         lines.append(f"| {r.id} | {r.what} | {r.op} {r.limit:g} {r.unit} | {r.brief} | "
-                     + " | ".join(_fmt(worst.get(v)) for v in table.views) + f" | {'yes' if ok else 'NO'} |")
+                     + " | ".join(_fmt(worst_of.get(v)) for v in table.views) + f" | {'yes' if ok else 'NO'} |")
     lines += ["", "## Monte Carlo (kit mismatch sections, fixed seed)", ""]
     for view, m in rep.mc.items():
         lines.append(f"- {view}: {m['runs']} runs, seed {m['seed']}: mirror current (Ic of the CE HBT) mean "
