@@ -454,7 +454,15 @@ def _ac(g: Graded, lab: passive.Lab, dtt: Drawn, six: Drawn, hand: dict, run_dir
                                     "ran" if not s.error else "failed", "runs", "", not s.error,
                                     f"{d.net.file}: ngspice .ac did not run on it: {s.error}" if s.error else "")
     meas = measure_all(lab, sims, dtt, six)
-    g.data = {"sims": sims, "meas": meas, "hand": hand, "lab": lab}
+    g.data = {"sims": sims, "meas": meas, "hand": hand, "lab": lab, "six": six}
+    g.checks.update(compare_ac(meas, hand, six, rel))
+    g.printed = printed_lines(g)
+
+
+def compare_ac(meas: dict, hand: dict, six: Drawn, rel: float) -> dict[str, Check]:
+    """Every `ac.*` check: each .ac figure (measure_all) against its hand figure within `rel` (|ac/hand - 1| <= rel
+    passes), each on its own: one figure past the limit fails its own check and no other; eq. 6 by .ac."""
+    out = {}
     for key in AC:
         name = f"ac.{key}"
         unit = {"k": "", "eq6": ""}.get(key, "H" if key.startswith(("L", "Leq")) else "Hz")
@@ -462,12 +470,12 @@ def _ac(g: Graded, lab: passive.Lab, dtt: Drawn, six: Drawn, hand: dict, run_dir
         m = meas.get(key)
         what = f"{key}: hand against ngspice .ac"
         if key == "eq6":
-            g.checks[name] = _eq6_ac(meas, six)
+            out[name] = _eq6_ac(meas, six)
             continue
         if h is None or m is None:
             why = meas.get(f"{key}.why") or ("no hand figure (elements missing)" if h is None else "not measured")
-            g.checks[name] = Check(name, what, _show(m, unit), _show(h, unit), f"± {rel * 100:g} %", False,
-                                   f"not compared: {why}", BENCH[key])
+            out[name] = Check(name, what, _show(m, unit), _show(h, unit), f"± {rel * 100:g} %", False,
+                              f"not compared: {why}", BENCH[key])
             continue
         c = relative_check(name, what, m, h, rel, lambda x, u=unit: _show(x, u), bench=BENCH[key])
         c.beside = meas.get(f"{key}.beside", "")
@@ -476,8 +484,8 @@ def _ac(g: Graded, lab: passive.Lab, dtt: Drawn, six: Drawn, hand: dict, run_dir
             c.message = (f"{net}: {key} from .ac ({BENCH[key]}) = {_show(m, unit)}, hand {_show(h, unit)}: "
                          f"{(m / h - 1) * 100:+.2f} % (limit ± {rel * 100:g} %): the drawn network is not the one "
                          f"the formula describes: check where {_inputs(key)} connect")
-        g.checks[name] = c
-    g.printed = printed_lines(g)
+        out[name] = c
+    return out
 
 
 def _hand_for_ac(key: str, hand: dict, six: Drawn) -> float | None:

@@ -61,7 +61,7 @@ def _curve(corner, view, table):
          "frac_bw": 100 * (hi - lo) / (hi + lo) * 2, "ripple": float(np.ptp(measure.band(F_SP, g, 125e9, 155e9))),
          "s11_band": measure.worst_in_band(F_SP, measure.db(s11), 125e9, 155e9),
          "nf_band": float(nfn.max()), "mu_min": float(mu.min()), "core_area": 0.19}
-    for r in table.rows:                               # a row the lead adds later: a value just inside its limit
+    for r in table.rows:                               # a row added to the table later: a value just inside its limit
         d.setdefault(r.id, r.limit + (0.1 if r.op.startswith(">") else -0.1))
     return d
 

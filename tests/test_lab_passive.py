@@ -138,6 +138,30 @@ def test_lab_three_percent():
     assert not _rel(1.031, 1.0, 0.03) and not _rel(0.969, 1.0, 0.03)
 
 
+AC_FIGURES = [k for k in passive_grade.AC if k != "eq6"]
+
+
+@pytest.mark.parametrize("key", AC_FIGURES)
+def test_ac_comparison_one_figure_just_past_fails_alone(reference, key):
+    """Lab 1's hand-against-.ac comparison (passive_grade.compare_ac), one figure at a time: the reference's .ac
+    figures (each within 0.01 % of its hand figure) with this one moved to 3.1 % off its hand figure, above or below,
+    fail this figure's check and no other; 2.9 % off, either way, passes every check."""
+    d = reference.data
+    six, rel = d["six"], LAB.tolerance["ac_rel"]
+    hand = passive_grade._hand_for_ac(key, d["hand"], six)
+    assert hand, key
+    base = passive_grade.compare_ac(d["meas"], d["hand"], six, rel)
+    assert all(c.passed for c in base.values()), [c.message for c in base.values() if not c.passed]
+    for off, fails in ((1.031, True), (0.969, True), (1.029, False), (0.971, False)):
+        meas = dict(d["meas"], **{key: hand * off})
+        got = passive_grade.compare_ac(meas, d["hand"], six, rel)
+        failed = sorted(n for n, c in got.items() if not c.passed)
+        assert failed == ([f"ac.{key}"] if fails else []), f"{key} at {off - 1:+.1%}: {failed}"
+        if fails:
+            m = got[f"ac.{key}"].message
+            assert f"{(off - 1) * 100:+.2f} %" in m and "limit ± 3 %" in m, m
+
+
 def test_eq6_gate_is_strict_on_each_bound():
     v = LAB.values
     l1, l2 = passive.split(v["LC"], v["zeta"])
