@@ -403,9 +403,10 @@ def _fmt(v, nd: int = 2) -> str:
 
 
 def _values(rep, rid: str, view: str) -> dict[str, float]:
-    """corner -> value of a row (the figures; else the curves' figure of that id). A NaN stays: it is the corner
-    that could not be measured, the worst of all."""
-    got = {f.corner: f.value for f in rep.figures if f.row.id == rid and f.view == view and f.value is not None}
+    """corner -> value of a row (the figures; else the curves' figure of that id). A figure without a value (None)
+    reads NaN, and a NaN stays: it is the corner that could not be measured, the worst of all."""
+    got = {f.corner: math.nan if f.value is None else f.value for f in rep.figures if f.row.id == rid
+           and f.view == view}
     if not got:
         got = {c: d[rid] for (v, c), d in rep.curves.items() if v == view and isinstance(d.get(rid), (int, float))}
     return {c: float(x) for c, x in got.items()}
@@ -882,8 +883,7 @@ def write_stage(rep, png: Path | None, out: Path) -> Path:
     for r in table.rows + table.mc_rows:
         worst_of = {}
         for view in table.views:
-            vals = {f.corner: f.value for f in rep.figures if f.row.id == r.id and f.view == view
-                    and f.value is not None}
+            vals = {f.corner: f.value for f in rep.figures if f.row.id == r.id and f.view == view}
             w = worst(vals, r.op)
             worst_of[view] = None if w is None else w[1]
         gated = [f for f in rep.figures if f.row.id == r.id and f.view in table.gated_views]

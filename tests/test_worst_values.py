@@ -190,8 +190,9 @@ def test_datasheet_worst_both_senses(reverse):
     assert datasheet.worst(hi_good, ">") == ("hbt_wcs", 18.5)
     assert datasheet.worst(lo_good, "<=") == ("hbt_wcs", 7.4)
     assert datasheet.worst(lo_good, "<") == ("hbt_wcs", 7.4)
-    c, v = datasheet.worst(dict(_order([("typ", 21.0), ("hbt_wcs", NAN)], reverse)), ">=")
-    assert c == "hbt_wcs" and math.isnan(v)
+    for missing in (NAN, None):                      # a NaN, or a figure without a value: the worst corner
+        c, v = datasheet.worst(dict(_order([("typ", 21.0), ("hbt_wcs", missing)], reverse)), ">=")
+        assert c == "hbt_wcs" and math.isnan(v)
     assert datasheet.worst({}, ">=") is None
 
 
@@ -217,11 +218,12 @@ def test_datasheet_summary_and_moonshot_columns(reverse):
     assert "7.70 (hbt_wcs)" in text and "6.20" not in text
     moon = "\n".join(datasheet.section_moonshot(rep, t, ["schematic"]))
     assert "19.00 (hbt_wcs)" in moon and "7.70 (hbt_wcs)" in moon
-    rep = _rep("lna", {(s21, "schematic"): _order([("typ", 21.0), ("hbt_wcs", NAN)], reverse),
-                       (nf, "schematic"): _order([("typ", 6.2), ("hbt_wcs", 7.7)], reverse)})
-    text = "\n".join(datasheet.section_summary(rep, t, ["schematic"]))
-    line = next(ln for ln in text.splitlines() if ln.startswith("| s21_140 |"))
-    assert "n/a (hbt_wcs)" in line and line.endswith("| NO |"), line
+    for missing in (NAN, None):
+        rep = _rep("lna", {(s21, "schematic"): _order([("typ", 21.0), ("hbt_wcs", missing)], reverse),
+                           (nf, "schematic"): _order([("typ", 6.2), ("hbt_wcs", 7.7)], reverse)})
+        text = "\n".join(datasheet.section_summary(rep, t, ["schematic"]))
+        line = next(ln for ln in text.splitlines() if ln.startswith("| s21_140 |"))
+        assert "n/a (hbt_wcs)" in line and line.endswith("| NO |"), line
 
 
 @pytest.mark.parametrize("reverse", ORDERS)
