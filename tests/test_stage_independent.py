@@ -87,7 +87,7 @@ def test_dc_power_against_tran_average(view):
     op = benches.run_op("stage", view, "typ", RUN / "typ" / "op")
     d = ngspice.run(benches.render("stage", "drive", view, "typ", amplitude=f"{benches._amp(-30):.6g}", f0=benches.F0,
                                    tstep=benches.T0 / 25, tstop=100 * benches.T0, t_early=(0.0, 10 * benches.T0),
-                                   t_late=(90 * benches.T0, 100 * benches.T0), vce=[], vcb="0"),
+                                   t_late=(90 * benches.T0, 100 * benches.T0), vce=[], vcb=benches._drive_probes(view)["vcb"]),
                     RUN / "typ" / "pdc_tran")
     icc_late = float(re.search(r"^drive icc_late ([0-9.eE+-]+)", d.stdout, re.M).group(1))
     pdc_tran = 2.0 * -icc_late * 1e3
