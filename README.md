@@ -89,8 +89,9 @@ way) it fails instead, and so does any other skip or xfail.
 | `benches/stage/` | ngspice control decks (jinja2): `sp` (S-parameters + noise 100-180 GHz, IEEE NF), `noise` (.noise at 140 GHz), `op` (DC power, every Vce), `tran` (P1dB at 140 GHz, .tran + Fourier, peak Vce), `stab` (mu over 1-300 GHz), `drive` (the bias under the P1dB drive, 300 periods), `mc` (fixed-seed mismatch MC) |
 | `benches/bias/` | the bias cell's decks: `op` (every probe), `sens` (area sensitivities by `alter`), `mc` (fixed-seed mismatch MC), `rppd` (each resistor alone) |
 | `layout/` | klayout.db generators: `tline.py` (the line primitive), `pad.py` (the GSG pad), `stage.py` (the block, sizes read from its netlist; it records its via stacks) |
+| `faults/` | the planted faults, one file each (`stage/`, `lna/`, and the line and pad faults of the tests), applied to copies; README with the format |
 | `signoff/` | `lumnet.lvs` (kit LVS deck included unchanged + a length/width tolerance on `res_topmetal2`), `EXTRACTION.md` |
-| `lumnet/` | the shared Python: `kit` (discovery), `ngspice` (runs), `xschem` (netlists), `spice` (netlist text), `cpw` (line model), `measure`, `spec`, `benches`, `drc`, `lvs`, `pex`, `estimate` (layout estimate; the LNA's predicted from the stage's), `floorplan` (the LNA's core area until its layout exists), `friis` (the LNA stage by stage), `viastack` (via stacks), `pad` (GSG pad model), `centre` (the committed optimiser), `layout` (runs the generators), `faults`, `signoff`, `datasheet`, `grade` (checks, class CSV, reports, student kit), `passive` (lab 1's data and hand analysis, eqs. 1-6), `passive_grade` (lab 1's grader) |
+| `lumnet/` | the shared Python: `kit` (discovery), `ngspice` (runs), `xschem` (netlists), `spice` (netlist text), `cpw` (line model), `measure`, `spec`, `benches`, `drc`, `lvs`, `pex`, `estimate` (layout estimate; the LNA's predicted from the stage's), `floorplan` (the LNA's core area until its layout exists), `friis` (the LNA stage by stage), `viastack` (via stacks), `pad` (GSG pad model), `centre` (the committed optimiser), `layout` (runs the generators), `faults` (runs faults/<block>/ on copies), `unmet` (the list and the inventory), `signoff`, `datasheet`, `grade` (checks, class CSV, reports, student kit), `passive` (lab 1's data and hand analysis, eqs. 1-6), `passive_grade` (lab 1's grader) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 
 ## What the sign-off does (`python -m lumnet signoff stage`)
@@ -106,20 +107,28 @@ way) it fails instead, and so does any other skip or xfail.
    the 20-run Monte Carlo (kit `_mismatch` sections, `setseed` fixed). Every netlist carries the lines with their
    end stubs and the via stacks (circuits/tline, circuits/viastack).
 3. Draws the layout from the schematic's sizes, runs the kit DRC (full deck, no density) and our LVS, holds the
-   schematic's via stacks against the ones the layout draws (circuits/viastack); on an LVS match, extracts it
+   schematic's via stacks against the ones the layout draws (circuits/viastack) and runs our line rules (every line
+   over its whole body; the clean stage's own findings stand on the unmet list, any other fails); on an LVS match,
+   extracts it
    (klayout-pex 2.5D CC, lines re-modelled from the LVS-extracted L and W, via stacks put back as R-L) and re-runs the
    whole table and the MC on the extracted netlist; holds the committed layout estimate against this extraction
    (a net fails when it is off by more than 15 % of the fresh value and more than 0.5 fF: whichever allowance
    is larger holds).
-4. Plants the faults (CE Nx halved; CS at half area in the schematic and in the layout; supply choke cut; a
-   TopMetal2 spacing cut; two nets shorted) and records which check caught each (the schematic faults through
-   the table's S-parameter and DC rows at all 7 corners).
+4. Plants the faults: every file of `faults/<block>/` (a deliberate test bug each, applied to a copy: a patch of a
+   generator, a klayout.db edit of the drawn GDS, or a device scaled in a copy of the netlist; faults/README.md):
+   CE Nx halved; CS at half area in the schematic and in the layout; supply choke cut; a TopMetal2 spacing cut; two
+   nets shorted; a line's gap narrowed, its walls cut or moved, its marker split; a via stack thinned. Each is
+   caught by its named check (a finite figure past its limit where the clean design meets the row, the DRC rule,
+   the LVS message, a line-rule finding the clean layout does not give) or stands on the unmet list as a miss; the
+   product carries no fault switch.
 5. Holds every figure against its row, prints one table (row, corner, view, value, limit, margin, pass) and
    the unmet list, and fails if a miss is not on the list, a listed row is met, or a listed figure's worst corner or
    value is not the fresh one.
 
 ngspice runs one thread each, `LUMNET_JOBS` of them at a time (default: the cores), each in its own folder
-under `build/`.
+under `build/`, emptied before the run; every KLayout run gets a temporary folder of its own. A check that cannot
+run (a missing tool, file or report section, an unparsed line, a failed `meas`) stops the sign-off with one line
+naming what is missing and exit 2, never a pass.
 
 ## Packages
 
