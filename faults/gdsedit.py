@@ -1,5 +1,5 @@
-"""Shared code of the GDS-editing fault scripts (faults/<block>/*.py). This file is no fault: the fault lists are
-the files inside faults/<block>/, and this one lies outside every block's folder.
+"""Shared code of the deliberate test bugs that edit a drawn GDS (the scripts faults/<block>/*.py). This file is no
+fault itself: the fault lists are the files inside faults/<block>/, and this one lies outside every block's folder.
 
 Each script runs in the kit's Python (klayout.db), started by lumnet/faults.py as
 
