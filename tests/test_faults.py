@@ -425,12 +425,27 @@ def test_rules_catch_needs_the_rule_on_the_faults_line():
     r = SimpleNamespace(messages=["LN.walls: line Ts1 left wall: a 8 um stretch with no Via1",
                                   "LN.xsection: line Ts2: TopMetal2 in the gap"], summary=lambda: "violations")
     caught, detail = faults.rules_catch(f, r)
-    assert not caught and "no LN.walls on line Ts2" in detail
+    assert not caught and "no new LN.walls on line Ts2" in detail
     r.messages.append("LN.walls: line Ts2 right wall: a 16 um stretch with no Via1")
     caught, detail = faults.rules_catch(f, r)
     assert caught and detail.startswith("LN.walls: line Ts2 ")
     r.messages = ["LN.walls: line Ts22 left wall: ..."]           # another line whose name starts alike
     assert not faults.rules_catch(f, r)[0]
+
+
+def test_rules_catch_is_a_finding_the_clean_layout_does_not_give():
+    """The clean stage has findings of its own (on the unmet list): a fault's message of the same kind (the same
+    rule, line, side and term, other numbers) is no catch; one of another kind is."""
+    f = _fault(check="rules")
+    clean = ["LN.walls: line Ts2 left wall: a 8.90 um stretch with no Via3 at the wall's place"]
+    r = SimpleNamespace(messages=["LN.walls: line Ts2 left wall: a 12.40 um stretch with no Via3 at the wall's place"],
+                        summary=lambda: "violations")
+    caught, detail = faults.rules_catch(f, r, clean)
+    assert not caught and "no new LN.walls on line Ts2" in detail
+    assert faults.rules_catch(f, r, [])[0]
+    r.messages.append("LN.walls: line Ts2 right wall: no Via3 at the wall's place over the 16.50 um checked")
+    caught, detail = faults.rules_catch(f, r, clean)
+    assert caught and detail.startswith("LN.walls: line Ts2 right wall: no Via3")
 
 
 def test_drc_catch_needs_the_rule_counted():
