@@ -11,7 +11,8 @@ with the sixth-order output network of the reference paper, every inductor our o
 the three-stage LNA, `lna` (circuits/lna: the statement of work's block, Fig. 7 of the D-band LNA paper on
 sixth-order matching networks), is measured at schematic level (the statement of work's table and our rows on the
 `schematic` and `annotated` views at 7 corners, the Monte Carlo, three planted faults). Its NF misses the 8 dB row at
-the slow HBT corner on both views, and its layout, labs 2-4 and the mixer lab are not built: all of it stands on the
+the slow HBT corner on both views (8.62 dB schematic, 9.58 dB annotated: `python -m lumnet signoff lna`, the design
+of commit ec5ff48, unchanged since), and its layout, labs 2-4 and the mixer lab are not built: all of it stands on the
 unmet list (`python -m lumnet unmet`), which CI prints whole with its count.
 
 ## The two commands
@@ -49,7 +50,8 @@ Carlo at other seeds `.venv/bin/python -m lumnet mc lna --seeds 1,2,3`.
 value, expected, tolerance, bench, pass and what the student reads; hand against `.ac` with the full network
 beside; the S21 comparison and the zeta sweep; `zin.png` with the hand poles and zeros marked, `s21.png`), and
 one `build/grades/passive/class.csv` (student, each check 1/0, passed, total). It exits 1 when any check of any
-student fails, 2 on a wrong lab or folder; it never writes into a submission folder. One submission takes about 2 s
+student fails, 2 on a wrong lab or folder; it never writes into a submission folder. One submission takes about 2 s (2.2 s:
+`python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48)
 on one core. `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
 kit holds `student/` (README with the task, template schematics and benches) and under `selfcheck/` the grader
 (`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`.
@@ -62,7 +64,8 @@ is stale).
 Sizes: `.venv/bin/python -m lumnet centre stage [--write]` centres the stage's sizes on its table (circuits/stage/
 centre.toml: what it may move; Nelder-Mead, a counted budget); `.venv/bin/python -m lumnet viastacks stage
 [--write]` prints (and writes into the schematic) the via stacks the layout draws.
-When a layout or a size changes, `.venv/bin/python -m lumnet estimate stage` (40 s) draws, checks and extracts the
+When a layout or a size changes, `.venv/bin/python -m lumnet estimate stage` (39 s on 8 cores, the
+design of commit ec5ff48) draws, checks and extracts the
 layout again and rewrites `circuits/stage/layout_estimate.toml`, the layout estimate that the schematic view carries
 (below); the sign-off fails while the committed estimate is off a fresh extraction.
 Needs the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45, xschem, KLayout and `$PYTHON_EXE`
