@@ -50,9 +50,8 @@ Carlo at other seeds `.venv/bin/python -m lumnet mc lna --seeds 1,2,3`.
 value, expected, tolerance, bench, pass and what the student reads; hand against `.ac` with the full network
 beside; the S21 comparison and the zeta sweep; `zin.png` with the hand poles and zeros marked, `s21.png`), and
 one `build/grades/passive/class.csv` (student, each check 1/0, passed, total). It exits 1 when any check of any
-student fails, 2 on a wrong lab or folder; it never writes into a submission folder. One submission takes about 2 s (2.2 s:
-`python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48)
-on one core. `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
+student fails, 2 on a wrong lab or folder; it never writes into a submission folder. One submission takes about 2 s on one core
+(2.2 s: `python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48). `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
 kit holds `student/` (README with the task, template schematics and benches) and under `selfcheck/` the grader
 (`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`.
 
