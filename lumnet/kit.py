@@ -87,3 +87,17 @@ def env() -> dict[str, str]:
     e["OMP_NUM_THREADS"] = "1"
     e["KLAYOUT_PATH"] = str(path(KLAYOUT_TECH))
     return e
+
+
+def empty_run_folder(folder: Path, marker: str, error: type[Exception], kind: str, advice: str) -> None:
+    """Make `folder` an empty run folder of one tool: create it, or empty one that an earlier run of that tool made
+    (it holds `marker`). A folder that holds anything else is refused (`error`): it is no `kind`, and emptying it
+    could remove another step's files."""
+    folder = Path(folder)
+    if folder.is_dir() and any(folder.iterdir()):
+        if not (folder / marker).is_file():
+            raise error(f"{folder}: not empty and not a {kind} (no {marker}): refusing to empty it{advice}")
+        shutil.rmtree(folder)
+    elif folder.exists() and not folder.is_dir():
+        raise error(f"{folder}: a file, not a run folder")
+    folder.mkdir(parents=True, exist_ok=True)

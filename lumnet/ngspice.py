@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -67,15 +66,7 @@ def empty_folder(folder: Path) -> None:
     """Make `folder` an empty run folder: create it, or empty one that an earlier run made (it holds our
     .spiceinit). A folder that holds anything else is refused (SimError): it is no run folder, and emptying it
     could remove inputs of another step."""
-    folder = Path(folder)
-    if folder.is_dir() and any(folder.iterdir()):
-        if not (folder / MARKER).is_file():
-            raise SimError(f"{folder}: not empty and not a run folder (no {MARKER}): refusing to empty it for a "
-                           f"run; give each run a folder of its own")
-        shutil.rmtree(folder)
-    elif folder.exists() and not folder.is_dir():
-        raise SimError(f"{folder}: a file, not a run folder")
-    folder.mkdir(parents=True, exist_ok=True)
+    kit.empty_run_folder(folder, MARKER, SimError, "run folder", " for a run; give each run a folder of its own")
 
 
 def prepare(folder: Path) -> None:

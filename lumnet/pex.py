@@ -16,7 +16,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -170,15 +169,7 @@ def empty_run_folder(out_dir: Path) -> None:
     """Make `out_dir` an empty kpex run folder: create it, or empty one that an earlier run made (it holds
     LOG_NAME). A folder that holds anything else is refused (PexError): emptying it could remove another step's
     files."""
-    out_dir = Path(out_dir)
-    if out_dir.is_dir() and any(out_dir.iterdir()):
-        if not (out_dir / LOG_NAME).is_file():
-            raise PexError(f"{out_dir}: not empty and not a kpex run folder (no {LOG_NAME}): refusing to empty it; "
-                           f"give the extraction a folder of its own")
-        shutil.rmtree(out_dir)
-    elif out_dir.exists() and not out_dir.is_dir():
-        raise PexError(f"{out_dir}: a file, not a run folder")
-    out_dir.mkdir(parents=True, exist_ok=True)
+    kit.empty_run_folder(out_dir, LOG_NAME, PexError, "kpex run folder", "; give the extraction a folder of its own")
 
 
 def kpex_netlist(out_dir: Path, gds: Path, cell: str, started: float) -> Path:
