@@ -190,7 +190,17 @@ def run_sp(block: str, view: View, corner: str, folder: Path, sweep: dict | None
            "nf_band": measure.worst_in_band(f, nf, *BAND),
            "ripple": float(np.ptp(measure.band(f, s21, *BAND)))}
     out.update(band_edges(f, s21))
+    out.update(band_cover(f, s21))
     return out
+
+
+def band_cover(f_hz, s21_db) -> dict:
+    """How near the -3 dB band around the peak is to no longer covering BAND (125-155 GHz), in dB of S21
+    (measure.band_cover_db): `band_cover`, the lowest S21 from the band's start to its end (and on to the peak)
+    above peak - 3 dB, and where that lowest point sits (GHz). The edges' distance from 125 and 155 GHz does not
+    say this: a dip inside the band that nearly splits it leaves both edges far outside."""
+    m, where = measure.band_cover_db(f_hz, s21_db, *BAND)
+    return {"band_cover": m, "band_cover_at": where / 1e9}
 
 
 def band_edges(f_hz, s21_db) -> dict:

@@ -397,9 +397,10 @@ LNA_PLOTS = {"sparams.png": plot_sparams, "nf.png": plot_nf, "smith.png": plot_s
 
 # --------------------------------------------------------------------------------------------- LNA text
 def _fmt(v, nd: int = 2) -> str:
+    """nd decimals; at two, as the CI table prints (spec.num: two significant digits below 0.05 in size)."""
     if v is None or (isinstance(v, float) and math.isnan(v)):
         return "n/a"
-    return f"{v:.{nd}f}"
+    return spec.num(float(v)) if nd == 2 else f"{v:.{nd}f}"
 
 
 def _values(rep, rid: str, view: str) -> dict[str, float]:

@@ -94,6 +94,29 @@ def bandwidth_3db(f_hz, s21_db) -> tuple[float, float]:
     return float(f_lo), float(f_hi)
 
 
+def band_cover_db(f_hz, s21_db, f1_hz: float, f2_hz: float) -> tuple[float, float]:
+    """How near the -3 dB band around the S21 peak is to no longer covering f1..f2, in dB of S21: (margin, where).
+
+    The band around the peak (bandwidth_3db) covers f1..f2 exactly when S21 stays at or above peak - 3 dB from
+    min(f1, f_peak) to max(f2, f_peak): the stretch between the required band and the peak belongs to it too. The
+    margin is the lowest S21 over that stretch (the sweep's points inside it and S21 interpolated at f1 and f2)
+    minus (peak - 3 dB): positive, the band covers f1..f2 and a local dip of that depth at `where` (Hz) breaks it;
+    negative, it does not cover. Unlike the edges' distance from f1 and f2 (GHz), it sees a dip inside the band
+    that nearly splits it. NaN (and NaN) when any point is NaN; ValueError when the sweep does not reach f1..f2."""
+    f_hz, g = sweep(f_hz, s21_db)
+    g = np.asarray(g, float)
+    band(f_hz, g, f1_hz, f2_hz)                          # the sweep must reach both ends of the band
+    if np.isnan(g).any() or np.isnan(f_hz).any():
+        return float("nan"), float("nan")
+    k = int(np.argmax(g))
+    a, b = min(f1_hz, f_hz[k]), max(f2_hz, f_hz[k])
+    inside = (f_hz >= a) & (f_hz <= b)
+    fs = np.concatenate([f_hz[inside], [f1_hz, f2_hz]])
+    gs = np.concatenate([g[inside], np.interp([f1_hz, f2_hz], f_hz, g)])
+    j = int(np.argmin(gs))
+    return float(gs[j] - (g[k] - 3.0)), float(fs[j])
+
+
 T_SIM_K = 300.15   # ngspice's default circuit temperature (27 C)
 
 

@@ -436,7 +436,7 @@ def format_views(figures: list[spec.Figure], table: spec.Table) -> str:
                 continue
             typ = dict(vals).get("typ", vals[0][1])
             worst = min(vals, key=lambda cx: r.margin(cx[1]))
-            cells.append(f"{typ:>10.2f} / {worst[1]:>7.2f} {worst[0]:<7}")
+            cells.append(f"{spec.num(typ):>10} / {spec.num(worst[1]):>7} {worst[0]:<7}")
         for b, a in steps:
             d = [(by.get((r.id, c, b)), by.get((r.id, c, a))) for c in table.corners]
             d = [x - y for x, y in d if x is not None and y is not None and not math.isnan(x) and not math.isnan(y)]

@@ -240,14 +240,20 @@ def listed_figure_errors(figures: list[Figure], all_tables: list[Table], lines) 
     return errs
 
 
+def num(x: float) -> str:
+    """A figure or margin for a table: two decimals, and two significant digits below 0.05 in size (a margin of
+    0.004 dB is not printed as 0.00, which would read as on the limit)."""
+    return f"{x:.2g}" if x != 0 and abs(x) < 0.05 else f"{x:.2f}"
+
+
 def format_table(figures: list[Figure]) -> str:
     head = f"{'row':<16}{'corner':<9}{'view':<11}{'value':>10}  {'limit':<12}{'margin':>9}  pass"
     lines = [head, "-" * len(head)]
     for f in figures:
-        v = "n/a" if f.value is None or math.isnan(f.value) else f"{f.value:.2f}"
+        v = "n/a" if f.value is None or math.isnan(f.value) else num(f.value)
         m = f.row.margin(f.value)
         lines.append(f"{f.row.id:<16}{f.corner:<9}{f.view:<11}{v:>10}  {f.row.op + ' ' + format(f.row.limit, 'g') + ' ' + f.row.unit:<12}"
-                     f"{'' if math.isnan(m) else format(m, '.2f'):>9}  {'PASS' if f.ok else 'FAIL'}")
+                     f"{'' if math.isnan(m) else num(m):>9}  {'PASS' if f.ok else 'FAIL'}")
     return "\n".join(lines)
 
 

@@ -10,6 +10,9 @@ one core per corner, and the file keeps under ~90 s on 2 cores (LUMNET_JOBS=2).
 - s21_140, s11_band, ripple and the S21/S11 curves (60-220 GHz) from .sp against a plain .ac between 50 ohm
   resistors (no port sources; S21 = 2 v(p2)/v(s), S11 = 2 v(p1)/v(s) - 1): curves within 0.05 dB (S21) and
   0.1 dB (S11), each figure within the same; s11_band is the band's worst (highest) S11, not its best.
+- band_cover (the least S21 from 125 to 155 GHz, on to the peak, above peak - 3 dB) from the .sp against the plain .ac
+  curve (within 0.05 dB); at its thinnest (annotated view, hbt_bcs: 0.0055 dB) against a plain .ac on a 10 MHz grid
+  (no higher, and within 0.002 dB).
 - f3db_lo, f3db_hi, bw3db, frac_bw from the 1 GHz sweep against finer .sp runs (0.1 GHz steps) around the peak and
   ±3 GHz around each edge: edges and width within 0.2 GHz, frac_bw within 0.25 %; the edges lie either side of the
   peak with S21 rising through peak - 3 dB at the lower one and falling at the upper one (either side of the peak,
@@ -98,6 +101,32 @@ def test_s21_s11_against_plain_ac(views, table, vname, corner):
     assert np.ptp(band11) > 0.2                      # the band's best S11 is not its worst: min for max would show
     assert figs[("s11_band", vname, corner)] == pytest.approx(band11.max(), abs=0.1)
     assert figs[("ripple", vname, corner)] == pytest.approx(np.ptp(band21), abs=0.05)
+    # band_cover: the least S21 from 125 to 155 GHz (on to the peak) above peak - 3 dB, computed here from the .ac
+    # curve; the stretch's greatest S21 sits 0.2 dB or more above its least (0.5-0.6 dB here), so max taken for min
+    # would show against the 0.05 dB tolerance
+    k = int(np.argmax(s21))
+    hull = (f >= min(benches.BAND[0], f[k])) & (f <= max(benches.BAND[1], f[k]))
+    assert np.ptp(s21[hull]) > 0.2
+    assert figs[("band_cover", vname, corner)] == pytest.approx(s21[hull].min() - (s21[k] - 3.0), abs=0.05)
+
+
+def test_band_cover_at_its_thinnest_against_a_10_mhz_ac(views):
+    """The thinnest cover of the table (annotated view, hbt_bcs: 0.0055 dB on the 1 GHz sweep) against a plain .ac
+    on a 10 MHz grid over 120-170 GHz (the peak and the band): the fine figure is no higher than the sweep's (the
+    fine grid holds the sweep's points) and within 0.002 dB of it, under half the figure: a factor of 2 shows."""
+    nokit(kit.SPICEINIT, kit.XSCHEMRC, tools=("ngspice", "xschem"))
+    view, corner = views["annotated"], "hbt_bcs"
+    fig = benches.run_sp("lna", view, corner, RUN / "annotated" / corner / "cover_sp")
+    ac = benches.run_plain_ac(view, corner, "p1", 120e9, 170e9, 5001, RUN / "annotated" / corner / "cover_ac")
+    f, s21 = ac["f"], measure.db(2 * ac["p2"])
+    g = measure.db(fig["s21"])
+    assert 120e9 < fig["f_hz"][int(np.argmax(g))] < 170e9          # the sweep's peak lies in the fine window
+    k = int(np.argmax(s21))
+    hull = (f >= min(125e9, f[k])) & (f <= max(155e9, f[k]))
+    fine = float(s21[hull].min() - (s21[k] - 3.0))
+    assert 0 < fig["band_cover"] < 0.02, fig["band_cover"]
+    assert fine <= fig["band_cover"] + 2e-4 and fig["band_cover"] - fine < 0.002, (fig["band_cover"], fine)
+    assert abs(f[hull][int(np.argmin(s21[hull]))] / 1e9 - fig["band_cover_at"]) < 1.0
 
 
 # ============================================================================================== -3 dB edges

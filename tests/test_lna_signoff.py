@@ -125,7 +125,8 @@ def test_planted_fault_caught(report, name):
 def test_fault_caught_by_the_row_it_should_move(report):
     """Each fault shows where it should: gain for the halved Nx, the band or the match for CS, the stage current
     for Rref."""
-    want = {"nx_half_stage2": ("s21_140",), "cs_half_mn3": ("s21_140", "f3db_lo", "f3db_hi", "bw3db", "s11_band"),
+    want = {"nx_half_stage2": ("s21_140",), "cs_half_mn3": ("s21_140", "f3db_lo", "f3db_hi", "bw3db", "band_cover",
+                                                                "s11_band"),
             "rref_half_stage2": ("ic2_dev",)}
     for f in report.faults:
         assert any(r in f["detail"] for r in want[f["fault"]]), (f["fault"], f["detail"])

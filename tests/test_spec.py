@@ -82,6 +82,7 @@ LNA_SOW = {
     "bw3db": (">=", 30.0, "GHz", True),        # -3 dB band of at least 30 GHz covering 125 to 155 GHz
     "f3db_lo": ("<=", 125.0, "GHz", True),     # ... covering 125 (its lower edge at or below 125 GHz)
     "f3db_hi": (">=", 155.0, "GHz", True),     # ... to 155 GHz (its upper edge at or above 155 GHz)
+    "band_cover": (">=", 0.0, "dB", True),     # ... covering: S21 at or above peak - 3 dB from 125 to 155 GHz
     "nf_band": ("<=", 8.0, "dB", True),        # NF from .noise of at most 8 dB across that band
     "s11_band": ("<=", -10.0, "dB", True),     # S11 of at most -10 dB across that band
     "op1db_140": (">=", -5.0, "dBm", True),    # output P1dB of at least -5 dBm at 140 GHz
@@ -143,8 +144,9 @@ def test_sow_fixture_is_the_statement_of_work():
         assert text == SHARED_SOW.read_text(), f"{SOW_FILE} differs from {SHARED_SOW}: copy it again"
 
 
-# the band item is held as three rows: its width and both edges; every other item as one row
-BAND_ROWS = {"bw3db", "f3db_lo", "f3db_hi"}
+# the band item is held as four rows: its width, both edges and its cover of 125-155 GHz in dB of S21 (how near the
+# band is to splitting); every other item as one row
+BAND_ROWS = {"bw3db", "f3db_lo", "f3db_hi", "band_cover"}
 # the rows of our own that every amplifier carries, each saying so in its source ("ours: ...")
 OWN_ROWS = {"mu_min", "vce_max", "ic1_dev", "ic2_dev", "ic3_dev"}
 LNA_MC_ROWS = {"mc_ic1_sigma": ("<=", 5.0, "%"), "mc_ic2_sigma": ("<=", 5.0, "%"), "mc_ic3_sigma": ("<=", 5.0, "%"),
@@ -181,6 +183,13 @@ def sow_errors(rows: list[spec.Row], text: str) -> list[str]:
                 errs.append(f"{rid}: {r.limit:g} {r.unit} is not the edge its words state")
             if r.op != {"f3db_lo": "<=", "f3db_hi": ">="}[rid]:      # covering: lower edge below, upper above
                 errs.append(f"{rid}: sense {r.op} does not cover the band")
+            continue
+        if rid == "band_cover":
+            # the band around the peak covers 125-155 GHz: S21 stays at or above peak - 3 dB there (dB of S21)
+            if "-3 dB band" not in q or "covering 125 to 155 GHz" not in q or (r.op, r.limit, r.unit) != (">=", 0.0,
+                                                                                                      "dB"):
+                errs.append(f"{rid}: {r.op} {r.limit:g} {r.unit} is not S21 at or above the -3 dB level over the "
+                            "band its words state")
             continue
         if f"{r.limit:g} {r.unit}" not in q and f"{r.limit:g}{r.unit}" not in q:
             errs.append(f"{rid}: {r.limit:g} {r.unit} is not the figure its words state ({q!r})")
@@ -280,6 +289,7 @@ def test_lna_band_and_frequency_are_the_statement_of_works():
     text = _sow()
     assert "covering 125 to 155 GHz" in text and "at 140 GHz" in text
     assert benches.BAND == (125e9, 155e9) and benches.F0 == 140e9
+    assert benches.BAND == (LNA["f3db_lo"].limit * 1e9, LNA["f3db_hi"].limit * 1e9)   # band_cover's band
 
 
 def test_stage_rows_are_the_budget():

@@ -7,6 +7,8 @@ worst). No kit: each test calls the function that computes the value, with hand-
     mu over 1-300 GHz (lowest, and where)      measure.least (benches.run_stab: mu_min, mu_min_f_ghz)
     the highest Vce                            benches.highest (benches.run_op: vce_max)
     the band edges (lower = least frequency)   measure.bandwidth_3db, benches.band_edges
+    the band's cover (least S21 over the band) measure.band_cover_db, benches.band_cover (also
+                                               tests/test_band_cover.py: two dips in both orders)
     the moonshot's worst corner                signoff.moonshot (worst by margin, both senses)
     the views' worst corner                    signoff.format_views
     the datasheet's worst columns              datasheet.worst, section_summary, section_moonshot, write_stage
@@ -68,6 +70,10 @@ def test_bench_band_rows_use_the_worst_point(reverse, monkeypatch, tmp_path):
     assert out["s11_band"] == pytest.approx(-11.0)
     assert out["s21_flat"] == pytest.approx(4.0 - 3.0)             # in band: 3.0, 4.0, 3.5 dB (or reversed)
     assert out["ripple"] == pytest.approx(4.0 - 3.0)
+    # band_cover: the least S21 over 125-155 GHz (interpolated at the ends: 2.5 dB at 125, or at 155 reversed)
+    # against peak - 3 dB; the greatest would give 4.0 - 1.0
+    assert out["band_cover"] == pytest.approx(2.5 - (4.0 - 3.0))
+    assert out["band_cover_at"] == pytest.approx(155.0 if reverse else 125.0)
 
 
 def _planted_sp(monkeypatch, tmp_path, f, s11_db, s21_db, nf_sim):

@@ -124,7 +124,9 @@ way) it fails instead, and so does any other skip or xfail.
    the LVS message, a line-rule finding the clean layout does not give) or stands on the unmet list as a miss; the
    product carries no fault switch.
 5. Holds every figure against its row, prints one table (row, corner, view, value, limit, margin, pass) and
-   the unmet list, and fails if a miss is not on the list, a listed row is met, or a listed figure's worst corner or
+   the unmet list (the LNA's band item is four rows: its width, both edges, and `band_cover`, the least S21 from 125
+   to 155 GHz, on to the peak, above peak - 3 dB: the edges' distance from 125 and 155 GHz is no margin of the
+   band's, which a dip inside it can split; `band_cover`'s margin, in dB of S21, says how near it is), and fails if a miss is not on the list, a listed row is met, or a listed figure's worst corner or
    value is not the fresh one.
 
 ngspice runs one thread each, `LUMNET_JOBS` of them at a time (default: the cores), each in its own folder

@@ -115,7 +115,7 @@ Device count (flattened): 9 npn13G2 (6 in the cascodes, 3 in the bias cells), 21
 **The centring.** `python -m lumnet centre lna` (lumnet/centre.py, circuits/lna/centre.toml) moves the 27 sizes
 above, a budget counted in evaluations; each evaluation runs .sp (2 GHz steps, 60-220 GHz) at typ, hbt_bcs and
 hbt_wcs on both views; every binding row's margin is divided by its aim (S21 2 dB,
-each band edge 10 GHz, the width 20 GHz, NF 0.5 dB, S11 1 dB); the annotated view's estimate is predicted anew for
+each band edge 10 GHz, the width 20 GHz, the band's cover 1 dB of S21, NF 0.5 dB, S11 1 dB); the annotated view's estimate is predicted anew for
 every size set (`repredict`: a smaller cmim has less plate C, a Q1 of Nx=4 less emitter C). Two methods:
 Nelder-Mead on a soft minimum of the margins (a seeded initial simplex), and `method = "slp"` (used): linear
 programmes on the worst margin itself in a trust region. Since issue 13 the optimiser knows no planted fault (the
@@ -142,6 +142,11 @@ kept; the figures are the ones recorded at the commit named, and the last round'
   (circuits/bias/README.md), 3.3 %; the linear programmes from there: +0.03 -> +0.04 aims (61 evaluations, on the
   grid): today's sizes. MN3's halved Cs misses S21 by 0.22 dB (17.78 dB at hbt_wcs, `python -m lumnet signoff
   lna` at commit ec5ff48).
+- Every round above scored the band by its edges' GHz alone: the row `band_cover` (the least S21 from 125 to
+  155 GHz, on to the peak, above peak - 3 dB) did not exist, so none of them saw the dip at 131 GHz that the
+  annotated view at hbt_bcs holds by 0.0055 dB. The centring scores it now (aim 1 dB): at today's sizes, not
+  re-centred, it reads 0.01 aims there and 0.16 at hbt_wcs (`python -m lumnet centre lna --evals 1`, the 2 GHz
+  sweep, on the work tree of this change; the worst margin of that run is NF's, -3.15 aims at hbt_wcs).
 
 ## Sign-off (`python -m lumnet signoff lna`; build/signoff/lna.json, build/datasheet.md)
 
@@ -163,6 +168,7 @@ work's, use case 2). Bold: the thinnest margins and the misses.
 |---|---|---|---|
 | S21(140) | >= 18 dB | 24.09 / **18.20** (hbt_wcs) | 26.71 / 21.16 (hbt_wcs) |
 | -3 dB band | >= 30 GHz over 125-155 | 99.5-176.1 / edges 106.2 (hbt_bcs), 167.5 (hbt_wcs) | 88.5-163.9 / edges 92.7 (hbt_bcs), **155.4** (hbt_wcs) |
+| its cover of 125-155 GHz: least S21 there above peak - 3 dB | >= 0 dB | 2.43 / 1.73 (hbt_bcs) | 1.21 / **0.0055** (hbt_bcs: 30.97 dB at 131 GHz against a peak of 33.97 dB at 160 GHz) |
 | NF over 125-155 (.noise) | <= 8 dB | 6.78 / **8.62** (hbt_wcs): **misses** | 7.44 / **9.58** (hbt_wcs): **misses** |
 | S11 over 125-155 | <= -10 dB | -14.41 / -12.51 (hbt_wcs) | -10.96 / **-10.17** (hbt_bcs) |
 | OP1dB(140) | >= -5 dBm | 0.01 / -1.07 (hbt_wcs) | 0.72 / -0.41 (hbt_wcs) |
@@ -179,13 +185,21 @@ Every binding row is met on both views at all 7 corners and in the Monte Carlo b
 other seeds (`python -m lumnet mc lna --seeds 1,2,3,4,5,6,7,8,9,10` at commit ec5ff48, LUMNET_JOBS=2): mirror
 sigma 2.5-3.5 / 2.9-4.2 / 1.7-4.4 %, PDC max 46.2-47.3 mW,
 mean + 3 sigma 46.8-48.2 mW, S21 min 21.9-23.2 dB (annotated 24.4-25.7), NF(140) max 6.5-7.0 dB: it does not hang
-on the seed. Of the rows met, the thin ones (bold) are the two
-that trade on the ridge (the annotated upper edge 0.4 GHz inside, the schematic S21 0.2 dB) and the annotated S11
-at the fast corner (0.17 dB). The aims (S21 2 dB, band edges 10 GHz, the width 20 GHz,
-NF 0.5 dB, S11 1 dB beyond each limit; the same run's margins) are met by the width and the lower band edges on both
-views, the annotated view's S21 (3.16 dB) and the schematic's S11 and upper edge; not by NF (it misses its limit at
-hbt_wcs on both views), the schematic's S21, the annotated upper edge and the annotated S11: layout must stay within
-the estimate's C for the table to hold.
+on the seed. Of the rows met, the thin ones (bold) are, thinnest first: **the band's cover on the annotated view at
+hbt_bcs, 0.0055 dB of S21** (S21 dips to 30.97 dB at 131 GHz, 0.0055 dB above the peak's 33.97 dB less 3 dB: a
+dip 0.02 dB deeper over 128-135 GHz splits the band around the peak, its lower edge jumps from 92.7 to 133.1 GHz and
+the band no longer covers 125-155 GHz; on a 10 MHz grid the margin is 0.0040 dB), the annotated view at hbt_wcs
+(cover 0.16 dB, where the upper edge sits 0.4 GHz inside), the schematic S21 (0.2 dB) and the annotated S11 at the
+fast corner (0.17 dB). The lower edge's 32 GHz below 125 GHz is no margin of the band's: the edge rows say where the
+band around the peak ends, not how near it is to splitting, which the row `band_cover` measures (in dB of S21; the
+figures of this paragraph's cover: `python -m lumnet signoff lna` on the work tree of the change that added the row,
+the design of commit ec5ff48, unchanged; the other 13 view and corner pairs hold by 0.16 to 2.85 dB). The aims (S21
+2 dB, band edges 10 GHz, the width 20 GHz, the cover 1 dB, NF 0.5 dB, S11 1 dB beyond each limit; the same runs'
+margins) are met by the width and the lower band edges on both views, the schematic's cover (1.73 dB at its worst),
+the annotated view's S21 (3.16 dB) and the schematic's S11 and upper edge; not by NF (it misses its limit at hbt_wcs
+on both views), the schematic's S21, the annotated cover (0.0055 dB at hbt_bcs, 0.16 dB at hbt_wcs, 0.69-1.21 dB
+elsewhere), the annotated upper edge and the annotated S11: layout must stay within the estimate's C for the table
+to hold.
 
 Planted faults (the same run), each caught by the table at some corner: CAS2's Q1 at Nx=2 (ic2_dev 21.3 %: the mirror's output
 device shrank; S21 17.44 dB at hbt_wcs; the band's lower edge at hbt_bcs 125.3 GHz), MN3's Cs at half area (S21
