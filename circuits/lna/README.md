@@ -146,7 +146,7 @@ kept; the figures are the ones recorded at the commit named, and the last round'
   155 GHz, on to the peak, above peak - 3 dB) did not exist, so none of them saw the dip at 131 GHz that the
   annotated view at hbt_bcs holds by 0.0055 dB. The centring scores it now (aim 1 dB): at today's sizes, not
   re-centred, it reads 0.01 aims there and 0.16 at hbt_wcs (`python -m lumnet centre lna --evals 1`, the 2 GHz
-  sweep, on the work tree of this change; the worst margin of that run is NF's, -3.15 aims at hbt_wcs).
+  sweep, at commit b93ba31; the worst margin of that run is NF's, -3.15 aims at hbt_wcs).
 
 ## Sign-off (`python -m lumnet signoff lna`; build/signoff/lna.json, build/datasheet.md)
 
@@ -192,8 +192,9 @@ the band no longer covers 125-155 GHz; on a 10 MHz grid the margin is 0.0040 dB)
 (cover 0.16 dB, where the upper edge sits 0.4 GHz inside), the schematic S21 (0.2 dB) and the annotated S11 at the
 fast corner (0.17 dB). The lower edge's 32 GHz below 125 GHz is no margin of the band's: the edge rows say where the
 band around the peak ends, not how near it is to splitting, which the row `band_cover` measures (in dB of S21; the
-figures of this paragraph's cover: `python -m lumnet signoff lna` on the work tree of the change that added the row,
-the design of commit ec5ff48, unchanged; the other 13 view and corner pairs hold by 0.16 to 2.85 dB). The aims (S21
+figures of this paragraph's cover: `python -m lumnet signoff lna` at commit b93ba31, the design of commit ec5ff48,
+unchanged, and the 10 MHz figure from a plain .ac over 120-170 GHz as tests/test_lna_independent.py runs it; the
+other 13 view and corner pairs hold by 0.16 to 2.85 dB). The aims (S21
 2 dB, band edges 10 GHz, the width 20 GHz, the cover 1 dB, NF 0.5 dB, S11 1 dB beyond each limit; the same runs'
 margins) are met by the width and the lower band edges on both views, the schematic's cover (1.73 dB at its worst),
 the annotated view's S21 (3.16 dB) and the schematic's S11 and upper edge; not by NF (it misses its limit at hbt_wcs
