@@ -353,9 +353,7 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     rep.seconds.update(lay["seconds"])
     rep.viastacks = {"layout": lay.get("viastacks", []), "errors": lay.get("viastack_errors", []),
                      "off_record": lay.get("viastacks_off_record", [])}
-    lr = lay["linerules"]
-    rep.linerules = {"clean": lr.clean, "errors": lr.errors, "messages": lr.messages[:40], "summary": lr.summary(),
-                     "lines": list(lr.lines), "findings": sorted(unmet.finding_keys(lr.messages))}
+    rep.linerules = linerules_record(lay["linerules"])
     if "estimate_fresh" in lay:
         rep.estimate = {"committed": str(estimate.path(block)), "fresh": str(lay["estimate_fresh"]),
                         "errors": lay["estimate_errors"]}
@@ -384,10 +382,18 @@ def run(block: str = "stage", out: Path | None = None, mp: int = 1) -> Report:
     return rep
 
 
+def linerules_record(lr: linerules.Result) -> dict:
+    """What the sign-off keeps of the line rules on its layout (Report.linerules): the verdict holds `findings`,
+    every message word for word, against the unmet list's (unmet.finding_errors); `messages` the first 40, printed."""
+    return {"clean": lr.clean, "errors": lr.errors, "messages": lr.messages[:40], "summary": lr.summary(),
+            "lines": list(lr.lines), "findings": list(lr.messages)}
+
+
 def verdict(rep: Report, unmet_errors: list[str], lst: unmet.UnmetList | None = None) -> list[str]:
     """Why the sign-off fails (empty: it passes): an unmet-list error (unmet.signoff_errors: a miss not on the list,
     a listed row now met or off its fresh figure, an unknown key), the DRC gate (drc.gate), LVS not matching, a line
-    rule finding on the clean layout that the list does not hold (or a listed one that is gone), a planted fault not
+    rule message on the clean layout that the list does not hold word for word, on a listed line too (or a listed
+    one that is gone), a planted fault not
     caught that the list does not hold (or a listed one that is caught), the committed layout estimate off a fresh
     extraction (estimate.compare) or not held against one, the schematic's via stacks off the layout's
     (viastack.compare, viastack.lvs_shorts). `lst`: the unmet list (default: the committed one)."""
@@ -402,8 +408,8 @@ def verdict(rep: Report, unmet_errors: list[str], lst: unmet.UnmetList | None = 
             out.append(f"line rules: no line checked ({lr.get('summary', 'not run')})")
         elif not lr.get("clean") and not lr.get("findings"):
             out.append(f"line rules: not clean and no finding recorded ({lr.get('summary')})")
-        out += [f"line rules: {e}" for e in unmet.finding_errors(rep.block, "rules",
-                                                                 {tuple(k) for k in lr.get("findings", [])}, lst)]
+        out += [f"line rules: {e}" for e in unmet.finding_errors(rep.block, "rules", list(lr.get("findings", [])),
+                                                                 lst)]
     if not rep.faults:
         out.append("planted faults: none ran")
     out += faults.verdict(rep.block, rep.faults, lst)

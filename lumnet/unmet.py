@@ -6,8 +6,10 @@ The list holds two kinds of line, and nothing else is skipped anywhere in the pr
   and `why`. The sign-off holds each against its fresh figures (spec.unmet_errors).
 - `[[item]]`: an item of the statement of work not yet built: `id` (a key of spec/inventory.toml) and `why`.
 - `[[finding]]`: a check of a block's layout that finds the clean layout off what it holds, not yet mended: `block`,
-  `check` ("rules": our line rules), `rule` (LN.walls), `line` (the line it names) and `why`. The sign-off fails on a
-  finding not listed, and on a listed one that is gone.
+  `check` ("rules": our line rules), `rule` (LN.walls), `line` (the line it names), `why`, and `messages`: every
+  message of that rule on that line that the clean layout gives, word for word (where, and by how much). The
+  sign-off fails on a message not listed (a new finding, or a listed one that moved or grew: on a listed line too),
+  and on a listed message that is gone.
 - `[[fault]]`: a planted fault (faults/<block>/) that its check does not catch today: `block`, `name`, `check`, `why`.
   It stays in the fault list and runs on every sign-off; listed, its miss does not fail CI, and a listed fault that
   is caught fails it (take it off).
@@ -27,6 +29,7 @@ from __future__ import annotations
 import math
 import re
 import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -76,6 +79,7 @@ class FindingLine:
     rule: str
     line: str
     why: str
+    messages: tuple[str, ...] = ()      # the check's messages it stands for, word for word
 
     @property
     def key(self) -> tuple[str, str]:
@@ -105,6 +109,10 @@ class UnmetList:
     def findings_of(self, block: str, check: str) -> dict[tuple[str, str], str]:
         """The listed findings of one check on one block: (rule, line) -> why."""
         return {f.key: f.why for f in self.findings if f.block == block and f.check == check}
+
+    def finding_messages(self, block: str, check: str) -> list[str]:
+        """Every message the listed findings of one check on one block stand for, word for word."""
+        return [m for f in self.findings if f.block == block and f.check == check for m in f.messages]
 
     def fault_misses(self, block: str) -> dict[str, str]:
         """The planted faults of one block listed as not caught: name -> why."""
@@ -173,8 +181,15 @@ def load(path: Path | None = None) -> UnmetList:
         faults.append(FaultLine(f["block"], f["name"], f["check"], f["why"]))
     finds = []
     for i, f in enumerate(d.get("finding", []), 1):
-        _fields(f, ("block", "check", "rule", "line", "why"), f"{path} finding {i}")
-        finds.append(FindingLine(f["block"], f["check"], f["rule"], f["line"], f["why"]))
+        where = f"{path} finding {i}"
+        _fields(f, ("block", "check", "rule", "line", "why", "messages"), where)
+        msgs = f["messages"]
+        if not isinstance(msgs, list) or not msgs or not all(isinstance(m, str) and m.strip() for m in msgs):
+            raise UnmetError(f"{where}: messages must be a list of the check's messages, word for word (at least one)")
+        for k, m in enumerate(msgs, 1):
+            if finding_keys([m]) != {(f["rule"], f["line"])}:
+                raise UnmetError(f"{where}: message {k} is not of {f['rule']} on line {f['line']}: {m[:100]!r}")
+        finds.append(FindingLine(f["block"], f["check"], f["rule"], f["line"], f["why"], tuple(msgs)))
     keys = [f.key for f in figs] + [x.id for x in items] + [f"{f.block}/{f.name}" for f in faults] + \
         [f"{f.block}/{f.check}/{f.rule}/{f.line}" for f in finds]
     dup = sorted({k for k in keys if keys.count(k) > 1})
@@ -254,7 +269,9 @@ def format_list(lst: UnmetList) -> str:
     for x in lst.items:
         out.append(f"  item   {x.id:<34} {x.why}")
     for f in lst.findings:
-        out.append(f"  finding {f.block + ' ' + f.rule + ' ' + f.line:<33} {f.check:<8} {f.why}")
+        n = len(f.messages)
+        out.append(f"  finding {f.block + ' ' + f.rule + ' ' + f.line:<33} {f.check:<8} {f.why} ({n} message"
+                   f"{'s' if n != 1 else ''}, word for word)")
     for f in lst.faults:
         out.append(f"  fault  {f.block + '/' + f.name:<34} {f.check:<8} {f.why}")
     return "\n".join(out)
@@ -304,13 +321,19 @@ def finding_keys(messages: list[str]) -> set[tuple[str, str]]:
     return out
 
 
-def finding_errors(block: str, check: str, keys: set[tuple[str, str]], lst: UnmetList | None = None) -> list[str]:
-    """A check's findings on a block's clean layout against the listed ones: a finding not listed fails, and so does
-    a listed one that the check no longer gives (take it off)."""
+def finding_errors(block: str, check: str, messages: list[str], lst: UnmetList | None = None) -> list[str]:
+    """A check's messages on a block's clean layout against the listed ones, word for word: a message not listed
+    fails (a new finding, on a listed line too, or a listed one that moved or grew), and so does a listed message that
+    the check no longer gives (take it off). A message given more often than it is listed fails too."""
     lst = load() if lst is None else lst
-    listed = lst.findings_of(block, check)
-    errs = [f"{check}: {rule} on line {line or '(none named)'}: not on {lst.path.name}"
-            for rule, line in sorted(keys - set(listed))]
-    errs += [f"{check}: {rule} on line {line}: on {lst.path.name} but no longer found: take it off the list"
-             for rule, line in sorted(set(listed) - keys)]
+    listed, fresh = Counter(lst.finding_messages(block, check)), Counter(messages)
+    errs = []
+    for m in sorted((fresh - listed).elements()):
+        rule, line = next(iter(finding_keys([m])))
+        errs.append(f"{check}: {rule} on line {line or '(none named)'}: a finding not on {lst.path.name} (the clean "
+                    f"layout's findings stand there message by message): {m}")
+    for m in sorted((listed - fresh).elements()):
+        rule, line = next(iter(finding_keys([m])))
+        errs.append(f"{check}: {rule} on line {line}: listed on {lst.path.name} but no longer found (take it off the "
+                    f"list): {m}")
     return errs

@@ -4,6 +4,8 @@ the unmet list, and the sign-off's exit status that gathers them (lumnet.signoff
 gate is the function the sign-off itself calls, fed with values or with the committed inputs in tests/cases/."""
 from __future__ import annotations
 
+import json
+
 import math
 import re
 from pathlib import Path
@@ -690,7 +692,8 @@ def test_schematic_level_verdict_needs_no_layout_but_its_faults_and_estimate():
     (_rep(estimate={}), [], "no fresh extraction"),
     (_rep(linerules={"clean": False, "errors": {"LN.walls": 1}, "messages": ["LN.walls: line Tl1 ..."],
                      "summary": "line rule violations: LN.walls: 1", "lines": ["Tl1"],
-                     "findings": [["LN.walls", "Tl1"]]}), [], "line rules: rules: LN.walls on line Tl1: not on unmet.toml"),
+                     "findings": ["LN.walls: line Tl1 ..."]}), [],
+     "line rules: rules: LN.walls on line Tl1: a finding not on unmet.toml"),
     (_rep(linerules={"clean": False, "errors": {"LN.walls": 1}, "messages": ["LN.walls: line Tl1 ..."],
                      "summary": "line rule violations: LN.walls: 1", "lines": ["Tl1"]}), [],
      "line rules: not clean and no finding recorded"),
@@ -703,33 +706,83 @@ def test_signoff_verdict_fails_on_each_gate(rep, errs, why):
 
 
 def _listed(findings=(), faults=()):
+    """An unmet list holding these findings, each (rule, line, messages)."""
     return unmet.UnmetList([], [], [unmet.FaultLine("stage", n, "rules", "w") for n in faults], spec.UNMET,
-                           [unmet.FindingLine("stage", "rules", r, ln, "w") for r, ln in findings])
+                           [unmet.FindingLine("stage", "rules", r, ln, "w", tuple(ms)) for r, ln, ms in findings])
 
 
-def _lr(*findings):
-    return {"clean": not findings, "lines": ["Tl1", "Tser"], "summary": "s", "findings": [list(f) for f in findings]}
+def _lr(*messages):
+    return {"clean": not messages, "lines": ["Tl1", "Tser", "Tl2"], "summary": "s", "findings": list(messages)}
+
+
+# the clean layout's own messages, as the line rules word them (two on Tser, one on Tl2)
+W_TSER = ("LN.walls: line Tser left wall: no Via3 at the wall's place over the 4.50 um checked, centred at "
+          "(95.55, 46.45) um (0 Via3 there on this wall)")
+X_TSER = ("LN.xsection: line Tser: left ground strip not TopMetal2 over 7.00 um at (88.59, 44.20)-(97.65, 51.20) um: "
+          "gap 17.100 um there (ground starts 9.100 um late)")
+X_TL2 = ("LN.xsection: line Tl2: left ground strip not TopMetal2 over 6.00 um at (188.35, 95.47)-(190.31, 101.47) um: "
+         "no ground strip there")
+# case c-1's new finding: on Tl2, whose LN.xsection already stands on the list for its ends
+X_TL2_NEW = ("LN.xsection: line Tl2: TopMetal2 in the right gap over 60.00 um at (202.35, 115.97)-(205.31, 175.97) um: "
+             "gap 5.000 um, wanted s = 8 um +- 0.04 (W = 6 um)")
+LISTED = _listed([("LN.walls", "Tser", [W_TSER]), ("LN.xsection", "Tser", [X_TSER]), ("LN.xsection", "Tl2", [X_TL2])])
 
 
 def test_verdict_line_rule_findings_against_the_list():
-    """A finding of the rules on the clean layout passes only when listed, (rule, line) for (rule, line); one of two
-    listed findings gone fails; a finding of another line or rule than the listed one fails."""
-    two = _listed([("LN.walls", "Tser"), ("LN.xsection", "Tser")])
-    assert signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"), ("LN.xsection", "Tser"))), [], two) == []
-    bad = signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"))), [], two)
-    assert bad == ["line rules: rules: LN.xsection on line Tser: on unmet.toml but no longer found: take it off the "
-                   "list"]
-    bad = signoff.verdict(_rep(linerules=_lr(("LN.walls", "Tser"), ("LN.walls", "Tl1"))), [],
-                          _listed([("LN.walls", "Tser")]))
-    assert bad == ["line rules: rules: LN.walls on line Tl1: not on unmet.toml"]
-    bad = signoff.verdict(_rep(linerules=_lr(("LN.xsection", "Tser"))), [], _listed([("LN.walls", "Tser")]))
-    assert len(bad) == 2
-    bad = signoff.verdict(_rep(linerules=_lr()), [], _listed([("LN.walls", "Tser")]))
-    assert bad and "no longer found" in bad[0]
-    lst = _listed([("LN.walls", "Tser")])
-    other = signoff.Report("lna", level="layout", drc=_rep().drc, lvs=_rep().lvs, estimate=_rep().estimate,
-                           faults=_rep().faults, linerules=_lr())
-    assert signoff.verdict(other, [], lst) == []          # the stage's findings are the stage's
+    """The clean layout's line-rule messages pass only when listed word for word. Fails: a new message on a line
+    and rule that already stand on the list (case c-1); a listed message with one number changed (the finding
+    moved or grew); a message given twice where it is listed once; one listed message gone (of three); a message
+    of a line with nothing listed. Each error names the rule, the line and the message."""
+    assert signoff.verdict(_rep(linerules=_lr(W_TSER, X_TSER, X_TL2)), [], LISTED) == []
+    assert signoff.verdict(_rep(linerules=_lr(X_TL2, X_TSER, W_TSER)), [], LISTED) == []        # any order
+    bad = signoff.verdict(_rep(linerules=_lr(W_TSER, X_TSER, X_TL2, X_TL2_NEW)), [], LISTED)
+    assert bad == [f"line rules: rules: LN.xsection on line Tl2: a finding not on unmet.toml (the clean layout's "
+                   f"findings stand there message by message): {X_TL2_NEW}"]
+    grown = W_TSER.replace("4.50 um checked", "4.51 um checked")
+    bad = signoff.verdict(_rep(linerules=_lr(grown, X_TSER, X_TL2)), [], LISTED)
+    assert len(bad) == 2 and grown in bad[0] and "a finding not on" in bad[0], bad
+    assert "LN.walls on line Tser: listed on unmet.toml but no longer found" in bad[1] and W_TSER in bad[1], bad
+    bad = signoff.verdict(_rep(linerules=_lr(W_TSER, X_TSER, X_TL2, X_TL2)), [], LISTED)
+    assert len(bad) == 1 and "LN.xsection on line Tl2: a finding not on" in bad[0], bad
+    bad = signoff.verdict(_rep(linerules=_lr(W_TSER, X_TL2)), [], LISTED)
+    assert bad == [f"line rules: rules: LN.xsection on line Tser: listed on unmet.toml but no longer found (take it "
+                   f"off the list): {X_TSER}"]
+    other = W_TSER.replace("line Tser", "line Tl1")
+    bad = signoff.verdict(_rep(linerules=_lr(W_TSER, X_TSER, X_TL2, other)), [], LISTED)
+    assert len(bad) == 1 and bad[0].startswith("line rules: rules: LN.walls on line Tl1: a finding not on"), bad
+    bad = signoff.verdict(_rep(linerules=_lr()), [], LISTED)
+    assert len(bad) == 3 and all("no longer found" in b for b in bad)
+    lna = signoff.Report("lna", level="layout", drc=_rep().drc, lvs=_rep().lvs, estimate=_rep().estimate,
+                         faults=_rep().faults, linerules=_lr())
+    assert signoff.verdict(lna, [], LISTED) == []          # the stage's findings are the stage's
+
+
+def _finding_toml(*findings) -> str:
+    """An unmet list of findings, each (line, why, messages or None): LN.xsection on the stage."""
+    out = f"[list]\ncount = {len(findings)}\n"
+    for line, why, msgs in findings:
+        out += f'[[finding]]\nblock = "stage"\ncheck = "rules"\nrule = "LN.xsection"\nline = "{line}"\nwhy = "{why}"\n'
+        if msgs is not None:
+            out += f"messages = [{', '.join(json.dumps(m) for m in msgs)}]\n"
+    return out
+
+
+def test_a_listed_finding_holds_its_messages_word_for_word(tmp_path):
+    """unmet.load: a finding without messages, with an empty list, or with a message of another rule or line is
+    refused naming the file and the finding; so is a second finding of the same rule and line. (A message listed
+    twice in one finding stands for a message the check gives twice.)"""
+    p = tmp_path / "unmet.toml"
+    p.write_text(_finding_toml(("Tser", "w", [X_TSER])))
+    assert unmet.load(p).finding_messages("stage", "rules") == [X_TSER]
+    for msgs, words in ((None, "finding 1: lacks messages"), ([], "finding 1: messages must be a list"),
+                        ([X_TSER, W_TSER], "finding 1: message 2 is not of LN.xsection on line Tser"),
+                        ([X_TL2], "finding 1: message 1 is not of LN.xsection on line Tser")):
+        p.write_text(_finding_toml(("Tser", "w", msgs)))
+        with pytest.raises(unmet.UnmetError, match=words):
+            unmet.load(p)
+    p.write_text(_finding_toml(("Tser", "w", [X_TSER]), ("Tser", "v", [X_TSER])))
+    with pytest.raises(unmet.UnmetError, match="listed twice"):
+        unmet.load(p)
 
 
 def test_finding_keys_of_line_rule_messages():

@@ -77,13 +77,19 @@ def _new_kinds(res, clean):
 
 
 def test_clean_stage_passes_every_rule(clean, stage):
-    """The clean stage passes every rule but the findings the unmet list holds for it, (rule, line) for (rule,
-    line): a listed miss that does not fail CI (the stage was drawn before the rules checked every line), each gone
-    finding or new one fails. Every line of the stage is checked."""
-    from lumnet import unmet
+    """The clean stage passes every rule but the findings the unmet list holds for it, message for message (where,
+    and by how much): a listed miss that does not fail CI (the stage was drawn before the rules checked every line);
+    each gone message or new one fails (the sign-off's gate, unmet.finding_errors). Every line of the stage is
+    checked."""
+    from collections import Counter
+
+    from lumnet import signoff, unmet
     assert set(clean.lines) == {ln["name"] for ln in stage["clean"][1]["lines"]} == set(STAGE_LINES)
-    listed = set(unmet.load().findings_of("stage", "rules"))
-    assert unmet.finding_keys(clean.messages) == listed, "\n".join(clean.messages)
+    lst = unmet.load()
+    assert Counter(clean.messages) == Counter(lst.finding_messages("stage", "rules")), "\n".join(clean.messages)
+    assert unmet.finding_errors("stage", "rules", signoff.linerules_record(clean)["findings"], lst) == []
+    listed = set(lst.findings_of("stage", "rules"))
+    assert unmet.finding_keys(clean.messages) == listed
     assert {line for _, line in listed} < set(STAGE_LINES) and "Te" not in {line for _, line in listed}
 
 
@@ -202,3 +208,67 @@ def test_escape_tlb_wall_moved_2um_inwards(stage, clean, escapes):
         assert any(m.startswith(f"LN.walls: line Tlb right wall:") and f" {level} closer to the signal" in m
                    for m in new), (level, new)
     assert any("TopVia2 closer" in m and "centres 5.00 .. 5.00 um behind the gap edge" in m for m in new), new
+
+
+# ============================================================================================ the clean-layout gate
+# A new finding on a line whose rule already stands on the unmet list (for the line's pad and cap ends) fails the
+# sign-off's gate like one on any other line: the list holds the clean layout's messages word for word.
+C1 = ROOT / "tests" / "fixtures" / "cases" / "c-1"
+SHARED_C1 = ROOT.parent / "shared" / "cases" / "c-1"
+LISTED_LINES = ("Tser", "Tlb", "Tsh", "Tla", "Tl1", "Tl2")
+# the line each copy's new messages name: the edited line, but for Tser's wall: in the middle of Tser's 9 um body its
+# right wall is Tsh's (the rules check it as Tsh's right wall, and leave it out of Tser's as a neighbour's band)
+NAMED = {f"{n}_{e}": n for n in LISTED_LINES for e in ("gap_strip", "wall_in")} | {"Tser_wall_in": "Tsh"}
+
+
+def _gate(gds, side) -> list[str]:
+    """The sign-off's clean-layout gate on a drawn stage: the line rules, recorded as the sign-off records them,
+    against the committed unmet list."""
+    from lumnet import signoff, unmet
+    return unmet.finding_errors("stage", "rules", signoff.linerules_record(linerules.check(gds, "stage", side))
+                                ["findings"])
+
+
+def test_case_c1_is_the_shared_case():
+    for name in ("README.md", "tl2_gap_strip.py"):
+        assert (C1 / name).exists(), f"{C1 / name}: the case's file is missing"
+        if SHARED_C1.exists():
+            assert (C1 / name).read_bytes() == (SHARED_C1 / name).read_bytes(), f"{C1 / name}: copy it again"
+
+
+def test_case_c1_a_gap_strip_on_tl2_fails_the_clean_layout_gate(stage):
+    """Case c-1: Tl2's gap 5 um over 60 um of its longest run (the case's own script on a copy of the drawn stage).
+    Tl2's LN.xsection stands on the list for its two ends; this finding is not one of them: the gate fails, naming
+    the rule, the line and the message, and nothing else."""
+    gds, side = stage["clean"]
+    out = OUT / "c1" / "stage_tl2_strip.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([kit.python_exe(), str(C1 / "tl2_gap_strip.py"), str(gds), str(gds.with_suffix(".json")),
+                        str(out)], cwd=ROOT, env=kit.env(), capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
+    errs = _gate(out, side)
+    assert len(errs) == 1, errs
+    assert errs[0].startswith("rules: LN.xsection on line Tl2: a finding not on unmet.toml") and \
+        "TopMetal2 in the right gap over 60.00 um" in errs[0] and "gap 5.000 um, wanted s = 8 um +- 0.04" in errs[0], errs
+    assert _gate(gds, side) == []                       # the drawn stage itself passes
+
+
+@pytest.fixture(scope="module")
+def listed_copies(stage):
+    """A gap strip and a wall moved in on each line with listed findings (tests/cases/linerules_cases.py listed)."""
+    gds, _ = stage["clean"]
+    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), "listed", str(gds),
+                        str(gds.with_suffix(".json")), str(OUT / "listed")], cwd=ROOT, env=kit.env(),
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("LINERULES_LISTED "))
+    return json.loads(line[len("LINERULES_LISTED "):])
+
+
+@pytest.mark.parametrize("copy", sorted(NAMED))
+def test_a_new_finding_on_a_listed_line_fails_the_gate(stage, listed_copies, copy):
+    """Each copy: the gate fails with a message not on the list, of the copy's rule, naming the line it is on."""
+    c = listed_copies[copy]
+    errs = _gate(c["gds"], stage["clean"][1])
+    new = [e for e in errs if ": a finding not on unmet.toml" in e]
+    assert any(e.startswith(f"rules: {c['rule']} on line {NAMED[copy]}: ") for e in new), errs

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import json
 import math
+from collections import Counter
 
 import pytest
 
@@ -128,8 +129,9 @@ def test_planted_faults_of_issue_8(report):
         assert f["caught"] and f["detail"].startswith(rule), f["detail"]
     # the clean stage's own findings are exactly the ones the unmet list holds (the stage was drawn before the rules
     # checked every line: Tser, Tlb and the line ends at pads and caps; mended when the stage is redrawn)
-    got = {tuple(k) for k in report.linerules["findings"]}
-    assert got == set(UNMET.findings_of("stage", "rules")), report.linerules["summary"]
+    # (word for word: where, and by how much)
+    got = Counter(report.linerules["findings"])
+    assert got == Counter(UNMET.finding_messages("stage", "rules")), report.linerules["summary"]
 
 
 def test_summary_json(report):

@@ -9,6 +9,9 @@ klayout.db (kit.python_exe()):
            (LINERULES_CASES {...})
     python tests/cases/linerules_cases.py stage <stage.gds> <stage.json> <out folder>
         -> edited copies of a drawn stage (LINERULES_STAGE {...}): the three escapes of issue 13 on its short lines
+    python tests/cases/linerules_cases.py listed <stage.gds> <stage.json> <out folder>
+        -> edited copies of a drawn stage (LINERULES_LISTED {...}): a gap strip and a wall moved in, on each line
+           whose findings stand on the unmet list (the clean-layout gate must fail on each)
 
 The layout ("line" cell): two lines of w = 6 um (s 8, g 12), 2 um stubs, nofill over the block:
     T1  long and bent: centreline (0,0) -> (150,0) -> (150,100), marker L = 246 um; on its first run the left
@@ -484,12 +487,114 @@ def stage(gds: Path, sidef: Path, folder: Path) -> dict:
     return out
 
 
+# the stage's lines whose findings stand on the unmet list (LN.walls and LN.xsection on each): a new finding on one of
+# them must fail the sign-off's clean-layout gate like one on any other line
+LISTED_LINES = ("Tser", "Tlb", "Tsh", "Tla", "Tl1", "Tl2")
+MOVE_UM = 2.0                       # a wall moved this far towards the signal
+STRIP_UM = 3.0                      # a TopMetal2 strip this wide in a gap, joined to the ground: the gap 8 -> 5 um
+
+
+def _longest_run(ln: dict):
+    """(start point, unit direction, length) of the line's longest straight run (its stubs included)."""
+    pts = [tuple(map(float, p)) for p in ln["points_um"]]
+    seg = max(zip(pts, pts[1:]), key=lambda ab: abs(ab[1][0] - ab[0][0]) + abs(ab[1][1] - ab[0][1]))
+    (x0, y0), (x1, y1) = seg
+    n = abs(x1 - x0) + abs(y1 - y0)
+    return (x0, y0), ((x1 - x0) / n, (y1 - y0) / n), n
+
+
+def _run_box(ln: dict, lo: float, hi: float, side: int, half: float) -> db.DBox:
+    """The box between offsets lo and hi (um from the centreline) on one side (+1: left of the direction of drawing)
+    of the middle 2 * half um of the line's longest run."""
+    (x0, y0), (ux, uy), n = _longest_run(ln)
+    mx, my = x0 + ux * n / 2, y0 + uy * n / 2
+    nx, ny = -uy * side, ux * side                      # the side's normal
+    xs = [mx - ux * half + nx * lo, mx + ux * half + nx * hi]
+    ys = [my - uy * half + ny * lo, my + uy * half + ny * hi]
+    return db.DBox(min(xs), min(ys), max(xs), max(ys))
+
+
+def _half(ln: dict) -> float:
+    """Half the stretch an edit covers: 30 um, or 45 % of the longest run's body (its stubs taken off) when shorter."""
+    return min(30.0, 0.45 * (_longest_run(ln)[2] - 4.0))
+
+
+def listed(gds: Path, sidef: Path, folder: Path) -> dict:
+    """Edited copies of a drawn stage (deliberate test bugs), two per line whose findings stand on the unmet list
+    (LISTED_LINES), each in the middle of the line's longest run, away from the pad and cap ends those findings
+    are about: `<line>_gap_strip`, a 3 um TopMetal2 strip in one gap joined to that side's ground (the gap 5 um where
+    the model wants 8), on the first side whose ground strip is drawn there (else on the first side whose gap is
+    free); `<line>_wall_in`, one wall's metal
+    strips and vias moved 2 um towards the signal there, on the first side whose wall holds vias at every level there
+    (else at some level)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    side_rec = json.loads(Path(sidef).read_text())
+    out = {}
+    for name in LISTED_LINES:
+        ln = _stage_line(side_rec, name)
+        a = ln["W_um"] / 2 + S                          # the gap's outer edge from the centreline
+        r_wall = ln["W_um"] / 2 + S + 1 + 1 + (G - 2) / 2
+        half = _half(ln)
+        for edit in ("gap_strip", "wall_in"):
+            ly = db.Layout()
+            ly.read(str(gds))
+            top = ly.cell(side_rec["cell"])
+            top.flatten(True)
+
+            def li(n):
+                return ly.layer(*LAYERS[n])
+
+            def reg(n, box):
+                return db.Region(top.shapes(li(n))) & db.Region(box.to_itype(ly.dbu))
+            done = None
+            # a gap strip goes on a side whose ground strip is drawn there (joined to it), else on a side whose gap
+            # is free (Tser: no ground strip at s = 8 um on either side of its body, the pads' keep-outs)
+            # a wall moved in: on a side whose wall holds vias at every level there, else at some level (Tser: its
+            # right wall holds Via1 .. Via4 alone in the middle of its body, its left none)
+            for sd, joined in ((+1, True), (-1, True), (+1, False), (-1, False)):
+                if edit == "gap_strip":
+                    gap, edge = _run_box(ln, ln["W_um"] / 2, a, sd, half), _run_box(ln, a, a + 1.0, sd, half)
+                    if reg("TopMetal2", gap).is_empty() and (not joined or reg("TopMetal2", edge).area() >=
+                                                             0.9 * edge.to_itype(ly.dbu).area()):
+                        done = _run_box(ln, a - STRIP_UM, a + 0.5, sd, half)
+                        top.shapes(li("TopMetal2")).insert(done.to_itype(ly.dbu))            # deliberate test bug
+                        break
+                else:
+                    band = _run_box(ln, r_wall - 1.6, r_wall + 1.6, sd, half)
+                    box = db.Region(band.to_itype(ly.dbu))
+                    held = [db.Region(top.shapes(li(v))).inside(box).count() > 0 for v in VIA_LEVELS]
+                    if not (all(held) if joined else any(held)):
+                        continue
+                    (_, _), (ux, uy), _ = _longest_run(ln)
+                    nx, ny = -uy * sd, ux * sd
+                    dx, dy = round(-nx * MOVE_UM / ly.dbu), round(-ny * MOVE_UM / ly.dbu)    # towards the signal
+                    for level in VIA_LEVELS + WALL_METALS:
+                        r = db.Region(top.shapes(li(level)))
+                        moved = r.inside(box) if level in VIA_LEVELS else r & box
+                        rest = r - moved if level in VIA_LEVELS else r - box
+                        top.shapes(li(level)).clear()
+                        top.shapes(li(level)).insert(rest)
+                        top.shapes(li(level)).insert(moved.moved(dx, dy))                 # deliberate test bug
+                    done = band
+                    break
+            if done is None:
+                raise SystemExit(f"{gds}: line {name}: no side to {edit} in the middle of its longest run")
+            path = folder / f"{name}_{edit}.gds"
+            ly.write(str(path))
+            out[f"{name}_{edit}"] = {"gds": str(path), "line": name, "edit": edit,
+                                     "rule": "LN.xsection" if edit == "gap_strip" else "LN.walls",
+                                     "at_um": [done.left, done.bottom, done.right, done.top]}
+    return out
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "lines":
         print("LINERULES_CASES " + json.dumps(dict(build(Path(sys.argv[2])), **tees(Path(sys.argv[2])))))
     elif len(sys.argv) == 5 and sys.argv[1] == "stage":
         print("LINERULES_STAGE " + json.dumps(stage(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
+    elif len(sys.argv) == 5 and sys.argv[1] == "listed":
+        print("LINERULES_LISTED " + json.dumps(listed(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
     else:
-        print("usage: linerules_cases.py lines <out folder> | stage <stage.gds> <stage.json> <out folder>",
+        print("usage: linerules_cases.py lines <out folder> | stage|listed <stage.gds> <stage.json> <out folder>",
               file=sys.stderr)
         sys.exit(2)
