@@ -194,7 +194,10 @@ def _grade(lab: str, dirs: list[str], out: str | None, plots: bool, verbose: boo
                             ["    " + ln.replace("\n", "\n    ") for ln in mod.comparisons(g)] +
                             ["  printed, gating nothing:"] + ["    " + ln for ln in g.printed]))
     where = Path(out) if out else grade.GRADES / lab
-    print(f"reports: {where}/<student>/report.md   class: {where / 'class.csv'}")
+    rows = grade.read_csv(where / "class.csv", mod.CHECKS)
+    kept = len(rows) - len(results)
+    print(f"reports: {where}/<student>/report.md   class: {where / 'class.csv'} ({len(rows)} students: "
+          f"{len(results)} graded now, {kept} kept from earlier calls into {where})")
     ok = sum(g.passed for g in results)
     print(f"{ok} of {len(results)} submissions pass every check")
     return 0 if ok == len(results) else 1

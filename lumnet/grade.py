@@ -107,11 +107,15 @@ def submissions(dirs: list[Path], mod) -> list[Path]:
 
 
 def grade_class(lab: str, dirs: list[Path], out: Path | None = None, plots: bool = True) -> list[Graded]:
-    """Grade every submission: a report per student under out/<student>/, out/class.csv; returns the results."""
+    """Grade every submission: a report per student under out/<student>/, and out/class.csv, the one CSV of every
+    student graded into `out` (write_csv: this call's students get fresh rows, earlier calls' students keep theirs).
+    A class.csv there that is not this lab's is refused before anything is graded (read_csv). Returns the results."""
     mod = module(lab)
     out = Path(out or GRADES / lab)
+    folders = submissions(dirs, mod)
+    read_csv(out / "class.csv", mod.CHECKS)
     results = []
-    for folder in submissions(dirs, mod):
+    for folder in folders:
         run_dir = out / folder.name
         g = mod.grade(folder, run_dir / "run")
         (run_dir / "report.md").write_text(report(g, mod, run_dir if plots else None))
@@ -120,14 +124,59 @@ def grade_class(lab: str, dirs: list[Path], out: Path | None = None, plots: bool
     return results
 
 
+def csv_header(names: list[str]) -> list[str]:
+    return ["student", *names, "passed", "total"]
+
+
+def read_csv(path: Path, names: list[str]) -> list[list[str]]:
+    """The rows (student first) of a class CSV as written so far, in order; [] when there is none. A file that is not
+    this lab's class CSV (another header, a row of another length, a student twice, a cell that is not 1/0 or a
+    count) is refused naming the file and the line: nothing of it is overwritten."""
+    path = Path(path)
+    if not path.exists():
+        return []
+    try:
+        lines = list(csv.reader(path.read_text().splitlines()))
+    except (UnicodeDecodeError, csv.Error) as e:
+        raise GradeError(f"{path}: not a class CSV ({e}): move it away to start a new class file") from None
+    head = csv_header(names)
+    if not lines or lines[0] != head:
+        raise GradeError(f"{path}:1: the header is not this lab's (student, its {len(names)} checks, passed, total): "
+                         "move the file away to start a new class file, or grade into another --out")
+    rows, seen = [], {}
+    for i, r in enumerate(lines[1:], 2):
+        if not r:
+            continue
+        if len(r) != len(head):
+            raise GradeError(f"{path}:{i}: {len(r)} cells where the header has {len(head)}")
+        if not r[0].strip():
+            raise GradeError(f"{path}:{i}: a row with no student")
+        if r[0] in seen:
+            raise GradeError(f"{path}:{i}: student {r[0]} again (first on line {seen[r[0]]})")
+        if any(c not in ("0", "1") for c in r[1:-2]) or not all(c.isdigit() for c in r[-2:]):
+            raise GradeError(f"{path}:{i}: student {r[0]}: a check cell that is not 1 or 0, or a count that is not a "
+                             "number")
+        seen[r[0]] = i
+        rows.append(r)
+    return rows
+
+
 def write_csv(results: list[Graded], names: list[str], path: Path) -> Path:
+    """The class CSV at `path` with a fresh row for each student of `results`: a student already there (graded by an
+    earlier call into the same folder) has their row replaced where it stands, a new one is added at the end, and
+    every other student's row is kept. Written to a temporary file beside it, then moved into place."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as fh:
+    rows = {r[0]: r for r in read_csv(path, names)}
+    for g in results:
+        p, n = g.score()
+        rows[g.student] = [g.student, *(str(1 if g.checks[k].passed else 0) for k in names), str(p), str(n)]
+    tmp = path.with_name(path.name + ".tmp")
+    with tmp.open("w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["student", *names, "passed", "total"])
-        for g in results:
-            p, n = g.score()
-            w.writerow([g.student, *(1 if g.checks[k].passed else 0 for k in names), p, n])
+        w.writerow(csv_header(names))
+        w.writerows(rows.values())
+    tmp.replace(path)
     return path
 
 

@@ -319,6 +319,105 @@ def test_grade_command_grades_a_class(tmp_path):
     assert "bench dtt_open_tuned" in one.stdout and "beside:" in one.stdout     # the 3 % comparisons print
 
 
+C2 = ROOT / "tests" / "fixtures" / "cases" / "c-2"
+SHARED_C2 = ROOT.parent / "shared" / "cases" / "c-2"
+
+
+def test_case_c2_is_the_shared_case():
+    files = ["README.md", "alice/dtt.sch", "alice/sixth.sch", "bob/dtt.sch", "bob/sixth.sch"]
+    for name in files:
+        assert (C2 / name).exists(), f"{C2 / name}: the case's file is missing"
+        if SHARED_C2.exists():
+            assert (C2 / name).read_bytes() == (SHARED_C2 / name).read_bytes(), f"{C2 / name}: copy it again"
+
+
+def _csv_rows(path: Path) -> dict[str, list[str]]:
+    rows = list(csv.reader(path.open()))
+    assert rows[0] == ["student", *passive_grade.CHECKS, "passed", "total"]
+    assert len({r[0] for r in rows[1:]}) == len(rows) - 1, "a student twice"
+    return {r[0]: r for r in rows[1:]}
+
+
+def test_case_c2_grading_a_class_in_two_calls_keeps_every_student(tmp_path):
+    """Case c-2: alice, then bob, into one build folder: the class CSV holds both (it used to hold bob's alone);
+    alice graded again gets a fresh row in her place, not a second one; two students in one call and a third in
+    another: all three. Every call exits 1 (the templates fail their checks) and writes nothing into a submission."""
+    _need_tools()
+    cls = tmp_path / "c-2"
+    shutil.copytree(C2, cls)
+    before = {p: p.read_bytes() for p in cls.rglob("*") if p.is_file()}
+    out = tmp_path / "grades"
+    for who in ("alice", "bob"):
+        p = _lumnet("grade", "passive", str(cls / who), "--out", str(out), "--no-plots")
+        assert p.returncode == 1 and "Traceback" not in p.stderr, p.stdout + p.stderr
+    assert "(2 students: 1 graded now, 1 kept from earlier calls" in p.stdout, p.stdout
+    rows = _csv_rows(out / "class.csv")
+    assert list(rows) == ["alice", "bob"] and all(r[-1] == str(len(passive_grade.CHECKS)) for r in rows.values())
+    assert (out / "alice" / "report.md").exists() and (out / "bob" / "report.md").exists()
+    # alice graded again, from a folder with her work filled in: her row is replaced where it stands
+    shutil.copytree(REF, tmp_path / "again" / "alice")
+    p = _lumnet("grade", "passive", str(tmp_path / "again" / "alice"), "--out", str(out), "--no-plots")
+    assert p.returncode == 0, p.stdout + p.stderr
+    rows2 = _csv_rows(out / "class.csv")
+    assert list(rows2) == ["alice", "bob"] and rows2["bob"] == rows["bob"]
+    assert rows2["alice"][-2:] == ["43", "43"] and rows["alice"][-2] != "43"
+    # two in one call, a third in another
+    three = tmp_path / "three"
+    for who in ("ann", "ben", "cat"):
+        shutil.copytree(C2 / "alice", three / "class" / who)
+    _lumnet("grade", "passive", str(three / "class" / "ann"), str(three / "class" / "ben"), "--out",
+            str(three / "out"), "--no-plots")
+    p = _lumnet("grade", "passive", str(three / "class" / "cat"), "--out", str(three / "out"), "--no-plots")
+    assert p.returncode == 1 and list(_csv_rows(three / "out" / "class.csv")) == ["ann", "ben", "cat"], p.stdout
+    after = {p: p.read_bytes() for p in cls.rglob("*") if p.is_file()}
+    assert after == before, "grading wrote into a submission folder"
+
+
+def _good_csv() -> str:
+    n = len(passive_grade.CHECKS)
+    return ",".join(["student", *passive_grade.CHECKS, "passed", "total"]) + "\n" + \
+        ",".join(["zoe", *["1"] * n, str(n), str(n)]) + "\n"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace("student,", "name,", 1), "class.csv:1: the header is not this lab's"),
+    (lambda t: t.replace(",hand.", ",nokit.", 1), "class.csv:1: the header is not this lab's"),
+    (lambda t: t + "zoe" + t.splitlines()[1][3:] + "\n", "class.csv:3: student zoe again (first on line 2)"),
+    (lambda t: t.rstrip("\n") + ",1\n", "class.csv:2: 47 cells where the header has 46"),
+    (lambda t: t.replace("zoe,1,", "zoe,x,", 1), "class.csv:2: student zoe: a check cell that is not 1 or 0"),
+    (lambda t: "", "class.csv:1: the header is not this lab's"),
+])
+def test_a_class_csv_that_is_not_this_labs_is_refused_and_kept(tmp_path, edit, words):
+    """A class.csv in the build folder that is not this lab's (another header, a student twice, a row of another
+    length, a cell that is not 1/0, an empty file): one line naming the file and the line, exit 2, nothing graded,
+    the file as it was. No kit needed: the CSV is read before anything runs."""
+    out = tmp_path / "grades"
+    out.mkdir()
+    text = edit(_good_csv())
+    (out / "class.csv").write_text(text)
+    p = _lumnet("grade", "passive", str(C2 / "alice"), "--out", str(out))
+    assert p.returncode == 2 and words in p.stdout and "Traceback" not in p.stdout + p.stderr, p.stdout + p.stderr
+    assert len(p.stdout.strip().splitlines()) == 1, p.stdout
+    assert (out / "class.csv").read_text() == text and not (out / "alice").exists()
+
+
+def test_write_csv_merges_rows_in_place():
+    """grade.write_csv without a simulation: rows kept, replaced where they stand, new ones added at the end."""
+    def g(name, ok):
+        x = grade.Graded("passive", name, Path(name))
+        x.checks = {k: grade.Check(k, k, passed=ok) for k in passive_grade.CHECKS}
+        return x
+    path = RUNS / "write_csv" / "class.csv"
+    if path.exists():
+        path.unlink()
+    grade.write_csv([g("b", False), g("a", True)], passive_grade.CHECKS, path)
+    grade.write_csv([g("c", True), g("b", True)], passive_grade.CHECKS, path)
+    rows = _csv_rows(path)
+    n = str(len(passive_grade.CHECKS))
+    assert list(rows) == ["b", "a", "c"] and [r[-2] for r in rows.values()] == [n, n, n]
+    assert not path.with_name("class.csv.tmp").exists()
+
+
 @pytest.mark.parametrize("args, words", [
     (("grade", "passive", "no/such/folder"), "no/such/folder: no such submission folder"),
     (("grade", "nolab", "."), "unknown lab 'nolab'"),

@@ -49,8 +49,13 @@ Carlo at other seeds `.venv/bin/python -m lumnet mc lna --seeds 1,2,3`.
 `grade` writes, per student (the folder's name), `build/grades/passive/<student>/report.md` (the check table:
 value, expected, tolerance, bench, pass and what the student reads; hand against `.ac` with the full network
 beside; the S21 comparison and the zeta sweep; `zin.png` with the hand poles and zeros marked, `s21.png`), and
-one `build/grades/passive/class.csv` (student, each check 1/0, passed, total). It exits 1 when any check of any
-student fails, 2 on a wrong lab or folder; it never writes into a submission folder. One submission takes about 2 s on one core
+one `build/grades/passive/class.csv` (student, each check 1/0, passed, total) that holds every student graded into
+that folder: a call adds its students' rows, a student graded again gets a fresh row in place of the old one, every
+other row is kept (submissions graded as they come in, one folder at a time, end up in the one file; `--out DIR`
+starts another class). A class.csv there that is not this lab's (another header, a student twice, a garbled row) is
+refused with one line naming the file and line, before anything is graded, and left as it is. It exits 1 when any
+check of any student graded in that call fails, 2 on a wrong lab, folder or class.csv; it never writes into a
+submission folder. One submission takes about 2 s on one core
 (2.2 s: `python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48). `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
 kit holds `student/` (README with the task, template schematics and benches) and under `selfcheck/` the grader
 (`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`.
