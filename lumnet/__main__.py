@@ -196,7 +196,7 @@ def _grade(lab: str, dirs: list[str], out: str | None, plots: bool, verbose: boo
     where = Path(out) if out else grade.GRADES / lab
     rows = grade.read_csv(where / "class.csv", mod.CHECKS)
     kept = len(rows) - len(results)
-    print(f"reports: {where}/<student>/report.md   class: {where / 'class.csv'} ({len(rows)} students: "
+    print(f"reports: {where}/<student>/report.md   class: {where / 'class.csv'} ({len(rows)} student{'s' if len(rows) != 1 else ''}: "
           f"{len(results)} graded now, {kept} kept from earlier calls into {where})")
     ok = sum(g.passed for g in results)
     print(f"{ok} of {len(results)} submissions pass every check")

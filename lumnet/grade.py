@@ -95,6 +95,7 @@ def submissions(dirs: list[Path], mod) -> list[Path]:
     for d in map(Path, dirs):
         if not d.is_dir():
             raise GradeError(f"{d}: no such submission folder")
+        d = d.resolve()              # "." grades as the folder's own name (its student), never as an empty name
         if any((d / f).exists() for f in mod.FILES) or not any(p.is_dir() for p in d.iterdir()):
             out.append(d)
         else:
@@ -203,7 +204,8 @@ KIT_FILES = ("pyproject.toml", "lumnet", "benches/{lab}")    # what a student ne
 
 def student_kit(lab: str, out: Path | None = None) -> Path:
     """build/student-kit/<NN_lab>.tar.gz: the lab's student/ folder at the top, and under selfcheck/ the grader
-    (lumnet, the lab's benches and grader/) to run on one's own folder. No reference/ goes in."""
+    (lumnet, the lab's benches and grader/, with the lab's kit copies of its staff files: lab 1's lab file set to
+    print no answer) to run on one's own folder. No reference/ goes in."""
     mod = module(lab)
     lab_dir = mod.LAB_DIR
     out = Path(out or BUILD / "student-kit" / f"{lab_dir.name}.tar.gz")
@@ -225,14 +227,26 @@ def student_kit(lab: str, out: Path | None = None) -> Path:
         for rel in KIT_FILES:
             rel = rel.format(lab=lab)
             tar.add(ROOT / rel, f"{top}/selfcheck/{rel}", filter=skip)
-        tar.add(lab_dir / "grader", f"{top}/selfcheck/labs/{top}/grader", filter=skip)
+        # the grader's files, the lab's own kit copies in place of the staff's (mod.kit_copies: lab 1's lab file
+        # without the brief's figures, set to print no answer)
+        copies = mod.kit_copies() if hasattr(mod, "kit_copies") else {}
+
+        def grader_skip(ti: tarfile.TarInfo):
+            rel = Path(ti.name).relative_to(f"{top}/selfcheck/labs/{top}/grader").as_posix()
+            return None if rel in copies else skip(ti)
+        tar.add(lab_dir / "grader", f"{top}/selfcheck/labs/{top}/grader", filter=grader_skip)
         readme = (f"# Self-check for {top}\n\nFrom the folder {top}/ (your work), with ngspice, xschem and the IHP "
                   "SG13G2 kit installed (PDK_ROOT set):\n\n```sh\npython3.11 -m venv .venv\n"
                   ".venv/bin/pip install -e selfcheck\n"
-                  f".venv/bin/python -m lumnet grade {lab} .\n```\n\nIt runs the grader staff run, on your "
-                  f"folder, and writes selfcheck/build/grades/{lab}/{top}/report.md.\n")
-        data = readme.encode()
-        ti = tarfile.TarInfo(f"{top}/selfcheck/README.md")
-        ti.size = len(data)
-        tar.addfile(ti, io.BytesIO(data))
+                  f".venv/bin/python -m lumnet grade {lab} .\n```\n\nIt runs the staff's checks on your "
+                  f"folder, with the same verdicts, and writes selfcheck/build/grades/{lab}/{top}/report.md. It "
+                  "prints nothing the task asks you to work out by hand: no value of an element you are asked to "
+                  "derive (it holds those to the task's rule instead), no hand figure, no .ac figure (only how far "
+                  "it lies from the hand figure of your own elements). Simulate with the benches to see your "
+                  "networks' curves.\n")
+        for rel, data in [(f"{top}/selfcheck/README.md", readme.encode())] + \
+                [(f"{top}/selfcheck/labs/{top}/grader/{r}", b) for r, b in sorted(copies.items())]:
+            ti = tarfile.TarInfo(rel)
+            ti.size = len(data)
+            tar.addfile(ti, io.BytesIO(data))
     return out

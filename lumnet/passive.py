@@ -28,10 +28,16 @@ class ElementSpec:
     value: float          # what the brief asks for (L1, L2: from zeta and LC; LS1, LS2: LS/2)
     role: str
     sets: str
+    how: str = ""         # how its value follows from the brief's (L1 = LC (1 + zeta) / zeta): the staff's alone
 
     @property
     def unit(self) -> str:
         return "H" if self.name.upper().startswith("L") else "F"
+
+    @property
+    def described(self) -> str:
+        """The role, and how its value follows where the staff's file says so (what the staff's grader prints)."""
+        return f"{self.role}, {self.how}" if self.how else self.role
 
 
 @dataclass(frozen=True)
@@ -58,6 +64,12 @@ class Lab:
     sweep: dict
     brief: dict
     networks: dict = field(default_factory=dict)     # name -> Network
+    derive: tuple[str, ...] = ()                      # the elements whose values the task asks students to work out
+    selfcheck: bool = False                           # the student kit's copy: its grader prints no answer
+
+    def given(self, name: str) -> bool:
+        """Whether the task gives this element's value (it does all but those it asks students to derive)."""
+        return name not in self.derive
 
 
 def load(path: Path = LAB_TOML) -> Lab:
@@ -74,13 +86,49 @@ def load(path: Path = LAB_TOML) -> Lab:
         derived["L1"], derived["L2"] = split(v["LC"], v["zeta"])
         nets = {}
         for n in d["network"]:
-            els = tuple(ElementSpec(n["name"], e["name"], derived[e["value"]], e["role"], e["sets"])
+            els = tuple(ElementSpec(n["name"], e["name"], derived[e["value"]], e["role"], e["sets"], e.get("how", ""))
                         for e in n["elements"])
             nets[n["name"]] = Network(n["name"], n["file"], tuple(n["ports"]), n["what"], els)
-        return Lab(path, d["lab"], d["folder"], d["title"], v, d["ports"], d["tolerance"], d["sweep"], d["brief"],
-                   nets)
+        st = d["student"]
+        selfcheck = st.get("selfcheck", False)
+        if not isinstance(selfcheck, bool):
+            raise LabError(f"{path}: [student] selfcheck = {selfcheck!r}: true or false")
+        derive = tuple(st["derive"])
+        names = {e.name for n in nets.values() for e in n.elements}
+        if not set(derive) <= names:
+            raise LabError(f"{path}: [student] derive names {sorted(set(derive) - names)}, not elements of the lab")
+        # the staff's copy holds the brief's figures; the student kit's copy (student_copy) holds none
+        brief = d["brief"] if not selfcheck else d.get("brief", {})
+        return Lab(path, d["lab"], d["folder"], d["title"], v, d["ports"], d["tolerance"], d["sweep"], brief,
+                   nets, derive, selfcheck)
     except KeyError as e:
         raise LabError(f"{path}: missing key {e}") from None
+
+
+def student_copy(text: str) -> str:
+    """The student kit's copy of the staff's lab file (its text): `[student] selfcheck = true` (the grader then
+    prints no answer: lumnet/passive_grade.py), the `[brief]` section (the figures the brief states) and every
+    element's `how` (how a value the task asks students to derive follows from the others) left out. LabError when
+    the text does not have those to take out (a file that is not the staff's)."""
+    import re
+    out, skip = [], False
+    for ln in text.splitlines():
+        head = ln.strip()
+        if head.startswith("["):
+            skip = head == "[brief]"
+        elif head.startswith("# Each network"):
+            skip = False
+        if not skip:
+            out.append(ln)
+    body = "\n".join(out) + "\n"
+    body, n = re.subn(r'^selfcheck = false([ \t]*#.*)?$', 'selfcheck = true     # the student kit\'s copy: no answer is printed',
+                      body, flags=re.M)
+    if n != 1 or any(ln.strip() == "[brief]" for ln in body.splitlines()):
+        raise LabError("the staff's lab file has no `[student] selfcheck = false` line to turn (or its [brief] stays)")
+    body = re.sub(r',\s*how = "[^"]*"', "", body)
+    head = ("# The student kit's copy of lab 1's lab file, written by `python -m lumnet student-kit passive`: the\n"
+            "# staff's element values and tolerances (what the task gives), without the brief's figures.\n")
+    return head + body
 
 
 # ------------------------------------------------------------------------------------------- hand analysis

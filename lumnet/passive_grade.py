@@ -9,6 +9,13 @@
    and printed beside it with the difference (informative).
 5. Informative: S21 of both networks with the 1:2 ports of Fig. 6, their -3 dB bands, the extension, the ripple;
    the zeta sweep of Fig. 5.
+
+The student kit's self-check (its lab file says `[student] selfcheck = true`, lumnet.passive.student_copy) runs the
+same checks with the same verdicts, but prints no answer the task asks students to work out by hand: no value of
+an element it asks them to derive (L1, L2: held instead to the task's rule, L2 / L1 = zeta and L1 // L2 = LC), no hand
+figure (expected, or computed from the submitted values), no .ac figure or the full network's beside it (only how
+far the two lie apart), no bound of eq. 6, no printed S21 or |Zin| figure and no plot. The staff's grader prints
+everything.
 """
 from __future__ import annotations
 
@@ -56,6 +63,15 @@ BENCHES = {
     "sixth_lb_open": "sixth.sch with LB removed (eq. 3's assumption: LB floats): the zero of Zin",
 }
 AC = ["k", "fp1", "fp2", "Leq_p1", "Leq_p2", "L1", "L2", "fs", "Leq_z", "fz", "eq6"]
+# what the self-check prints where the staff's grader prints a figure the task asks students to work out
+HIDDEN = "not printed in the self-check: work it out by hand (the task, item 3)"
+SELF_PRINTED = ("S21, the -3 dB bands, the zeta sweep and the plots are not printed in the self-check: simulate "
+                "your networks with tb_dtt.sch and tb_sixth.sch (the task, item 4)")
+
+
+def _no_figures(text: str) -> str:
+    """A message with its frequencies, inductances and capacitances taken out (the self-check prints none)."""
+    return re.sub(r"-?\d[\d.]*(e[-+]?\d+)?\s*(GHz|pH|fF)", "(not printed)", text)
 
 
 def _element_checks(lab: passive.Lab) -> list[str]:
@@ -336,6 +352,45 @@ def grade(folder: Path, run_dir: Path, lab: passive.Lab | None = None) -> Graded
     return g
 
 
+def _wanted(e: passive.ElementSpec, lab: passive.Lab) -> str:
+    """What an element is held to, as the report prints it: its value, or in the self-check, for an element whose
+    value the task asks students to work out, the task's rule."""
+    if lab.selfcheck and not lab.given(e.name):
+        return f"L2 / L1 = {lab.values['zeta']:g} and L1 // L2 = LC = {fmt(lab.values['LC'], 'H')}"
+    return fmt(e.value, e.unit)
+
+
+def _role(e: passive.ElementSpec, lab: passive.Lab) -> str:
+    return e.role if lab.selfcheck else e.described
+
+
+def _missing(d: Drawn, e: passive.ElementSpec, lab: passive.Lab) -> str:
+    return f"{d.net.file}: element {e.name} missing: {_role(e, lab)}, {_wanted(e, lab)}; it sets {e.sets}"
+
+
+def _split_rule(name: str, e: passive.ElementSpec, d: Drawn, lab: passive.Lab) -> Check:
+    """The self-check's L1 or L2: the task's rule on the drawn pair, L2 / L1 = zeta and L1 // L2 = LC (the given
+    LC), each within the element tolerance. The same verdict as the staff's value check (to within that tolerance),
+    with no value of the brief's printed: only the student's own."""
+    rel, zeta, lc = lab.tolerance["element_rel"], lab.values["zeta"], lab.values["LC"]
+    v = d.values[e.name]
+    c = Check(name, f"{e.name}: {e.role}", fmt(v, e.unit), _wanted(e, lab), f"± {rel * 100:g} % each")
+    l1, l2 = d.values.get("L1"), d.values.get("L2")
+    if l1 is None or l2 is None:
+        c.message = (f"{d.line(e.name)}: element {e.name} = {fmt(v, e.unit)}: the rule holds L1 and L2 together, "
+                     f"and {'L2' if l2 is None else 'L1'} is not drawn")
+        return c
+    z, p = l2 / l1, passive.par(l1, l2)
+    c.passed = within(z, zeta, rel) and within(p, lc, rel)
+    if not c.passed:
+        c.message = (f"{d.line(e.name)}: element {e.name} = {fmt(v, e.unit)}: with L1 = {fmt(l1, 'H')} and L2 = "
+                     f"{fmt(l2, 'H')}, L2 / L1 = {z:.4g} and L1 // L2 = {fmt(p, 'H')}; the task asks "
+                     f"{_wanted(e, lab)} (± {rel * 100:g} % each): it sets {e.sets}")
+        if within(l1 / l2, zeta, rel) and within(p, lc, rel):
+            c.message += "; L1 and L2 look swapped"
+    return c
+
+
 def _element_checks_of(g: Graded, d: Drawn, lab: passive.Lab) -> None:
     n, rel = d.net.name, lab.tolerance["element_rel"]
     names = [e.name for e in d.net.elements]
@@ -343,13 +398,12 @@ def _element_checks_of(g: Graded, d: Drawn, lab: passive.Lab) -> None:
         g.checks[f"{n}.elements"] = Check(f"{n}.elements", f"{', '.join(names)} drawn", "-", ", ".join(names),
                                           "all, L and C only", False, f"not read: {d.error}")
         for e in d.net.elements:
-            g.checks[f"{n}.{e.name}"] = Check(f"{n}.{e.name}", f"{e.name}: {e.role}", "-", fmt(e.value, e.unit),
+            g.checks[f"{n}.{e.name}"] = Check(f"{n}.{e.name}", f"{e.name}: {_role(e, lab)}", "-", _wanted(e, lab),
                                               f"± {rel * 100:g} %", False, f"not read: {d.error}")
         return
     miss = [e for e in d.net.elements if e.name not in d.values]
     extra = [el for el in d.sub.elements.values() if el.name.upper() not in names or el.kind not in "LC"]
-    msgs = [f"{d.net.file}: element {e.name} missing: {e.role}, {fmt(e.value, e.unit)}; it sets {e.sets}"
-            for e in miss]
+    msgs = [_missing(d, e, lab) for e in miss]
     msgs += [f"{d.line(el.name)}: element {el.name} ('{el.text}') is not one of the network's elements "
              f"({', '.join(names)}; ideal L and C only)" for el in extra]
     g.checks[f"{n}.elements"] = Check(f"{n}.elements", f"{', '.join(names)} drawn, nothing else",
@@ -358,11 +412,12 @@ def _element_checks_of(g: Graded, d: Drawn, lab: passive.Lab) -> None:
     for e in d.net.elements:
         v = d.values.get(e.name)
         if v is None:
-            c = Check(f"{n}.{e.name}", f"{e.name}: {e.role}", "missing", fmt(e.value, e.unit), f"± {rel * 100:g} %",
-                      False, f"{d.net.file}: element {e.name} missing: {e.role}, {fmt(e.value, e.unit)}; "
-                             f"it sets {e.sets}")
+            c = Check(f"{n}.{e.name}", f"{e.name}: {_role(e, lab)}", "missing", _wanted(e, lab),
+                      f"± {rel * 100:g} %", False, _missing(d, e, lab))
+        elif lab.selfcheck and not lab.given(e.name):
+            c = _split_rule(f"{n}.{e.name}", e, d, lab)
         else:
-            c = relative_check(f"{n}.{e.name}", f"{e.name}: {e.role}", v, e.value, rel, lambda x: fmt(x, e.unit))
+            c = relative_check(f"{n}.{e.name}", f"{e.name}: {e.described}", v, e.value, rel, lambda x: fmt(x, e.unit))
             if not c.passed:
                 c.message = (f"{d.line(e.name)}: element {e.name} = {fmt(v, e.unit)}, expected "
                              f"{fmt(e.value, e.unit)} ± {rel * 100:g} %: it sets {e.sets}")
@@ -386,17 +441,22 @@ def _hand(g: Graded, dtt: Drawn, six: Drawn, lab: passive.Lab, exp: dict) -> dic
         v = six.values
         out |= {f"sixth.{k}": x for k, x in
                 passive.sixth(v["LA"], v["LB"], v["C1"], v["L1"], v["L2"], v["LS1"] + v["LS2"], v["CS"]).items()}
+    sc = lab.selfcheck
     for key, unit, what, net, eq in HAND:
         name, d = f"hand.{key}", (dtt if net == "dtt" else six)
         k = f"{net}.{key}"
         if k not in out:
             miss = [e for e in need[net] if e not in d.values]
-            g.checks[name] = Check(name, f"{what} ({eq})", "-", _show(exp.get(k), unit), "", False,
+            g.checks[name] = Check(name, f"{what} ({eq})", "-", HIDDEN if sc else _show(exp.get(k), unit), "", False,
                                    f"not computed: {d.net.file} " + (f"lacks {', '.join(miss)}" if d.sub else
                                                                      "was not read"))
             continue
         if key == "eq6":
-            g.checks[name] = _eq6_hand(six, out)
+            g.checks[name] = _eq6_hand(six, out, sc)
+            continue
+        if sc:
+            g.checks[name] = _hand_hidden(name, key, what, eq, d, out[k], 1.0 if key == "tuning" else exp[k],
+                                          lab.tolerance["tuning_rel" if key == "tuning" else "figure_rel"])
             continue
         if key == "tuning":
             c = relative_check(name, f"{what} ({eq})", out[k], 1.0, lab.tolerance["tuning_rel"], lambda x: _show(x, ""))
@@ -413,6 +473,22 @@ def _hand(g: Graded, dtt: Drawn, six: Drawn, lab: passive.Lab, exp: dict) -> dic
     return out
 
 
+def _hand_hidden(name: str, key: str, what: str, eq: str, d: Drawn, value: float, expected: float,
+                 rel: float) -> Check:
+    """A hand check of the self-check: the same verdict as the staff's (the figure from the submitted values
+    against the same figure from the task's values, within `rel`), with neither figure printed, nor how far apart
+    they are (the student's own figure and that distance would give the answer)."""
+    ok = within(value, expected, rel)
+    c = Check(name, f"{what} ({eq})", HIDDEN, "1, eq. 2's assumption" if key == "tuning" else HIDDEN,
+              f"± {rel * 100:g} %", ok)
+    if not ok:
+        c.message = (f"{d.net.file}: LA + LC with C1 and LB + LC with C2 are not tuned alike (eq. 2 assumes "
+                     f"Lt1 C1 = Lt2 C2): check LA, LB, LC, C1, C2" if key == "tuning" else
+                     f"{d.net.file}: {key} from your elements ({eq}) is more than {rel * 100:g} % off what the task's "
+                     f"values give: check {_inputs(key)}")
+    return c
+
+
 def _inputs(key: str) -> str:
     return {"k": "LA, LB, LC", "fp1": "LA, LC, C1 (and LB for k)", "fp2": "LA, LC, C1 (and LB for k)",
             "Leq_p1": "LA, LB, LC", "Leq_p2": "LA, LB, LC", "zeta": "L1, L2 (L2 / L1 = 0.8)",
@@ -425,11 +501,17 @@ def _show(x, unit: str) -> str:
     return f"{x:.4g}" if unit == "" else fmt(x, unit)
 
 
-def _eq6_hand(six: Drawn, h: dict) -> Check:
+def _eq6_hand(six: Drawn, h: dict, selfcheck: bool = False) -> Check:
     cs = six.values["CS"]
     ok = bool(h["sixth.eq6"])
     c = Check("hand.eq6", "CS > C1 Leq,p1 / Leq,z (or CS < C1 Leq,p2 / Leq,z) (eq. 6)", fmt(cs, "F"),
               f"> {fmt(h['sixth.cs_min'], 'F')} (or < {fmt(h['sixth.cs_max'], 'F')})", "strict", ok)
+    if selfcheck:
+        c.expected = HIDDEN
+        if not ok:
+            c.message = (f"{six.line('CS')}: CS = {fmt(cs, 'F')} violates eq. 6 with your elements: the zero (eq. 3) "
+                         "lies above the lower pole (eq. 4): the band is not extended")
+        return c
     if not ok:
         c.message = (f"{six.line('CS')}: CS = {fmt(cs, 'F')} violates eq. 6 (CS > C1 Leq,p1 / Leq,z = "
                      f"{fmt(h['sixth.cs_min'], 'F')}): the zero fz = {fmt(h['sixth.fz'], 'Hz')} (eq. 3) lies above "
@@ -455,13 +537,14 @@ def _ac(g: Graded, lab: passive.Lab, dtt: Drawn, six: Drawn, hand: dict, run_dir
                                     f"{d.net.file}: ngspice .ac did not run on it: {s.error}" if s.error else "")
     meas = measure_all(lab, sims, dtt, six)
     g.data = {"sims": sims, "meas": meas, "hand": hand, "lab": lab, "six": six}
-    g.checks.update(compare_ac(meas, hand, six, rel))
-    g.printed = printed_lines(g)
+    g.checks.update(compare_ac(meas, hand, six, rel, lab.selfcheck))
+    g.printed = [SELF_PRINTED] if lab.selfcheck else printed_lines(g)
 
 
-def compare_ac(meas: dict, hand: dict, six: Drawn, rel: float) -> dict[str, Check]:
+def compare_ac(meas: dict, hand: dict, six: Drawn, rel: float, selfcheck: bool = False) -> dict[str, Check]:
     """Every `ac.*` check: each .ac figure (measure_all) against its hand figure within `rel` (|ac/hand - 1| <= rel
-    passes), each on its own: one figure past the limit fails its own check and no other; eq. 6 by .ac."""
+    passes), each on its own: one figure past the limit fails its own check and no other; eq. 6 by .ac. In the
+    self-check the verdicts are the same, and only how far apart the two figures lie is printed."""
     out = {}
     for key in AC:
         name = f"ac.{key}"
@@ -470,17 +553,28 @@ def compare_ac(meas: dict, hand: dict, six: Drawn, rel: float) -> dict[str, Chec
         m = meas.get(key)
         what = f"{key}: hand against ngspice .ac"
         if key == "eq6":
-            out[name] = _eq6_ac(meas, six)
+            out[name] = _eq6_ac(meas, six, selfcheck)
             continue
         if h is None or m is None:
             why = meas.get(f"{key}.why") or ("no hand figure (elements missing)" if h is None else "not measured")
             out[name] = Check(name, what, _show(m, unit), _show(h, unit), f"± {rel * 100:g} %", False,
                               f"not compared: {why}", BENCH[key])
+            if selfcheck:
+                c = out[name]
+                c.value, c.expected, c.message = "-", "-", _no_figures(c.message)
             continue
         c = relative_check(name, what, m, h, rel, lambda x, u=unit: _show(x, u), bench=BENCH[key])
         c.beside = meas.get(f"{key}.beside", "")
-        if not c.passed:
-            net = "dtt.sch" if BENCH[key].startswith("dtt") else "sixth.sch"
+        net = "dtt.sch" if BENCH[key].startswith("dtt") else "sixth.sch"
+        if selfcheck:
+            c.value = f".ac {(m / h - 1) * 100:+.2f} % off the hand figure"
+            c.expected = "the hand figure from your elements (not printed)"
+            c.beside = ""
+            if not c.passed:
+                c.message = (f"{net}: {key} from .ac ({BENCH[key]}) is {(m / h - 1) * 100:+.2f} % off the hand "
+                             f"figure from your elements (limit ± {rel * 100:g} %): the drawn network is not the one "
+                             f"the formula describes: check where {_inputs(key)} connect")
+        elif not c.passed:
             c.message = (f"{net}: {key} from .ac ({BENCH[key]}) = {_show(m, unit)}, hand {_show(h, unit)}: "
                          f"{(m / h - 1) * 100:+.2f} % (limit ± {rel * 100:g} %): the drawn network is not the one "
                          f"the formula describes: check where {_inputs(key)} connect")
@@ -497,15 +591,20 @@ def _hand_for_ac(key: str, hand: dict, six: Drawn) -> float | None:
     return hand.get(f"{net}.{key}")
 
 
-def _eq6_ac(meas: dict, six: Drawn) -> Check:
+def _eq6_ac(meas: dict, six: Drawn, selfcheck: bool = False) -> Check:
     fz, fp1, fp2 = meas.get("fz"), meas.get("fp1"), meas.get("fp2")
     c = Check("ac.eq6", "eq. 6 by .ac: the zero below the lower pole (or above the upper)", _show(fz, "Hz"),
               f"< {_show(fp1, 'Hz')} (or > {_show(fp2, 'Hz')})", "strict", bench=BENCH["eq6"])
+    if selfcheck:
+        c.value, c.expected = "the zero (.ac, not printed)", "below the lower pole or above the upper (.ac)"
     if fz is None or fp1 is None or fp2 is None:
         c.message = "not compared: the zero or the poles were not measured"
         return c
     c.passed = fz < fp1 or fz > fp2
-    if not c.passed:
+    if not c.passed and selfcheck:
+        c.message = (f"{six.line('CS')}: the zero (.ac, sixth_lb_open) lies between the poles (.ac, dtt_open_tuned): "
+                     "CS violates eq. 6")
+    elif not c.passed:
         c.message = (f"{six.line('CS')}: the zero fz = {fmt(fz, 'Hz')} (.ac, sixth_lb_open) lies above the lower "
                      f"pole fp1 = {fmt(fp1, 'Hz')} (.ac, dtt_open_tuned): CS violates eq. 6")
     return c
@@ -665,7 +764,7 @@ def report_sections(g: Graded, plot_dir: Path | None) -> str:
         parts.append(f"| {key} | {c.expected} | {c.value} | {c.bench} | {c.beside or '-'} |")
     parts += ["", "Benches:", ""] + [f"- `{k}`: {v}" for k, v in BENCHES.items()]
     parts += ["", "## Printed, gating nothing", ""] + [f"- {ln}" for ln in g.printed]
-    if plot_dir is not None and lab is not None:
+    if plot_dir is not None and lab is not None and not lab.selfcheck:
         made = plots(g, plot_dir)
         parts += [""] + [f"![{p.stem}]({p.name})" for p in made]
     return "\n".join(parts)
@@ -719,6 +818,20 @@ def _save(fig, path: Path) -> Path:
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return path
+
+
+# ------------------------------------------------------------------------------------------- the student kit
+def kit_copies() -> dict[str, bytes]:
+    """The grader files the student kit holds in place of the staff's (lumnet.grade.student_kit): the lab file's
+    student copy (passive.student_copy: `selfcheck = true`, no [brief], no element's `how`), checked to load as one."""
+    import tempfile
+    text = passive.student_copy(passive.LAB_TOML.read_text())
+    with tempfile.TemporaryDirectory() as tmp:
+        p = Path(tmp) / "lab.toml"
+        p.write_text(text)
+        if not passive.load(p).selfcheck:
+            raise passive.LabError(f"{passive.LAB_TOML}: its student copy does not load as the self-check's")
+    return {"lab.toml": text.encode()}
 
 
 # ------------------------------------------------------------------------------------------- the reference report

@@ -464,16 +464,129 @@ def test_student_kit_holds_the_template_and_the_selfcheck_and_no_reference(tmp_p
     assert not [n for n in names if n.startswith(f"{top}/selfcheck/circuits") or "tests/" in n]
 
 
-def test_student_kit_selfcheck_runs_from_the_archive(tmp_path):
-    """Unpacked alone, the kit grades the student's folder (the template fails, as it must)."""
-    _need_tools()
-    path = grade.student_kit("passive", tmp_path / "kit.tar.gz")
+def _forbidden(with_l1_l2: bool = True) -> dict[str, float]:
+    """The figures the task asks students to work out by hand, in the units the grader prints (pH, fF, GHz, none):
+    every hand figure of the brief's values, the bounds of eq. 6, the brief's own figures and, unless the
+    submission draws them itself, L1 and L2."""
+    exp = passive.expected(LAB)
+    out = {"k": exp["dtt.k"], "f0": exp["dtt.f0"] / 1e9, "fp1": exp["dtt.fp1"] / 1e9, "fp2": exp["dtt.fp2"] / 1e9,
+           "Leq_p1": exp["dtt.Leq_p1"] * 1e12, "Leq_p2": exp["dtt.Leq_p2"] * 1e12, "fs": exp["sixth.fs"] / 1e9,
+           "Leq_z": exp["sixth.Leq_z"] * 1e12, "fz": exp["sixth.fz"] / 1e9, "cs_min": exp["sixth.cs_min"] * 1e15,
+           "cs_max": exp["sixth.cs_max"] * 1e15, "brief k": LAB.brief["k"], "brief fp1": LAB.brief["fp1_ghz"],
+           "brief fp2": LAB.brief["fp2_ghz"], "brief fs": LAB.brief["fs_ghz"]}
+    if with_l1_l2:
+        out |= {"L1": exp["L1"] * 1e12, "L2": exp["L2"] * 1e12}
+    return out
+
+
+def leaks(text: str, forbidden: dict[str, float], scales=(1.0,)) -> list[str]:
+    """Each number in `text` (times each of `scales`) within 0.3 % of a forbidden figure: 'figure: number ...'."""
+    out = []
+    for m in re.finditer(r"(?<![\w.])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", text):
+        x = float(m.group(0))
+        for sc in scales:
+            for name, f in forbidden.items():
+                if x * sc and abs(x * sc / f - 1) < 0.003:
+                    out.append(f"{name}: {m.group(0)} in ...{text[max(0, m.start() - 60):m.end() + 20]!r}")
+    return out
+
+
+def test_leak_scan_finds_what_it_looks_for():
+    """The scan below finds the answers where they are printed (as the staff's grader prints them), and passes
+    the values the task gives."""
+    f = _forbidden()
+    assert [x.split(":")[0] for x in leaks("element L1 missing: shunt inductor, L1 = LC (1 + zeta) / zeta, 13.5 pH",
+                                           f)] == ["L1"]
+    assert leaks("k 0.2828, fp1 128.3 GHz", f) and leaks("CS > 43.44 fF", f) and leaks("fs 178", f)
+    assert not leaks("43/43 checks pass; LA 24 pH; CS 50 fF; zeta 0.8; Z21 at 1 GHz", f)
+    assert leaks("L1 = 1.35e-11", f, scales=(1.0, 1e12)) and not leaks("LA = 24e-12", f, scales=(1.0, 1e12))
+    assert not leaks("L1 13.5 pH", _forbidden(with_l1_l2=False))
+
+
+@pytest.fixture(scope="module")
+def kit_dir(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("kit")
+    path = grade.student_kit("passive", tmp / "kit.tar.gz")
     with tarfile.open(path) as tar:         # our own archive; the 'data' filter where this Python has it
-        tar.extractall(tmp_path / "x", **({"filter": "data"} if hasattr(tarfile, "data_filter") else {}))
-    kit_dir = tmp_path / "x" / "01_passive"
+        tar.extractall(tmp / "x", **({"filter": "data"} if hasattr(tarfile, "data_filter") else {}))
+    return tmp / "x" / "01_passive"
+
+
+def _selfcheck(kit_dir: Path, *args: str, cwd: Path | None = None) -> subprocess.CompletedProcess:
     env = dict(os.environ, PYTHONPATH=str(kit_dir / "selfcheck"))
-    p = subprocess.run([sys.executable, "-m", "lumnet", "grade", "passive", str(kit_dir), "--no-plots"],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=600, env=env)
+    return subprocess.run([sys.executable, "-m", "lumnet", *args], cwd=cwd or kit_dir, capture_output=True, text=True,
+                          timeout=600, env=env)
+
+
+def test_student_kit_hands_out_no_answer_in_its_files(kit_dir):
+    """The kit's README examples and its lab file: no answer (the lab file is the student copy: no [brief], no
+    element's `how`, `selfcheck = true`), every value the task gives still there."""
+    f = _forbidden()
+    readme = (kit_dir / "README.md").read_text()
+    assert not leaks(readme, f), leaks(readme, f)
+    assert not leaks((kit_dir / "selfcheck" / "README.md").read_text(), f)
+    lab_file = kit_dir / "selfcheck" / "labs" / "01_passive" / "grader" / "lab.toml"
+    text = lab_file.read_text()
+    assert not leaks(text, f, scales=(1.0, 1e12, 1e15, 1e-9)), leaks(text, f, scales=(1.0, 1e12, 1e15, 1e-9))
+    assert "[brief]" not in [ln.strip() for ln in text.splitlines()] and "how =" not in text
+    assert "zeta) / zeta" not in text
+    kit_lab = passive.load(lab_file)
+    assert kit_lab.selfcheck and kit_lab.derive == ("L1", "L2") and kit_lab.values == LAB.values
+    assert not LAB.selfcheck and LAB.brief
+    grader = kit_dir / "selfcheck" / "labs" / "01_passive" / "grader"
+    for p in (kit_dir / "selfcheck" / "pyproject.toml", grader / "test_passive.py", grader / "conftest.py"):
+        assert not leaks(p.read_text(), f), p
+
+
+@pytest.mark.parametrize("sub, draws_l1_l2, score", [
+    ("template", False, r"\d+/43"), ("reference", True, "43/43"), ("cs_half", True, "38/43"),
+    ("l1_l2_swapped", True, "38/43"), ("c2_missing", True, r"\d+/43")])
+def test_student_kit_selfcheck_prints_no_answer(kit_dir, tmp_path, sub, draws_l1_l2, score):
+    """The self-check, as its README says (`python -m lumnet grade passive .` in the folder), on the template as
+    handed out, a correct submission and three mistakes: the staff's verdicts, and nothing of what the task asks
+    students to work out, in what it prints (summary, comparisons, report.md) or in the pytest grader's output. L1
+    and L2 count as answers where the submission does not draw them itself."""
+    _need_tools()
+    if sub == "template":
+        folder = kit_dir
+    else:
+        folder = tmp_path / sub
+        shutil.copytree(REF if sub == "reference" else CASES / sub, folder)
+    p = _selfcheck(kit_dir, "grade", "passive", ".", "-v", cwd=folder)
+    assert p.returncode == (0 if sub == "reference" else 1), p.stdout + p.stderr
+    assert re.search(rf"{folder.name}: {score} checks pass", p.stdout), p.stdout
+    report_md = kit_dir / "selfcheck" / "build" / "grades" / "passive" / folder.name / "report.md"
+    pytest_out = ""
+    if sub in ("template", "cs_half"):
+        env = dict(os.environ, PYTHONPATH=str(kit_dir / "selfcheck"))
+        t = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                            str(kit_dir / "selfcheck" / "labs" / "01_passive" / "grader"), "--submission", str(folder)],
+                           cwd=kit_dir / "selfcheck", capture_output=True, text=True, timeout=600, env=env)
+        pytest_out = t.stdout + t.stderr
+        assert t.returncode == 1 and "test_check[" in pytest_out, pytest_out[-2000:]
+    f = _forbidden(with_l1_l2=not draws_l1_l2)
+    for what, text in (("printed", p.stdout + p.stderr), ("report.md", report_md.read_text()),
+                       ("pytest", pytest_out)):
+        assert not leaks(text, f), (what, leaks(text, f)[:5])
+    assert not list(report_md.parent.glob("*.png")), "a plot with the hand singularities marked"
+    if sub == "template":
+        assert "element L1 missing" in p.stdout and "L2 / L1 = 0.8 and L1 // L2 = LC = 6 pH" in p.stdout
+        assert "element LC missing: shunt inductor from the T node to ground, 6 pH" in p.stdout
+
+
+def test_staff_grader_prints_every_figure(tmp_path):
+    """The staff's grader (not the kit's) prints the answers: the template's missing L1 with its value and how it
+    follows, the expected hand figures; the same scan that finds nothing in the self-check's output finds each of
+    them in the staff's report of the template."""
+    g = graded(STUDENT)
+    assert "L1 = LC (1 + zeta) / zeta, 13.5 pH" in g.checks["sixth.L1"].message
+    assert g.checks["hand.fp1"].expected == "128.3 GHz" and g.checks["hand.k"].expected == "0.2828"
+    p = _lumnet("grade", "passive", str(STUDENT), "--out", str(tmp_path), "--no-plots")
     assert p.returncode == 1, p.stdout + p.stderr
-    assert re.search(r"01_passive: \d+/43 checks pass", p.stdout) and "element LC missing" in p.stdout, p.stdout
-    assert (kit_dir / "selfcheck" / "build" / "grades" / "passive" / "01_passive" / "report.md").exists()
+    found = {x.split(":")[0] for x in leaks((tmp_path / "student" / "report.md").read_text(), _forbidden())}
+    assert {"L1", "L2", "k", "fp1", "fp2", "Leq_p1", "Leq_p2", "fs", "Leq_z", "fz"} <= found, found
+
+
+def test_student_copy_refuses_a_file_that_is_not_the_staffs():
+    with pytest.raises(passive.LabError, match="selfcheck = false"):
+        passive.student_copy(passive.student_copy(passive.LAB_TOML.read_text()))

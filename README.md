@@ -58,7 +58,13 @@ check of any student graded in that call fails, 2 on a wrong lab, folder or clas
 submission folder. One submission takes about 2 s on one core
 (2.2 s: `python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48). `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
 kit holds `student/` (README with the task, template schematics and benches) and under `selfcheck/` the grader
-(`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`.
+(`lumnet`, the lab's benches and `grader/`) that a student runs on their own folder; never `reference/`. Its
+`grader/lab.toml` is the student copy of the staff's (written by `student-kit`: `[student] selfcheck = true`, without
+the brief's figures and without how L1 and L2 follow from LC and zeta), and with it the grader gives the staff's
+verdicts but prints nothing the task asks students to work out by hand: no value of L1 or L2 (held to the task's
+rule instead, L2/L1 = zeta and L1 // L2 = LC), no hand figure, no bound of eq. 6, no `.ac` figure (only how far it
+lies from the hand figure of the student's own elements), no S21 or |Zin| figure and no plot. The staff's grader
+prints everything.
 
 Lab 1's staff copy: `labs/01_passive/grader/lab.toml` (the statement of work's element values, tolerances, ports, sweep; the
 grader reads nothing of that from a submission) and `labs/01_passive/reference/` (both networks complete and

@@ -19,7 +19,7 @@ short line or a via stack of the LNA you build in lab 2; in this lab they are id
 
 Rules of the template: keep every element's name (C1, LA, LB, LC, C2, L1, L2, LS1, CS, LS2), keep the pin names
 (`in`, `out`, and `vcc`, `vb` in `sixth.sch`), draw ideal inductors (`ind.sym`) and capacitors (`capa.sym`) only,
-and write each value as one SPICE number (`13.5p`, `50f`; not `50 fF`).
+and write each value as one SPICE number (`4.7p`, `120f`; not `120 fF`).
 
 ## What to submit
 
@@ -43,9 +43,12 @@ from them is what the grader reads and what its report shows, so there is no sep
 
 ## Self-check
 
-The student kit has the grader staff run (`selfcheck/`, see its README): `python -m lumnet grade passive .` from
-this folder writes a report with every check: each element against the brief's value, every hand figure computed
-from *your* values, and each hand figure against an ngspice `.ac` measurement within 3 %, each on the bench that
-realises its formula's assumption (eq. 2: Lt1 C1 = Lt2 C2, no load; eq. 3: LB floating). The report also prints
-the full network's value beside each one: eqs. 2 and 3 are approximations, and the difference is worth a thought.
-A FAIL row says which file, element and figure to look at.
+The student kit has the staff's checks (`selfcheck/`, see its README): `python -m lumnet grade passive .` from
+this folder writes a report with every check and the verdict staff will see: your files and pins, each element
+drawn with its value as one SPICE number, each value the task gives against that value, L1 and L2 against the task's rule
+(L2/L1 = 0.8 and L1 // L2 = LC), whether every hand figure from *your* elements is right, and whether each lies
+within 3 % of an ngspice `.ac` measurement on the bench that realises its formula's assumption (eq. 2: Lt1 C1 =
+Lt2 C2, no load; eq. 3: LB floating). It prints no figure the task asks you to work out: no value for L1 or L2, no
+hand figure, no `.ac` figure (only how far the `.ac` lies from the hand figure of your elements). Your own
+simulations (above) show the curves; compare your notebook with them. A FAIL row says which file, element and
+figure to look at.
