@@ -165,16 +165,23 @@ def test_marker_split_fools_lvs_not_the_rules(stage, clean):
 
 
 # ============================================================================================ issue 13's escapes
+def _stage_copies(stage, mode: str, folder: str) -> dict:
+    """Edited copies of the clean stage written by tests/cases/linerules_cases.py <mode> (deliberate test bugs),
+    as its index line gives them."""
+    gds, _ = stage["clean"]
+    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), mode, str(gds),
+                        str(gds.with_suffix(".json")), str(OUT / folder)], cwd=ROOT, env=kit.env(),
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    tag = f"LINERULES_{mode.upper()} "
+    line = next(ln for ln in p.stdout.splitlines() if ln.startswith(tag))
+    return json.loads(line[len(tag):])
+
+
 @pytest.fixture(scope="module")
 def escapes(stage):
     """Edited copies of the clean stage (deliberate test bugs, tests/cases/linerules_cases.py stage)."""
-    gds, _ = stage["clean"]
-    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), "stage", str(gds),
-                        str(gds.with_suffix(".json")), str(OUT / "escapes")], cwd=ROOT, env=kit.env(),
-                       capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0, p.stderr
-    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("LINERULES_STAGE "))
-    return json.loads(line[len("LINERULES_STAGE "):])
+    return _stage_copies(stage, "stage", "escapes")
 
 
 def _escape(stage, clean, escapes, name, also=()):
@@ -256,13 +263,7 @@ def test_case_c1_a_gap_strip_on_tl2_fails_the_clean_layout_gate(stage):
 @pytest.fixture(scope="module")
 def listed_copies(stage):
     """A gap strip and a wall moved in on each line with listed findings (tests/cases/linerules_cases.py listed)."""
-    gds, _ = stage["clean"]
-    p = subprocess.run([kit.python_exe(), str(CASES / "linerules_cases.py"), "listed", str(gds),
-                        str(gds.with_suffix(".json")), str(OUT / "listed")], cwd=ROOT, env=kit.env(),
-                       capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0, p.stdout + p.stderr
-    line = next(ln for ln in p.stdout.splitlines() if ln.startswith("LINERULES_LISTED "))
-    return json.loads(line[len("LINERULES_LISTED "):])
+    return _stage_copies(stage, "listed", "listed")
 
 
 @pytest.mark.parametrize("copy", sorted(NAMED))

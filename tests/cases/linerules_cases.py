@@ -434,6 +434,15 @@ def _body_box(ln: dict, lo: float, hi: float, sign: int, stub: float = 2.0) -> d
     return db.DBox(xa, y + s * lo, xb, y + s * hi)
 
 
+def _flat_copy(gds: Path, cell: str):
+    """A drawn layout read afresh, its top cell flattened: (layout, top cell, layer index by name)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    top.flatten(True)
+    return ly, top, lambda n: ly.layer(*LAYERS[n])
+
+
 def stage(gds: Path, sidef: Path, folder: Path) -> dict:
     """Edited copies of a drawn stage (deliberate test bugs), the escapes of issue 13 on its short lines:
     Ts2 with no wall via at any level on either wall, Ts2's left gap narrowed from 8 to 5 um over its body, Tlb's
@@ -442,13 +451,7 @@ def stage(gds: Path, sidef: Path, folder: Path) -> dict:
     side = json.loads(Path(sidef).read_text())
     out = {}
     for name in ("ts2_no_wall_vias", "ts2_gap_5um", "tlb_wall_in_2"):
-        ly = db.Layout()
-        ly.read(str(gds))
-        top = ly.cell(side["cell"])
-        top.flatten(True)
-
-        def li(n):
-            return ly.layer(*LAYERS[n])
+        ly, top, li = _flat_copy(gds, side["cell"])
 
         if name == "ts2_no_wall_vias":
             ln = _stage_line(side, "Ts2")
@@ -536,13 +539,7 @@ def listed(gds: Path, sidef: Path, folder: Path) -> dict:
         r_wall = ln["W_um"] / 2 + S + 1 + 1 + (G - 2) / 2
         half = _half(ln)
         for edit in ("gap_strip", "wall_in"):
-            ly = db.Layout()
-            ly.read(str(gds))
-            top = ly.cell(side_rec["cell"])
-            top.flatten(True)
-
-            def li(n):
-                return ly.layer(*LAYERS[n])
+            ly, top, li = _flat_copy(gds, side_rec["cell"])
 
             def reg(n, box):
                 return db.Region(top.shapes(li(n))) & db.Region(box.to_itype(ly.dbu))
