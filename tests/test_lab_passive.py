@@ -590,3 +590,41 @@ def test_staff_grader_prints_every_figure(tmp_path):
 def test_student_copy_refuses_a_file_that_is_not_the_staffs():
     with pytest.raises(passive.LabError, match="selfcheck = false"):
         passive.student_copy(passive.student_copy(passive.LAB_TOML.read_text()))
+
+
+@pytest.fixture(scope="module")
+def kit_lab(tmp_path_factory):
+    p = tmp_path_factory.mktemp("kitlab") / "lab.toml"
+    p.write_text(passive.student_copy(passive.LAB_TOML.read_text()))
+    return passive.load(p)
+
+
+@pytest.mark.parametrize("which", ["zeta", "LC"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_selfcheck_l1_l2_rule_just_inside_and_just_past(kit_lab, which, side):
+    """The self-check's L1 and L2 (the task's rule, L2/L1 = zeta and L1 // L2 = LC, 1 % each): each term moved
+    0.97 and 1.03 of its tolerance, either way, the other term held: inside passes, past fails, for both checks."""
+    rel, zeta, lc = kit_lab.tolerance["element_rel"], kit_lab.values["zeta"], kit_lab.values["LC"]
+    net = kit_lab.networks["sixth"]
+    for frac, ok in ((0.97, True), (1.03, False)):
+        z, p = zeta, lc
+        if which == "zeta":
+            z = zeta * (1 + side * frac * rel)
+        else:
+            p = lc * (1 + side * frac * rel)
+        l1, l2 = p * (1 + z) / z, p * (1 + z)              # L2/L1 = z, L1 // L2 = p
+        d = passive_grade.Drawn(net, Path("nokit") / "sixth.sch", values={"L1": l1, "L2": l2})
+        for name in ("L1", "L2"):
+            c = passive_grade._split_rule(f"sixth.{name}", net.element(name), d, kit_lab)
+            assert c.passed is ok, (which, side, frac, name, c.message)
+
+
+@pytest.mark.parametrize("case", ["reference", "l1_l2_swapped", "cs_half", "c2_missing", "lc_wrong"])
+def test_selfcheck_gives_the_staffs_verdicts(kit_lab, case):
+    """The self-check prints less, never judges otherwise: every check's pass or fail as the staff's grader gives
+    it, on a correct submission and four mistakes."""
+    folder = REF if case == "reference" else CASES / case
+    staff = graded(folder)
+    mine = passive_grade.grade(folder, RUNS / "selfcheck" / case, kit_lab)
+    assert {k: c.passed for k, c in mine.checks.items()} == {k: c.passed for k, c in staff.checks.items()}
+    assert mine.passed is (case == "reference")
