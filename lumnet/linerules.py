@@ -14,7 +14,12 @@ W_um, L_um, points_um = the centreline, stubs included):
                  (left and right of the direction of travel) and over the whole body:
                  signal  TopMetal2 over the W band, all but GAP_TOL_UM at each edge;
                  gap     no TopMetal2 from W/2 + GAP_TOL_UM to W/2 + s - GAP_TOL_UM (a gap 8 um exact to GAP_TOL_UM);
-                 ground  TopMetal2 from W/2 + s + GAP_TOL_UM out to W/2 + s + g - GROUND_LOSS_MAX_UM.
+                 ground  TopMetal2 from W/2 + s + GAP_TOL_UM out to W/2 + s + g - GROUND_LOSS_MAX_UM;
+                 lower   no metal (LOWER_LEVELS: Metal2 .. Metal5, the MIM plate, TopMetal1) between the signal's
+                         TopMetal2 and the Metal1 plane, across the line from its centreline out to the walls'
+                         inner faces less WALL_POS_TOL_UM (W/2 + s + 5.0 um): the model has the plane 9.73 um below
+                         the signal and nothing in between. One message per piece of such metal, naming its levels,
+                         what it lies under (signal, gap, ground strip inside the wall, side) and where.
     LN.walls     on each side, at every level (TopVia2, TopVia1, Via4 .. Via1), over the whole body:
                  stitch     no stretch of the wall with no via longer than WALL_GAP_PITCHES of that level's pitch
                             (centre to centre; layout/tline.py WallSpec), counting only the vias at the wall's place:
@@ -31,15 +36,18 @@ W_um, L_um, points_um = the centreline, stubs included):
     LN.nofill    nofill markers (<layer>/23 on Activ, GatPoly, Metal1..Metal5, TopMetal1, TopMetal2) cover the block's
                  bounding box exactly or more: the kit's filler macros then put no fill into or over the lines.
 
-What is left out of the ground and wall terms, and nothing else (the signal, the gap and the marker are checked over
-the whole body, always):
+What is left out of the ground and wall terms, and of the lower region behind the gap edge, and nothing else (the
+signal, the gap and the marker are checked over the whole body, always; the lower region under the signal and the
+gaps too, but for a declared zone):
 - at a junction, another sidecar line's own signal and gaps (its W + 2s band, stubs included) where they cross our
   ground strip within END_UM of our marker end (a tee: the side line's gap must cross the through line's ground
   strip), and our walls END_UM-wide from there (WallSpec.end_margin_um past that band);
 - a zone that the layout declares at a line end (sidecar `end_zones_um`: [start, end], null for none, with
   `end_zone_why`), where a pad at the line's end cuts its ground strips and walls; at most the cross-section's
   half-width W/2 + s + g;
-- for the wall stitch only: WallSpec.end_margin_um + one pitch either side of a wall's bend corner.
+- for the wall stitch only: WallSpec.end_margin_um + one pitch either side of a wall's bend corner;
+- for the lower region behind our gap edge only: another line's wall (its metal strip +- WALL_POS_TOL_UM) crossing
+  ours, as its vias are for the wall's place term.
 A line whose ground strip or wall on one side is left out over its whole body, or whose declared zones cover its
 whole body, fails (it cannot be checked: it is not the model's line there). Every left-out part is printed in
 Result.notes and Result.coverage says, per line and side, how many um of each term were checked.
@@ -67,6 +75,13 @@ Limits and why:
   before the 1.5 um. Vias farther out than the wall (a cap's ground ring beside a line) are no fault: the wall closes
   the region before them. Either row of a two-row level counts (the stage keeps one TopVia1 row where its via
   spacing wants it).
+- the lower region: no metal at all (no tolerance on its size) nearer the centreline than the walls' inner faces
+  less WALL_POS_TOL_UM, the walls' own tolerance (a wall's metal strip moved inwards by more than 0.5 um fails here
+  as its vias fail the wall's place term). What metal there does: with ground 2.8 um below the signal (the kit's
+  TopVia2 height, TopMetal2 bottom less TopMetal1 top) instead of 9.73 um, lumnet.cpw's closed form gives, for w = 6
+  um, C' 0.101 -> 0.156 fF/um and Z0 59.5 -> 40.1 ohm (`CrossSection(w_um=6).model(dataclasses.replace(
+  Stack.from_itf(), h_um=2.8))`, .c_f_m and .z0_qs_ohm, lumnet/cpw.py as at commit b5a74eb); the extracted view cannot show it (pex.extraction_copy removes the line body's TopMetal2, and the
+  line is re-modelled from LVS's L and W): this term is what holds the drawing to that model.
 - LENGTH_TOL_UM 0.01 um: two steps of the 5 nm grid (a marker end each); 1e-4 of a 100 um line's phase.
 - LN.nofill: no tolerance (the block is covered or not).
 
@@ -116,6 +131,10 @@ NOFILL_LAYERS = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 
 WALL_LEVELS = ("TopVia2", "TopVia1", "Via4", "Via3", "Via2", "Via1")
 # the layers every rule run reads; a cell without one of them cannot be checked
 NEEDED_LAYERS = ("TopMetal2", "TopMetal2.res", "Metal1") + WALL_LEVELS
+# the metal levels between the signal's TopMetal2 and the Metal1 plane (LN.xsection's lower region); the MIM plate
+# (36/0, the kit's MIM.drawing) lies between Metal5 and TopMetal1
+LOWER_LEVELS = ("Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1")
+MIM_LAYER = (36, 0)
 SIDES = (("left", +1), ("right", -1))     # of the direction of travel along the recorded centreline
 WORKER_TIMEOUT_S = 600
 
@@ -375,6 +394,10 @@ class Layers:
     def named(self, name: str, merged: bool = True) -> "db.Region":
         return self.region(*self.LAYERS[name], merged=merged)
 
+    def lower(self, level: str) -> "db.Region":
+        """A metal level between the signal's TopMetal2 and the Metal1 plane (LOWER_LEVELS)."""
+        return self.region(*(MIM_LAYER if level == "MIM" else self.LAYERS[level]))
+
     def block_box(self) -> "db.Box":
         """Bounding box of everything drawn in the cell except the nofill markers themselves."""
         bb = db.Box()
@@ -522,6 +545,14 @@ class Line:
         (dx, dy), _ = _nearest(self.pts, d.center().x, d.center().y)
         return (d.height(), d.width()) if dx else (d.width(), d.height())
 
+    def signed_offsets(self, box: "db.Box"):
+        """(least, greatest) offset of a box's corners across the nearest run, left of the direction of travel
+        positive."""
+        d = box.to_dtype(self.lay.dbu)
+        (dx, dy), (px, py) = _nearest(self.pts, d.center().x, d.center().y)
+        v = [(x - px) * -dy + (y - py) * dx for x in (d.left, d.right) for y in (d.bottom, d.top)]
+        return min(v), max(v)
+
     def offsets(self, box: "db.Box"):
         """Distances of a box's near and far edge from the centreline, across the nearest run."""
         d = box.to_dtype(self.lay.dbu)
@@ -555,6 +586,7 @@ class Line:
                              f"{lay.where(cross)}: left out of the ground term there, and of the walls "
                              f"{lay.wall.end_margin_um:g} um further")
         res.notes += self.zone_notes
+        self.declared_zone = declared.merged()
         self.ex_ground = (grd + declared).merged()
         self.ex_walls = (wal + declared).merged()
         self.others = [o for o in lines if o is not self]
@@ -669,6 +701,62 @@ def rule_xsection(res: Result, lay: Layers, lines: list[Line]) -> None:
                 res.add("LN.xsection", f"line {ln.name}: {side} ground strip not TopMetal2 over {along:.2f} um at "
                                        f"{lay.where(p.bbox())}: {what}, wanted TopMetal2 from s = {ln.s:g} um "
                                        f"(+- {tol:g}) to {ln.s + ln.g - GROUND_LOSS_MAX_UM:g} um from the signal edge")
+        _lower_region(res, lay, ln)
+
+
+def _touched(ln: "Line", lo: float, hi: float) -> str:
+    """The parts of the cross-section a piece spans, from its signed offsets across the line (left positive)."""
+    parts = []
+    for name, a, b in (("the right ground strip inside its wall", -math.inf, -ln.a), ("the right gap", -ln.a, -ln.W / 2),
+                       ("the signal", -ln.W / 2, ln.W / 2), ("the left gap", ln.W / 2, ln.a),
+                       ("the left ground strip inside its wall", ln.a, math.inf)):
+        if hi > a + 1e-6 and lo < b - 1e-6:
+            parts.append(name)
+    if len(parts) == 5:
+        return "the signal, both gaps and both ground strips inside the walls"
+    if parts == ["the right gap", "the signal", "the left gap"]:
+        return "the signal and both gaps"
+    return ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+
+
+def _lower_region(res: Result, lay: "Layers", ln: "Line") -> None:
+    """LN.xsection, the lower region: no metal (Metal2 .. Metal5, MIM, TopMetal1) between the signal's TopMetal2 and
+    the Metal1 plane, across the line out to the walls' inner faces less WALL_POS_TOL_UM, over the whole body; the
+    excused parts of the walls aside, and another line's wall (its strip +- WALL_POS_TOL_UM) crossing ours behind
+    our gap edge."""
+    wall = lay.wall
+    inner = ln.r_wall - wall.strip_um / 2                      # the walls' inner faces, from the centreline
+    reach = inner - WALL_POS_TOL_UM
+    # under the signal and gaps only the declared zones are left out (as for the signal and gap terms); behind the
+    # gap edge the walls' excused parts too (a neighbour's band at a junction)
+    core = lay.path(ln.body, 2 * ln.a)
+    zone = ((lay.path(ln.body, 2 * reach) - core) - ln.ex_walls) + (core - ln.declared_zone)
+    ln.coverage["lower_um"] = _band_len(lay, zone, 2 * reach)
+    if zone.is_empty():
+        res.add("LN.xsection", f"line {ln.name}: its lower region cannot be checked: left out over the whole body "
+                               f"({ln.body_len:g} um; {_why_out(res, ln.name)})")
+        return
+    theirs = db.Region()
+    for o in ln.others:
+        for _, osign in SIDES:
+            theirs += o.side_band(o.r_wall - wall.strip_um / 2 - WALL_POS_TOL_UM,
+                                  o.r_wall + wall.strip_um / 2 + WALL_POS_TOL_UM, osign, o.pts)
+    theirs = theirs - lay.path(ln.body, 2 * ln.a)
+    metal = {level: lay.lower(level) & zone for level in LOWER_LEVELS}
+    found = db.Region()
+    for r in metal.values():
+        found += r
+    for p in (found.merged() - theirs).each():
+        piece = db.Region(p)
+        levels = [lv for lv, r in metal.items() if not (r & piece).is_empty()]
+        lo, hi = ln.signed_offsets(p.bbox())
+        _, along = ln.across_along(p.bbox())
+        near = 0.0 if lo < 0 < hi else min(abs(lo), abs(hi))
+        res.add("LN.xsection", f"line {ln.name}: {', '.join(levels)} under {_touched(ln, lo, hi)} over {along:.2f} um "
+                               f"at {lay.where(p.bbox())}: metal between the signal's TopMetal2 and the Metal1 plane, "
+                               f"{near:.2f} um from the centreline, wanted none nearer than {reach:g} um (the walls' "
+                               f"inner faces at {inner:g} um less {WALL_POS_TOL_UM:g}; the model: nothing between the "
+                               f"signal and the plane)")
 
 
 def _why_out(res: Result, name: str) -> str:

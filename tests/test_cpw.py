@@ -659,3 +659,21 @@ def test_no_dc_path_to_ground():
     out = ngspice.run(deck, BUILD / "test_cpw" / "dc_leak").stdout
     i = float(out.split("i(v1) = ")[1].split()[0])
     assert abs(i) < 1e-12, i
+
+
+def test_ground_plate_under_the_line(stack):
+    """The figure the line rules give for metal under a line (lumnet/linerules.py, the lower region): with ground
+    2.8 um below the signal (TopVia2's height) instead of the Metal1 plane, w = 6 um: C' 0.101 -> 0.156 fF/um, Z0
+    59.5 -> 40.1 ohm. Held against the parallel-plate term alone, eps0 eps_lo w (1/2.8 - 1/h), worked out here
+    without the module: the closed form's rise lies within 15 % of it (a factor 2 either way, or the plate's C'
+    taken for the plane's, breaks that)."""
+    cs = cpw.CrossSection(w_um=6)
+    plane = cs.model(stack)
+    plate = cs.model(dataclasses.replace(stack, h_um=2.8))
+    c0, c1 = plane.c_f_m * 1e9, plate.c_f_m * 1e9                  # fF/um
+    assert c0 == pytest.approx(0.101, abs=0.0015) and c1 == pytest.approx(0.156, abs=0.0015), (c0, c1)
+    assert plane.z0_qs_ohm == pytest.approx(59.5, abs=0.1) and plate.z0_qs_ohm == pytest.approx(40.1, abs=0.1)
+    eps0 = 8.8541878128e-3                                          # fF/um
+    rise = eps0 * stack.eps_lo * 6.0 * (1 / 2.8 - 1 / stack.h_um)
+    assert rise == pytest.approx(0.055, abs=0.001), rise
+    assert c1 - c0 == pytest.approx(rise, rel=0.15), (c1 - c0, rise)

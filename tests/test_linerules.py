@@ -260,6 +260,59 @@ def test_case_c1_a_gap_strip_on_tl2_fails_the_clean_layout_gate(stage):
     assert _gate(gds, side) == []                       # the drawn stage itself passes
 
 
+# Case c-4: a TopMetal1 ground plate under 30 um of Tl1 (the case's own script on a copy of the drawn stage). The
+# line rules' lower-region term (LN.xsection) reports metal between a line's TopMetal2 and its Metal1 plane.
+C4 = ROOT / "tests" / "fixtures" / "cases" / "c-4"
+SHARED_C4 = ROOT.parent / "shared" / "cases" / "c-4"
+LOWER_SAYS = "metal between the signal's TopMetal2 and the Metal1 plane"
+
+
+def test_case_c4_is_the_shared_case():
+    for name in ("README.md", "tl1_tm1_plate.py"):
+        assert (C4 / name).exists(), f"{C4 / name}: the case's file is missing"
+        if SHARED_C4.exists():
+            assert (C4 / name).read_bytes() == (SHARED_C4 / name).read_bytes(), f"{C4 / name}: copy it again"
+
+
+def test_case_c4_a_plate_under_tl1_fails_the_clean_layout_gate(stage):
+    """Case c-4: the plate spans Tl1's signal, both gaps and both walls over 30 um of its longest run. The gate fails
+    on it: TopMetal1 under Tl1's signal, gaps and ground strips over 30.00 um (its corners also reach under the
+    neighbours' lower regions at the tee: Tla's and Ts1's left gap, where they are said too); nothing else."""
+    gds, side = stage["clean"]
+    out = OUT / "c4" / "stage_tl1_plate.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([kit.python_exe(), str(C4 / "tl1_tm1_plate.py"), str(gds), str(gds.with_suffix(".json")),
+                        str(out)], cwd=ROOT, env=kit.env(), capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
+    errs = _gate(out, side)
+    tl1 = [e for e in errs if e.startswith("rules: LN.xsection on line Tl1: a finding not on unmet.toml")]
+    assert len(tl1) == 1, errs
+    assert ("LN.xsection: line Tl1: TopMetal1 under the signal, both gaps and both ground strips inside the walls "
+            "over 30.00 um at (125.55, 107.97)-(160.55, 137.97) um: " + LOWER_SAYS) in tl1[0], tl1
+    assert all(e.startswith("rules: LN.xsection on line ") and ": a finding not on unmet.toml" in e and
+               ": TopMetal1 under " in e and LOWER_SAYS in e for e in errs), errs
+    assert {re.search(r"on line (\w+):", e).group(1) for e in errs} == {"Tl1", "Tla", "Ts1"}, errs
+    assert _gate(gds, side) == []
+
+
+@pytest.fixture(scope="module")
+def route_copies(stage):
+    """A Metal5 route crossing under each line of the stage (tests/cases/linerules_cases.py routes)."""
+    return _stage_copies(stage, "routes", "routes")
+
+
+@pytest.mark.parametrize("line", STAGE_LINES)
+def test_a_route_under_any_line_fails_the_gate(stage, route_copies, line):
+    """Other inputs of case c-4's kind: a Metal5 route 2 um wide crossing under the middle of each line's longest
+    run, the short lines and Te (no listed finding) included: the gate fails, naming the line, Metal5 and where."""
+    c = route_copies[f"{line}_m5_route"]
+    errs = _gate(c["gds"], stage["clean"][1])
+    mine = [e for e in errs if e.startswith(f"rules: LN.xsection on line {line}: a finding not on unmet.toml")]
+    assert len(mine) == 1 and f"LN.xsection: line {line}: Metal5 under " in mine[0] and "over 2.00 um" in mine[0] \
+        and LOWER_SAYS in mine[0], errs
+    assert all(": Metal5 under " in e and LOWER_SAYS in e for e in errs), errs
+
+
 @pytest.fixture(scope="module")
 def listed_copies(stage):
     """A gap strip and a wall moved in on each line with listed findings (tests/cases/linerules_cases.py listed)."""

@@ -19,6 +19,7 @@ OUT = BUILD / "test_linerules_edges"
 CASES = ROOT / "tests" / "cases"
 LINES = ("T1", "T2")
 LEVELS = linerules.WALL_LEVELS
+LOWER = linerules.LOWER_LEVELS
 PITCH = {"TopVia2": 2.0, "TopVia1": 1.0, "Via4": 0.8, "Via3": 0.8, "Via2": 0.8, "Via1": 0.8}
 
 
@@ -52,6 +53,7 @@ def test_clean_layout_passes_and_checks_every_term_over_the_whole_body(cases):
         for side in ("left", "right"):
             assert cov["gap_um"][side] > 0 and cov["ground_um"][side] > 0, cov
             assert all(cov["walls_um"][side][lv] > 0 for lv in LEVELS), cov
+        assert cov["lower_um"] == pytest.approx(body, abs=1e-3), cov       # the lower region over the whole body
     # the short line is checked over all of its body (nothing left out at its ends: no neighbour, no declared zone)
     cov = res.coverage["T2"]
     for side in ("left", "right"):
@@ -94,8 +96,28 @@ def _limits():
                      [f"left wall: a {limit + 0.01:.2f} um stretch with no {lv} ", f"at most {limit:g} um"])]
         for tag in ("in_0p45", "out_0p45"):
             out.append((f"{ln}_wall_{tag}", ln, set(), []))
-        for tag in ("in_0p55", "in_2", "out_0p55", "out_1p25", "out_1p35", "out_2", "none"):
+        # a wall moved inwards past 0.5 um: its vias (LN.walls place) and its metal strips (LN.xsection, the lower
+        # region) both nearer the signal than the wall's place
+        for tag in ("in_0p55", "in_2"):
+            out.append((f"{ln}_wall_{tag}", ln, {"LN.walls", "LN.xsection"},
+                        ["Metal2, Metal3, Metal4, Metal5, TopMetal1 under the left ground strip inside its wall"]))
+        for tag in ("out_0p55", "out_1p25", "out_1p35", "out_2", "none"):
             out.append((f"{ln}_wall{'s' if tag == 'none' else ''}_{tag}", ln, {"LN.walls"}, []))
+        # the lower region: metal between the signal's TopMetal2 and the Metal1 plane
+        for lv in LOWER:
+            out.append((f"{ln}_lower_{lv}", ln, {"LN.xsection"},
+                        [f": {lv} under the signal, both gaps and both ground strips inside the walls over 3.00 um",
+                         "metal between the signal's TopMetal2 and the Metal1 plane, 0.00 um from the centreline, "
+                         "wanted none nearer than 16 um (the walls' inner faces at 16.5 um less 0.5"]))
+        for side in ("left", "right"):
+            out += [(f"{ln}_lower_{side}_in", ln, set(), []),
+                    (f"{ln}_lower_{side}_past", ln, {"LN.xsection"},
+                     [f": TopMetal1 under the {side} ground strip inside its wall over", "15.99 um from the centreline"]),
+                    (f"{ln}_lower_gap_{side}", ln, {"LN.xsection"},
+                     [f": Metal5 under the {side} gap over 1.00 um", "6.50 um from the centreline"])]
+        out += [(f"{ln}_lower_signal", ln, {"LN.xsection"}, [": MIM under the signal over 1.00 um"]),
+                (f"{ln}_lower_zone_in", ln, set(), []),
+                (f"{ln}_lower_zone_past", ln, {"LN.xsection"}, [": Metal4 under the signal over 0.10 um"])]
     out += [("T1_zone_over_half", "T1", {"LN.xsection"}, ["longer than the cross-section's half-width 23 um"]),
             ("T2_zones_cover", "T2", {"LN.xsection", "LN.walls"}, ["cover its whole body (9 um)"])]
     return out
@@ -319,6 +341,20 @@ def test_cli_exit_codes(cases, tmp_path):
         assert says in p.stderr and "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
+def _levels(message: str) -> list[str]:
+    """The levels a lower-region message names ("line T1: Metal2, Metal3 under ...")."""
+    return message.split(": ", 2)[2].split(" under ", 1)[0].split(", ")
+
+
+def test_lower_region_one_level_at_a_time(cases):
+    """A plate on one level between the signal and the plane fails naming that level and no other: each of Metal2 ..
+    Metal5, MIM and TopMetal1 is read."""
+    for line in LINES:
+        for lv in LOWER:
+            m = _check(cases, f"{line}_lower_{lv}").messages
+            assert len(m) == 1 and _levels(m[0]) == [lv], (lv, m)
+
+
 # ============================================================================================ junctions (a tee)
 def test_tee_clean_and_what_it_leaves_out(cases):
     """Three lines joined at a tee (tests/cases/linerules_cases.py tee): the side line's gaps cross the through
@@ -359,3 +395,15 @@ def test_band_crossing_mid_body_is_not_left_out(cases):
                for m in res.messages), res.messages
     assert _stitch([m for m in res.messages if m.startswith("LN.walls: line A left wall")]) == set(LEVELS)
     assert not any(n.startswith("line A: line D's") for n in res.notes), res.notes
+
+
+def test_tee_lower_region(cases):
+    """Under the through line's signal nothing is left out, in its end window either; behind its gap edge metal is
+    left out only where its walls are (the side line's band + 2.5 um), as the wall vias are."""
+    m = _check(cases, "tee_A_lower_signal_in_window").messages
+    assert len(m) == 1 and m[0].startswith("LN.xsection: line A: Metal5 under the signal over 2.00 um at "
+                                           "(90.00, -1.00)-(92.00, 1.00) um"), m
+    assert _check(cases, "tee_A_lower_ground_in").clean
+    m = _check(cases, "tee_A_lower_ground_past").messages
+    assert len(m) == 1 and m[0].startswith("LN.xsection: line A: TopMetal1 under the left ground strip inside its "
+                                           "wall over 1.80 um at (84.50, 11.50)-(86.30, 13.00) um"), m

@@ -12,6 +12,8 @@ klayout.db (kit.python_exe()):
     python tests/cases/linerules_cases.py listed <stage.gds> <stage.json> <out folder>
         -> edited copies of a drawn stage (LINERULES_LISTED {...}): a gap strip and a wall moved in, on each line
            whose findings stand on the unmet list (the clean-layout gate must fail on each)
+    python tests/cases/linerules_cases.py routes <stage.gds> <stage.json> <out folder>
+        -> edited copies of a drawn stage (LINERULES_ROUTES {...}): a Metal5 route crossing under each line
 
 The layout ("line" cell): two lines of w = 6 um (s 8, g 12), 2 um stubs, nofill over the block:
     T1  long and bent: centreline (0,0) -> (150,0) -> (150,100), marker L = 246 um; on its first run the left
@@ -53,6 +55,11 @@ NOFILL = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Me
           "TopMetal1": 126, "TopMetal2": 134}
 VIA_LEVELS = ("TopVia2", "TopVia1", "Via4", "Via3", "Via2", "Via1")
 WALL_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+# the levels between the signal's TopMetal2 and the Metal1 plane (lumnet/linerules.py LOWER_LEVELS); MIM is not in
+# layout/tline.py's LAYERS
+LOWER = {"MIM": (36, 0)}
+LOWER_LEVELS = ("Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1")
+REACH = R_WALL - WallSpec().strip_um / 2 - 0.5      # the lower region's reach: the walls' inner faces less 0.5 um
 DBU = 0.001
 
 
@@ -103,6 +110,10 @@ class Case:
 
     def add(self, name, reg: db.Region):
         self.top.shapes(self.li(name)).insert(reg)
+
+    def add_level(self, name, reg: db.Region):
+        """Add shapes on a metal level between TopMetal2 and Metal1 (the MIM plate too, 36/0)."""
+        self.top.shapes(self.ly.layer(*LOWER.get(name, LAYERS.get(name)))).insert(reg)
 
     def cut(self, name, reg: db.Region):
         self.replace(name, self.region(name).merged() - reg)
@@ -293,6 +304,32 @@ def build(folder: Path) -> dict:
             else:
                 c.cut("TopMetal2.res", _box(ex - 2.0 - dl, ey - 5.0, ex, ey + 5.0))     # deliberate test bug
             done(c, f"{line}_marker_short_{tag}")
+        # LN.xsection, the lower region: metal between the signal's TopMetal2 and the Metal1 plane. A plate across the
+        # cross-section out to the walls' centres, 3 um along, on one level at a time
+        for level in LOWER_LEVELS:
+            c = Case()
+            c.add_level(level, _box(xa, y0 - R_WALL, xa + 3.0, y0 + R_WALL))            # deliberate test bug
+            done(c, f"{line}_lower_{level}")
+        for side, sgn in (("left", +1), ("right", -1)):
+            # the wall's TopMetal1 strip widened towards the signal: its inner edge 0.01 um behind / past the reach
+            for tag, d in (("in", 0.01), ("past", -0.01)):
+                c = Case()
+                c.add_level("TopMetal1", _box(xa, y0 + sgn * (REACH + d), xb, y0 + sgn * (R_WALL - 1.0)))  # test bug
+                done(c, f"{line}_lower_{side}_{tag}")
+            # a 1 um Metal5 square in the middle of the gap
+            c = Case()
+            c.add_level("Metal5", _box(xa + 1.0, y0 + sgn * (W / 2 + 3.5), xa + 2.0, y0 + sgn * (W / 2 + 4.5)))
+            done(c, f"{line}_lower_gap_{side}")                                         # deliberate test bug
+        # a 1 um MIM square under the signal's centre
+        c = Case()
+        c.add_level("MIM", _box(xa + 1.0, y0 - 0.5, xa + 2.0, y0 + 0.5))               # deliberate test bug
+        done(c, f"{line}_lower_signal")
+        # a declared zone of 4 um at the start: a plate under the signal ending 0.1 um inside / past it
+        for tag, d in (("in", -0.1), ("past", 0.1)):
+            c = Case()
+            c.zones[line] = [4.0, None]
+            c.add_level("Metal4", _box(2.0, y0 - 2.0, 6.0 + d, y0 + 2.0))                # deliberate test bug
+            done(c, f"{line}_lower_zone_{tag}")
         # the declared end zones: one that leaves body to check, and two that together cover the whole body
         c = Case()
         c.zones[line] = [4.0, None]
@@ -416,6 +453,18 @@ def tees(folder: Path) -> dict:
         "tee_A_ground_outside_band": tee(folder, "tee_A_ground_outside_band",
                                          edit=lambda o: o.update({"TopMetal2": o["TopMetal2"] - _box(
                                              86.5, A, 88.5, A + 2.0)})),
+        # the lower region: under A's signal never left out, in A's end window either: a Metal5 square at x 90 .. 92
+        "tee_A_lower_signal_in_window": tee(folder, "tee_A_lower_signal_in_window",
+                                            edit=lambda o: o.update({"Metal5": o["Metal5"] + _box(90.0, -1.0, 92.0,
+                                                                                                  1.0)})),
+        # behind A's upper gap edge, left out only where the walls are: TopMetal1 at x 86.6 .. 88.6 (C's band + 2.5 um
+        # reaches x 86.5) passes, at x 84.5 .. 86.3 fails; y 11.5 .. 13 lies in C's own left-out start (A's band)
+        "tee_A_lower_ground_in": tee(folder, "tee_A_lower_ground_in",
+                                     edit=lambda o: o.update({"TopMetal1": o["TopMetal1"] + _box(86.6, 11.5, 88.6,
+                                                                                                 13.0)})),
+        "tee_A_lower_ground_past": tee(folder, "tee_A_lower_ground_past",
+                                       edit=lambda o: o.update({"TopMetal1": o["TopMetal1"] + _box(84.5, 11.5, 86.3,
+                                                                                                   13.0)})),
         # a line D whose band crosses A in the middle of A's body (x 39 .. 61): nothing is left out there
         "tee_with_d": tee(folder, "tee_with_d", with_d=True),
     }
@@ -584,6 +633,29 @@ def listed(gds: Path, sidef: Path, folder: Path) -> dict:
     return out
 
 
+ROUTE_UM = 2.0                      # a Metal5 route this wide crossing under a line
+
+
+def routes(gds: Path, sidef: Path, folder: Path) -> dict:
+    """Edited copies of a drawn stage (deliberate test bugs), one per line of its sidecar: `<line>_m5_route`, a Metal5
+    route 2 um wide crossing under the middle of the line's longest run, across its whole cross-section and past
+    both walls (a supply or bias route drawn under a line): metal between the signal and the Metal1 plane."""
+    folder.mkdir(parents=True, exist_ok=True)
+    side_rec = json.loads(Path(sidef).read_text())
+    out = {}
+    for ln in side_rec["lines"]:
+        name = ln["name"]
+        reach = ln["W_um"] / 2 + S + G - 3.0            # past the walls' outer faces (W/2 + s + 8.5), inside the block
+        box = _run_box(ln, -reach, reach, +1, ROUTE_UM / 2)
+        ly, top, li = _flat_copy(gds, side_rec["cell"])
+        top.shapes(li("Metal5")).insert(box.to_itype(ly.dbu))                                # deliberate test bug
+        path = folder / f"{name}_m5_route.gds"
+        ly.write(str(path))
+        out[f"{name}_m5_route"] = {"gds": str(path), "line": name, "at_um": [box.left, box.bottom, box.right,
+                                                                              box.top]}
+    return out
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "lines":
         print("LINERULES_CASES " + json.dumps(dict(build(Path(sys.argv[2])), **tees(Path(sys.argv[2])))))
@@ -591,7 +663,10 @@ if __name__ == "__main__":
         print("LINERULES_STAGE " + json.dumps(stage(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
     elif len(sys.argv) == 5 and sys.argv[1] == "listed":
         print("LINERULES_LISTED " + json.dumps(listed(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
+    elif len(sys.argv) == 5 and sys.argv[1] == "routes":
+        print("LINERULES_ROUTES " + json.dumps(routes(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))))
     else:
-        print("usage: linerules_cases.py lines <out folder> | stage|listed <stage.gds> <stage.json> <out folder>",
+        print("usage: linerules_cases.py lines <out folder> | stage|listed|routes <stage.gds> <stage.json> "
+              "<out folder>",
               file=sys.stderr)
         sys.exit(2)

@@ -121,9 +121,10 @@ way) it fails instead, and so does any other skip or xfail.
    end stubs and the via stacks (circuits/tline, circuits/viastack).
 3. Draws the layout from the schematic's sizes, runs the kit DRC (full deck, no density) and our LVS, holds the
    schematic's via stacks against the ones the layout draws (circuits/viastack) and runs our line rules (every line
-   over its whole body; the clean stage's own findings stand on the unmet list message by message, word for word:
-   where and by how much, so any other message fails, on a line with listed findings too, and so does a listed one
-   that is gone); on an LVS match,
+   over its whole body: its gaps, ground strips, walls, marker and length, and no metal between its signal and its
+   Metal1 plane, which the extracted view does not see; the clean stage's own findings stand on the unmet list
+   message by message, word for word: where and by how much, so any other message fails, on a line with listed
+   findings too, and so does a listed one that is gone); on an LVS match,
    extracts it
    (klayout-pex 2.5D CC, lines re-modelled from the LVS-extracted L and W, via stacks put back as R-L) and re-runs the
    whole table and the MC on the extracted netlist; holds the committed layout estimate against this extraction

@@ -94,7 +94,8 @@ Cross-section from `lumnet.cpw.CrossSection` (w 4/6/10, s 8, g 12 um): total wid
   drawn at another size leads the mismatches with what differs: `stage: device Q1: Nx 4 (layout) vs 5
   (schematic)`, `device Tla: L 95.15 (layout) vs 86.5 (schematic), +10.0 % (tolerance 1 %)`.
 - `linerules.check(gds, cell, sidecar, lvs_L_um)`: our line and ground rules, beside the kit's DRC
-  (lumnet/linerules.py: LN.marker one marker piece per line, LN.xsection the model's gap and ground strips,
+  (lumnet/linerules.py: LN.marker one marker piece per line, LN.xsection the model's gap and ground strips and
+  no metal between the signal and the Metal1 plane,
   LN.walls wall vias at their pitch at every level and the Metal1 plane, LN.length the marker's length = the
   sidecar's L = LVS's L = the signal drawn between the stubs, LN.nofill nofill markers over the block). The
   stage's sign-off fails on a violation.
@@ -160,7 +161,12 @@ on each side of the signal (left / right of the direction of travel):
 - **LN.xsection** signal TopMetal2 over the W band; gap free of TopMetal2 from the signal edge to s = 8 um, both
   edges to **0.04 um** (a gap 0.04 um off on both sides moves Z0 by 0.16-0.18 % at 140 GHz, less than LVS's 1 % on W
   moves it, 0.21-0.34 %); ground strip TopMetal2 from the gap edge out to g - 2 um (the outer **2 um** may be missing:
-  a shared strip, g 12 -> 10 um moves Z0 by 0.23-0.28 %).
+  a shared strip, g 12 -> 10 um moves Z0 by 0.23-0.28 %); no metal (Metal2 .. Metal5, MIM, TopMetal1) between the
+  signal's TopMetal2 and the Metal1 plane, from the centreline out to the walls' inner faces less **0.5 um**
+  (W/2 + s + 5 um): the model has the plane 9.73 um below the signal and nothing in between, and the extracted view
+  re-models the line from its L and W without seeing such metal. A TopMetal1 plate 2.8 um under a w = 6 um line
+  raises C' from 0.101 to 0.156 fF/um (lumnet.cpw's closed form with the plane at 2.8 um: lumnet/linerules.py
+  says how it was run).
 - **LN.walls** at every level (TopVia2, TopVia1, Via4 .. Via1), both walls: no via-free stretch longer than
   **2.5 pitches** centre to centre (5.0 / 2.5 / 2.0 um: one via position missing passes, two in a row fail),
   counting only the vias within **0.5 um** of the level's drawn rows (7 um behind the gap edge; -+0.4 at Via1..4,

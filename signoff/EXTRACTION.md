@@ -111,7 +111,13 @@ extraction, since its C belongs to the line model. `pex.subckt` then writes an n
   devices (the subcircuit's default `stub=2u` adds the drawn stubs). The model name is written as in
   lumnet/cpw.py, so W = 6.5 gives `cpw_w6p5`.
 
-What the line does not cover: the coupling from its signal body to neighbours that are not part of the CPW.
+What the line does not cover: the coupling from its signal body to neighbours that are not part of the CPW, and any
+metal drawn between its signal and its Metal1 plane (a plate or a route under the line): with the body's TopMetal2
+removed, kpex never sees the signal over it, and the line model assumes nothing there. The line rules hold that
+(LN.xsection's lower region: no Metal2 .. TopMetal1 or MIM from the centreline out to the walls' inner faces less
+0.5 um, over the whole body), and the sign-off fails on any such metal the unmet list does not hold message by
+message. Listed there today: the ground rings of Cvb, Cvcc and Cvbo under the last 1.6 um of Tsh, Tl1 and Tl2, and
+Ccas's under Tla's left gap over its first 3.4 um; the extracted view does not carry them.
 
 **Run time.** The test cell's kpex run (`pex.run_kpex` on its extraction copy, at commit ec5ff48 from Python, on a
 machine shared with other jobs): 7.3 and 6.4 s wall time with `--threads 1`, 6.1 and 5.9 s with `--threads 2`; of
