@@ -90,16 +90,21 @@ def module(lab: str):
 
 
 def submissions(dirs: list[Path], mod) -> list[Path]:
-    """The submission folders: each DIR, or, for a class folder holding none of the lab's files, its subfolders."""
+    """The submission folders: each DIR, or, for a class folder, its subfolders (not the hidden ones). A class folder
+    holds none of the lab's files itself and at least one subfolder that holds one; any other folder is one
+    student's submission, whatever else it holds (a student's own kit folder with its selfcheck/, a folder with no
+    schematic: its files check fails)."""
     out = []
     for d in map(Path, dirs):
         if not d.is_dir():
             raise GradeError(f"{d}: no such submission folder")
         d = d.resolve()              # "." grades as the folder's own name (its student), never as an empty name
-        if any((d / f).exists() for f in mod.FILES) or not any(p.is_dir() for p in d.iterdir()):
-            out.append(d)
+        subs = sorted(p for p in d.iterdir() if p.is_dir() and not p.name.startswith("."))
+        if not any((d / f).exists() for f in mod.FILES) and \
+                any((p / f).exists() for p in subs for f in mod.FILES):
+            out += subs
         else:
-            out += sorted(p for p in d.iterdir() if p.is_dir() and not p.name.startswith("."))
+            out.append(d)
     names = [p.name for p in out]
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
@@ -117,12 +122,30 @@ def grade_class(lab: str, dirs: list[Path], out: Path | None = None, plots: bool
     read_csv(out / "class.csv", mod.CHECKS)
     results = []
     for folder in folders:
-        run_dir = out / folder.name
+        # the student's own folder under out/, made here: whatever the grading ran (nothing, for a folder with no
+        # schematic) and whether plots are drawn, the report goes there
+        run_dir = _folder(out / folder.name)
         g = mod.grade(folder, run_dir / "run")
-        (run_dir / "report.md").write_text(report(g, mod, run_dir if plots else None))
+        _write(run_dir / "report.md", report(g, mod, run_dir if plots else None))
         results.append(g)
     write_csv(results, mod.CHECKS, out / "class.csv")
     return results
+
+
+def _folder(path: Path) -> Path:
+    """A folder of the grading's output, made with its parents; one that cannot be made stops the call naming it."""
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise GradeError(f"{path}: cannot make the report folder ({e.strerror or e})") from None
+    return path
+
+
+def _write(path: Path, text: str) -> None:
+    try:
+        path.write_text(text)
+    except OSError as e:
+        raise GradeError(f"{path}: cannot write the report ({e.strerror or e})") from None
 
 
 def csv_header(names: list[str]) -> list[str]:
@@ -167,7 +190,7 @@ def write_csv(results: list[Graded], names: list[str], path: Path) -> Path:
     earlier call into the same folder) has their row replaced where it stands, a new one is added at the end, and
     every other student's row is kept. Written to a temporary file beside it, then moved into place."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    _folder(path.parent)
     rows = {r[0]: r for r in read_csv(path, names)}
     for g in results:
         p, n = g.score()

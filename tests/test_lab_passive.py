@@ -373,6 +373,107 @@ def test_case_c2_grading_a_class_in_two_calls_keeps_every_student(tmp_path):
     assert after == before, "grading wrote into a submission folder"
 
 
+C5 = ROOT / "tests" / "fixtures" / "cases" / "c-5"
+SHARED_C5 = ROOT.parent / "shared" / "cases" / "c-5"
+
+
+def test_case_c5_is_the_shared_case():
+    files = ["README.md", "batch/alice/dtt.sch", "batch/alice/sixth.sch", "batch/nobody/README.md"]
+    for name in files:
+        assert (C5 / name).exists(), f"{C5 / name}: the case's file is missing"
+        if SHARED_C5.exists():
+            assert (C5 / name).read_bytes() == (SHARED_C5 / name).read_bytes(), f"{C5 / name}: copy it again"
+    assert not (C5 / "batch" / "nobody" / "dtt.sch").exists() and not (C5 / "batch" / "nobody" / "sixth.sch").exists()
+
+
+def _graded_call(tmp_path, name: str, *args: str):
+    """One grade call into a new folder: (process, {student: report text}, class.csv rows)."""
+    out = tmp_path / name
+    p = _lumnet("grade", "passive", *args, "--out", str(out))
+    reports = {d.name: (d / "report.md").read_text() for d in sorted(out.iterdir()) if (d / "report.md").exists()} \
+        if out.exists() else {}
+    rows = _csv_rows(out / "class.csv") if (out / "class.csv").exists() else {}
+    return p, reports, rows
+
+
+def _no_images(report: str) -> str:
+    return "\n".join(ln for ln in report.splitlines() if not ln.startswith("![")).rstrip() + "\n"
+
+
+def test_case_c5_a_folder_with_no_schematic_is_graded_with_plots_off(tmp_path):
+    """Case c-5: alice (the template as handed out) and nobody (a README, no schematic), plots off: both graded,
+    nobody's files check failing and naming both schematics, class.csv with both rows, exit 1, no traceback; a
+    student after nobody in the same call graded too. Exactly what the run with plots gives, but for the two
+    images; the class folder itself (`grade passive batch`) grades the same two students."""
+    _need_tools()
+    cls = tmp_path / "c-5"
+    shutil.copytree(C5, cls)
+    shutil.copytree(C5 / "batch" / "alice", cls / "batch" / "carol")
+    before = {p: p.read_bytes() for p in cls.rglob("*") if p.is_file()}
+    b = cls / "batch"
+    p, reports, rows = _graded_call(tmp_path, "np", str(b / "alice"), str(b / "nobody"), str(b / "carol"),
+                                    "--no-plots")
+    assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr, p.stdout + p.stderr
+    assert list(reports) == ["alice", "carol", "nobody"] and list(rows) == ["alice", "nobody", "carol"], \
+        (list(reports), list(rows))
+    files = next(ln for ln in reports["nobody"].splitlines() if ln.startswith("| files |"))
+    assert "| FAIL |" in files and f"dtt.sch: missing from {b / 'nobody'}" in files and \
+        f"sixth.sch: missing from {b / 'nobody'}" in files, files
+    assert rows["nobody"][1:-2] == ["0"] * len(passive_grade.CHECKS) and rows["nobody"][-2:] == \
+        ["0", str(len(passive_grade.CHECKS))]
+    assert "nobody: 0/43 checks pass" in p.stdout and "(3 students: 3 graded now, 0 kept" in p.stdout, p.stdout
+    # with plots: the same students, rows and reports, the images aside
+    q, reports_p, rows_p = _graded_call(tmp_path, "p", str(b / "alice"), str(b / "nobody"), str(b / "carol"))
+    assert q.returncode == 1 and rows_p == rows and list(reports_p) == list(reports), q.stdout + q.stderr
+    for who in reports:
+        assert _no_images(reports_p[who]) == _no_images(reports[who]), who
+    assert "![zin](zin.png)" in reports_p["alice"] and "![zin](zin.png)" not in reports["alice"]
+    # the class folder: its subfolders are the students, nobody among them
+    r, reports_c, rows_c = _graded_call(tmp_path, "cls", str(b), "--no-plots")
+    assert r.returncode == 1 and list(rows_c) == ["alice", "carol", "nobody"] and rows_c["nobody"] == rows["nobody"], \
+        r.stdout + r.stderr
+    after = {p: p.read_bytes() for p in cls.rglob("*") if p.is_file()}
+    assert after == before, "grading wrote into a submission folder"
+
+
+def test_which_folders_are_students(tmp_path):
+    """grade.submissions: a folder holding a lab file is a student; one holding none, with a subfolder that holds
+    one, is a class (its subfolders, not the hidden ones, are the students, a subfolder with no schematic among
+    them); any other folder is one student: a student's kit folder with its selfcheck/ and no schematic left, an
+    empty folder."""
+    def mk(*paths):
+        for rel in paths:
+            f = tmp_path / rel
+            f.parent.mkdir(parents=True, exist_ok=True)
+            f.write_text("x")
+    mk("sub/dtt.sch", "sub/tb/x.sch", "cls/a/sixth.sch", "cls/b/README.md", "cls/.venv/dtt.sch", "kit/README.md",
+       "kit/tb_dtt.sch", "kit/selfcheck/README.md", "kit/selfcheck/labs/x.toml", "none/a/README.md")
+    (tmp_path / "empty").mkdir()
+    names = lambda d: [p.name for p in grade.submissions([tmp_path / d], passive_grade)]   # noqa: E731
+    assert names("sub") == ["sub"]
+    assert names("cls") == ["a", "b"]
+    assert names("kit") == ["kit"]
+    assert names("empty") == ["empty"]
+    assert names("none") == ["none"]
+
+
+def test_selfcheck_on_a_folder_with_its_schematics_gone(kit_dir, tmp_path):
+    """The student kit's self-check (`grade passive .`, never plots) on a student's folder whose two schematics are
+    gone, its selfcheck/ still there: the folder is graded as the student, its files check failing; no traceback,
+    no subfolder taken for a student."""
+    _need_tools()
+    mine = tmp_path / "mine"
+    shutil.copytree(kit_dir, mine, ignore=shutil.ignore_patterns("build"))
+    for f in ("dtt.sch", "sixth.sch"):
+        (mine / f).unlink()
+    p = _selfcheck(kit_dir, "grade", "passive", ".", cwd=mine)
+    assert p.returncode == 1 and "Traceback" not in p.stdout + p.stderr, p.stdout + p.stderr
+    assert "mine: 0/43 checks pass" in p.stdout and "FAIL files: dtt.sch: missing from" in p.stdout, p.stdout
+    grades = kit_dir / "selfcheck" / "build" / "grades" / "passive"
+    assert (grades / "mine" / "report.md").exists() and not (grades / "selfcheck").exists()
+    assert "selfcheck:" not in p.stdout
+
+
 def _good_csv() -> str:
     n = len(passive_grade.CHECKS)
     return ",".join(["student", *passive_grade.CHECKS, "passed", "total"]) + "\n" + \
@@ -422,8 +523,11 @@ def test_write_csv_merges_rows_in_place():
     (("grade", "passive", "no/such/folder"), "no/such/folder: no such submission folder"),
     (("grade", "nolab", "."), "unknown lab 'nolab'"),
     (("student-kit", "nolab"), "unknown lab 'nolab'"),
+    (("grade", "passive", str(C5 / "batch" / "nobody"), "--out", str(C5 / "README.md")),
+     "README.md/nobody: cannot make the report folder"),
 ])
 def test_grade_command_bad_input_is_one_line(args, words):
+    """A wrong lab or folder, an --out that is a file: one line, exit 2, no traceback."""
     p = _lumnet(*args)
     assert p.returncode == 2 and words in p.stdout and "Traceback" not in p.stdout + p.stderr, p.stdout + p.stderr
 

@@ -52,8 +52,12 @@ beside; the S21 comparison and the zeta sweep; `zin.png` with the hand poles and
 one `build/grades/passive/class.csv` (student, each check 1/0, passed, total) that holds every student graded into
 that folder: a call adds its students' rows, a student graded again gets a fresh row in place of the old one, every
 other row is kept (submissions graded as they come in, one folder at a time, end up in the one file; `--out DIR`
-starts another class). A class.csv there that is not this lab's (another header, a student twice, a garbled row) is
-refused with one line naming the file and line, before anything is graded, and left as it is. It exits 1 when any
+starts another class). A folder given is a class folder when it holds neither dtt.sch nor sixth.sch and one of its
+subfolders does (each subfolder then a student); any other folder is one student, whatever else it holds: a folder
+with no schematic is graded too, its report's files check failing and naming what is missing (case c-5). `--no-plots`
+leaves out the report's two images and nothing else: the same students, reports and class.csv. A class.csv there
+that is not this lab's (another header, a student twice, a garbled row) is refused with one line naming the file
+and line, before anything is graded, and left as it is. It exits 1 when any
 check of any student graded in that call fails, 2 on a wrong lab, folder or class.csv; it never writes into a
 submission folder. One submission takes about 2 s on one core
 (2.2 s: `python -m lumnet grade passive labs/01_passive/reference`, 8-core machine, the design of commit ec5ff48). `pytest labs/01_passive/grader --submission DIR` runs the same checks as pytest tests. The student
