@@ -236,11 +236,26 @@ def _gate(gds, side) -> list[str]:
                                 ["findings"])
 
 
+def _same_as_shared(ours, shared, names):
+    """A case's committed copy holds every file of the case, byte for byte the shared one's where that is here."""
+    for name in names:
+        assert (ours / name).exists(), f"{ours / name}: the case's file is missing"
+        if shared.exists():
+            assert (ours / name).read_bytes() == (shared / name).read_bytes(), f"{ours / name}: copy it again"
+
+
+def _case_copy(stage, script, out):
+    """A case's own script run on the drawn stage (its GDS and sidecar), writing the edited copy `out`."""
+    gds, _ = stage["clean"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([kit.python_exe(), str(script), str(gds), str(gds.with_suffix(".json")), str(out)], cwd=ROOT,
+                       env=kit.env(), capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
+    return out
+
+
 def test_case_c1_is_the_shared_case():
-    for name in ("README.md", "tl2_gap_strip.py"):
-        assert (C1 / name).exists(), f"{C1 / name}: the case's file is missing"
-        if SHARED_C1.exists():
-            assert (C1 / name).read_bytes() == (SHARED_C1 / name).read_bytes(), f"{C1 / name}: copy it again"
+    _same_as_shared(C1, SHARED_C1, ("README.md", "tl2_gap_strip.py"))
 
 
 def test_case_c1_a_gap_strip_on_tl2_fails_the_clean_layout_gate(stage):
@@ -248,12 +263,7 @@ def test_case_c1_a_gap_strip_on_tl2_fails_the_clean_layout_gate(stage):
     Tl2's LN.xsection stands on the list for its two ends; this finding is not one of them: the gate fails, naming
     the rule, the line and the message, and nothing else."""
     gds, side = stage["clean"]
-    out = OUT / "c1" / "stage_tl2_strip.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run([kit.python_exe(), str(C1 / "tl2_gap_strip.py"), str(gds), str(gds.with_suffix(".json")),
-                        str(out)], cwd=ROOT, env=kit.env(), capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
-    errs = _gate(out, side)
+    errs = _gate(_case_copy(stage, C1 / "tl2_gap_strip.py", OUT / "c1" / "stage_tl2_strip.gds"), side)
     assert len(errs) == 1, errs
     assert errs[0].startswith("rules: LN.xsection on line Tl2: a finding not on unmet.toml") and \
         "TopMetal2 in the right gap over 60.00 um" in errs[0] and "gap 5.000 um, wanted s = 8 um +- 0.04" in errs[0], errs
@@ -268,10 +278,7 @@ LOWER_SAYS = "metal between the signal's TopMetal2 and the Metal1 plane"
 
 
 def test_case_c4_is_the_shared_case():
-    for name in ("README.md", "tl1_tm1_plate.py"):
-        assert (C4 / name).exists(), f"{C4 / name}: the case's file is missing"
-        if SHARED_C4.exists():
-            assert (C4 / name).read_bytes() == (SHARED_C4 / name).read_bytes(), f"{C4 / name}: copy it again"
+    _same_as_shared(C4, SHARED_C4, ("README.md", "tl1_tm1_plate.py"))
 
 
 def test_case_c4_a_plate_under_tl1_fails_the_clean_layout_gate(stage):
@@ -279,12 +286,7 @@ def test_case_c4_a_plate_under_tl1_fails_the_clean_layout_gate(stage):
     on it: TopMetal1 under Tl1's signal, gaps and ground strips over 30.00 um (its corners also reach under the
     neighbours' lower regions at the tee: Tla's and Ts1's left gap, where they are said too); nothing else."""
     gds, side = stage["clean"]
-    out = OUT / "c4" / "stage_tl1_plate.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run([kit.python_exe(), str(C4 / "tl1_tm1_plate.py"), str(gds), str(gds.with_suffix(".json")),
-                        str(out)], cwd=ROOT, env=kit.env(), capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
-    errs = _gate(out, side)
+    errs = _gate(_case_copy(stage, C4 / "tl1_tm1_plate.py", OUT / "c4" / "stage_tl1_plate.gds"), side)
     tl1 = [e for e in errs if e.startswith("rules: LN.xsection on line Tl1: a finding not on unmet.toml")]
     assert len(tl1) == 1, errs
     assert ("LN.xsection: line Tl1: TopMetal1 under the signal, both gaps and both ground strips inside the walls "
