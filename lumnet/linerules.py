@@ -80,8 +80,9 @@ Limits and why:
   as its vias fail the wall's place term). What metal there does: with ground 2.8 um below the signal (the kit's
   TopVia2 height, TopMetal2 bottom less TopMetal1 top) instead of 9.73 um, lumnet.cpw's closed form gives, for w = 6
   um, C' 0.101 -> 0.156 fF/um and Z0 59.5 -> 40.1 ohm (`CrossSection(w_um=6).model(dataclasses.replace(
-  Stack.from_itf(), h_um=2.8))`, .c_f_m and .z0_qs_ohm, lumnet/cpw.py as at commit b5a74eb); the extracted view cannot show it (pex.extraction_copy removes the line body's TopMetal2, and the
-  line is re-modelled from LVS's L and W): this term is what holds the drawing to that model.
+  Stack.from_itf(), h_um=2.8))`, .c_f_m and .z0_qs_ohm, lumnet/cpw.py as at commit b5a74eb); the extracted view
+  cannot show it (pex.extraction_copy removes the line body's TopMetal2, and the line is re-modelled from LVS's L
+  and W): this term is what holds the drawing to that model.
 - LENGTH_TOL_UM 0.01 um: two steps of the 5 nm grid (a marker end each); 1e-4 of a 100 um line's phase.
 - LN.nofill: no tolerance (the block is covered or not).
 
@@ -707,9 +708,9 @@ def rule_xsection(res: Result, lay: Layers, lines: list[Line]) -> None:
 def _touched(ln: "Line", lo: float, hi: float) -> str:
     """The parts of the cross-section a piece spans, from its signed offsets across the line (left positive)."""
     parts = []
-    for name, a, b in (("the right ground strip inside its wall", -math.inf, -ln.a), ("the right gap", -ln.a, -ln.W / 2),
-                       ("the signal", -ln.W / 2, ln.W / 2), ("the left gap", ln.W / 2, ln.a),
-                       ("the left ground strip inside its wall", ln.a, math.inf)):
+    for name, a, b in (("the right ground strip inside its wall", -math.inf, -ln.a),
+                       ("the right gap", -ln.a, -ln.W / 2), ("the signal", -ln.W / 2, ln.W / 2),
+                       ("the left gap", ln.W / 2, ln.a), ("the left ground strip inside its wall", ln.a, math.inf)):
         if hi > a + 1e-6 and lo < b - 1e-6:
             parts.append(name)
     if len(parts) == 5:
@@ -741,7 +742,7 @@ def _lower_region(res: Result, lay: "Layers", ln: "Line") -> None:
         for _, osign in SIDES:
             theirs += o.side_band(o.r_wall - wall.strip_um / 2 - WALL_POS_TOL_UM,
                                   o.r_wall + wall.strip_um / 2 + WALL_POS_TOL_UM, osign, o.pts)
-    theirs = theirs - lay.path(ln.body, 2 * ln.a)
+    theirs = theirs - core
     metal = {level: lay.lower(level) & zone for level in LOWER_LEVELS}
     found = db.Region()
     for r in metal.values():

@@ -244,6 +244,7 @@ def test_zones_covering_the_body_fail(cases):
     assert any("its declared end zones (4.5 + 5 um) cover its whole body (9 um)" in m for m in res.messages)
     assert any("left ground strip cannot be checked" in m for m in res.messages)
     assert any("left wall: TopVia2 cannot be checked" in m for m in res.messages)
+    assert any(m.startswith("LN.xsection: line T2: its lower region cannot be checked") for m in res.messages)
 
 
 # ============================================================================================ input removed or garbled
